@@ -1,0 +1,93 @@
+* ============================================================================
+* comparator.spice: StrongARM comparator with NAND hold latch
+* ============================================================================
+
+.subckt comparator inp inn strobe d db vdd vss
+
+* ----------------------------------------------------------------------------
+* StrongARM latch
+* ----------------------------------------------------------------------------
+
+* tail switch
+Xtail      tail     strobe   vss      vss   sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ sets integration current
+
+* input pair
+* LVT devices keep enough overdrive at the 0.9 V common mode in the ss cold
+* corner. The width is held down because the drains swing rail to rail and
+* kick back into the 450 fF summing nodes.
+Xinput_p   integ_p  inp      tail     vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ gain against kickback
+Xinput_n   integ_n  inn      tail     vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ matches input_p
+
+* cross-coupled pair
+Xcross_np  latch_p  latch_n  integ_p  vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ regeneration gm
+Xcross_nn  latch_n  latch_p  integ_n  vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ matches cross_np
+Xcross_pp  latch_p  latch_n  vdd      vdd   sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ restores the winning side
+Xcross_pn  latch_n  latch_p  vdd      vdd   sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ matches cross_pp
+
+* precharge
+Xreset_lp  latch_p  strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum, half a period to reset
+Xreset_ln  latch_n  strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
+Xreset_ip  integ_p  strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum, clears decision memory
+Xreset_in  integ_n  strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
+
+* ----------------------------------------------------------------------------
+* Isolation buffers
+* ----------------------------------------------------------------------------
+
+* Both latch nodes are buffered before the hold latch. A NAND input loads its
+* driver differently in each held state, which gives a memory offset of more
+* than a millivolt. Both buffers are in the same state at precharge.
+Xwin_pp    win_p    latch_p  vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ weak, low trip point
+Xwin_pn    win_p    latch_p  vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ ignores the common-mode dip
+Xwin_np    win_n    latch_n  vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ matches win_pp
+Xwin_nn    win_n    latch_n  vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches win_pn
+
+Xwinb_pp   win_pb   win_p    vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ balanced, one NAND input
+Xwinb_pn   win_pb   win_p    vss      vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ balanced
+Xwinb_np   win_nb   win_n    vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ balanced
+Xwinb_nn   win_nb   win_n    vss      vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ balanced
+
+* ----------------------------------------------------------------------------
+* NAND hold latch
+* ----------------------------------------------------------------------------
+
+* hold = nand(win_pb, hold_b)
+Xhold_pa   hold     win_pb   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
+Xhold_pb   hold     hold_b   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
+Xhold_na   hold     win_pb   hold_s   vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xhold_nb   hold_s   hold_b   vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+
+* hold_b = nand(win_nb, hold)
+Xholdb_pa  hold_b   win_nb   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
+Xholdb_pb  hold_b   hold     vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
+Xholdb_na  hold_b   win_nb   holdb_s  vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xholdb_nb  holdb_s  hold     vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+
+* ----------------------------------------------------------------------------
+* Output drivers
+* ----------------------------------------------------------------------------
+
+Xd_p       d        hold_b   vdd      vdd   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ 20 fF pin plus clockgen inputs
+Xd_n       d        hold_b   vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ same
+Xdb_p      db       hold     vdd      vdd   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ matches d so edges line up
+Xdb_n      db       hold     vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ same
+
+* ----------------------------------------------------------------------------
+* Wire loads (estimated)
+* ----------------------------------------------------------------------------
+
+Cw_tail    tail     vss  1f
+Cw_integ_p integ_p  vss  1f
+Cw_integ_n integ_n  vss  1f
+Cw_latch_p latch_p  vss  2f
+Cw_latch_n latch_n  vss  2f
+Cw_win_p   win_p    vss  1f
+Cw_win_n   win_n    vss  1f
+Cw_win_pb  win_pb   vss  1f
+Cw_win_nb  win_nb   vss  1f
+Cw_hold    hold     vss  2f
+Cw_hold_b  hold_b   vss  2f
+Cw_d       d        vss  3f
+Cw_db      db       vss  3f
+
+.ends comparator

@@ -1,0 +1,119 @@
+* ==========================================================================
+* ota1.spice    first integrator OTA with SC CMFB and trim
+* ==========================================================================
+
+.subckt ota1 inp inn outp outn cmo ibias ph1 ph2 ph1b ph2b trim0 trim1 trim2 trim3 trim4 vdd vss
+
+* --------------------------------------------------------------------------
+* Bias from the 10 uA ibias sink
+* --------------------------------------------------------------------------
+* mirror reference, LVT so that the ibias pin stays above 0.7 V at ss_cold
+xmbias   ibias  ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=10   l=2  as=2.9   ad=2.9   ps=20.6  pd=20.6
+* tail, 8x the reference for 80 uA
+xmtail   tail   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=80   l=2  as=23.2  ad=23.2  ps=160.6 pd=160.6
+* feed of the load reference diode, 10 uA
+xmnfeed  nref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=10   l=2  as=2.9   ad=2.9   ps=20.6  pd=20.6
+* load reference, same density as the current sources (W/L x1/4)
+xmnref   nref   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
+* feed of the trim reference, 1.25 uA for a 0.5 mV step
+xmtfeed  tref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.25 l=2  as=0.36  ad=0.36  ps=3.1   pd=3.1
+* trim reference, sixteen 1 um units as a diode
+xmtref   tref   tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=16 mult=16 as=0.29 ad=0.29 ps=2.6 pd=2.6
+
+* --------------------------------------------------------------------------
+* Input pair
+* --------------------------------------------------------------------------
+* W/L 50 puts the pair near weak inversion; 800 um2 each holds the pair's
+* offset near 0.3 mV sigma. Bulk on the tail node to save headroom.
+xmin1    outn   inp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=200  l=4  as=58    ad=58    ps=400.6 pd=400.6
+xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=200  l=4  as=58    ad=58    ps=400.6 pd=400.6
+
+* --------------------------------------------------------------------------
+* Loads
+* --------------------------------------------------------------------------
+* current sources carry most of the branch current, L=8 for low gds
+xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=24   l=8  as=6.96  ad=6.96  ps=48.6  pd=48.6
+xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=24   l=8  as=6.96  ad=6.96  ps=48.6  pd=48.6
+* diodes, a few tenths of a uA, set the common-mode conductance
+xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=8  as=0.174 ad=0.174 ps=1.8   pd=1.8
+xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=8  as=0.174 ad=0.174 ps=1.8   pd=1.8
+* cross-coupled pair, alpha = 0.5/0.6 = 0.83
+xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.6   pd=1.6
+xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.6   pd=1.6
+
+* --------------------------------------------------------------------------
+* Switched-capacitor common-mode feedback
+* --------------------------------------------------------------------------
+* sense and flying capacitors equal, 0.5 pF, so that each cycle halves the
+* common-mode error and start-up stays within 8 us at the slow corners
+xccp     outp   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* ph1 charge to cmo and the load reference
+xsw1     flyap  ph1    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw2     flybp  ph1    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw3     flyan  ph1    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw4     flybn  ph1    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+
+* ph2 share with the sense capacitors, outputs through full gates
+xsw5n    flyap  ph2    outp  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw5p    flyap  ph2b   outp  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
+xsw6n    flyan  ph2    outn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw6p    flyan  ph2b   outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
+xsw7     flybp  ph2    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw8     flybn  ph2    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+
+* --------------------------------------------------------------------------
+* Offset trim
+* --------------------------------------------------------------------------
+* Bit k sinks 2^k units from outp when set and from outn when clear, so
+* the total load current does not depend on the code. Every bit is made of
+* 1 um units like the reference to keep the binary weights exact.
+xmt0     sink0  tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=1 mult=1 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xmt1     sink1  tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=2 mult=2 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xmt2     sink2  tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=4 mult=4 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xmt3     sink3  tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=8 mult=8 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xmt4     sink4  tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=16 mult=16 as=0.29 ad=0.29 ps=2.6 pd=2.6
+
+* steering switches
+xst0p    outp   trim0  sink0 vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.5  pd=1.5
+xst0n    outn   trimb0 sink0 vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.5  pd=1.5
+xst1p    outp   trim1  sink1 vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.5  pd=1.5
+xst1n    outn   trimb1 sink1 vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.5  pd=1.5
+xst2p    outp   trim2  sink2 vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.5  pd=1.5
+xst2n    outn   trimb2 sink2 vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.5  pd=1.5
+xst3p    outp   trim3  sink3 vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.5  pd=1.5
+xst3n    outn   trimb3 sink3 vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.5  pd=1.5
+xst4p    outp   trim4  sink4 vss  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 as=0.244 ad=0.244 ps=2.5  pd=2.5
+xst4n    outn   trimb4 sink4 vss  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 as=0.244 ad=0.244 ps=2.5  pd=2.5
+
+* code inverters
+xit0p    trimb0 trim0  vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.5 pd=2.5
+xit0n    trimb0 trim0  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.7 pd=1.7
+xit1p    trimb1 trim1  vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.5 pd=2.5
+xit1n    trimb1 trim1  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.7 pd=1.7
+xit2p    trimb2 trim2  vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.5 pd=2.5
+xit2n    trimb2 trim2  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.7 pd=1.7
+xit3p    trimb3 trim3  vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.5 pd=2.5
+xit3n    trimb3 trim3  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.7 pd=1.7
+xit4p    trimb4 trim4  vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.5 pd=2.5
+xit4n    trimb4 trim4  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.7 pd=1.7
+
+* --------------------------------------------------------------------------
+* Estimated wire loads
+* --------------------------------------------------------------------------
+cwoutp   outp   vss  25f
+cwoutn   outn   vss  25f
+cwtail   tail   vss  20f
+cwctrl   ctrl   vss  10f
+cwnref   nref   vss  5f
+cwtref   tref   vss  5f
+cwibias  ibias  vss  10f
+cwflyap  flyap  vss  3f
+cwflybp  flybp  vss  3f
+cwflyan  flyan  vss  3f
+cwflybn  flybn  vss  3f
+
+.ends ota1

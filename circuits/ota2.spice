@@ -1,0 +1,74 @@
+* ==========================================================================
+* ota2.spice    second integrator OTA with SC CMFB
+* ==========================================================================
+
+.subckt ota2 inp inn outp outn cmo ibias ph1 ph2 ph1b ph2b vdd vss
+
+* --------------------------------------------------------------------------
+* Bias from the 5 uA ibias sink
+* --------------------------------------------------------------------------
+* mirror reference, same density as in ota1
+xmbias   ibias  ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=5    l=2  as=1.45  ad=1.45  ps=10.6  pd=10.6
+* tail, 4x the reference for 20 uA
+xmtail   tail   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=20   l=2  as=5.8   ad=5.8   ps=40.6  pd=40.6
+* feed of the load reference diode, 5 uA
+xmnfeed  nref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=5    l=2  as=1.45  ad=1.45  ps=10.6  pd=10.6
+* load reference, same density as the current sources
+xmnref   nref   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=8  as=0.87  ad=0.87  ps=6.6   pd=6.6
+
+* --------------------------------------------------------------------------
+* Input pair
+* --------------------------------------------------------------------------
+* short and narrow to keep the input capacitance well under Cs2
+xmin1    outn   inp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=24   l=2  as=6.96  ad=6.96  ps=48.6  pd=48.6
+xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=24   l=2  as=6.96  ad=6.96  ps=48.6  pd=48.6
+
+* --------------------------------------------------------------------------
+* Loads
+* --------------------------------------------------------------------------
+xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
+xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
+* diodes and cross-coupled pair as in ota1, alpha = 0.83
+xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=8  as=0.174 ad=0.174 ps=1.8   pd=1.8
+xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=8  as=0.174 ad=0.174 ps=1.8   pd=1.8
+xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.6   pd=1.6
+xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.6   pd=1.6
+
+* --------------------------------------------------------------------------
+* Switched-capacitor common-mode feedback
+* --------------------------------------------------------------------------
+* sense and flying capacitors equal, 0.25 pF, as in ota1
+xccp     outp   ctrl   sky130_fd_pr__cap_mim_m3_1 w=11   l=11
+xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=11   l=11
+xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=11   l=11
+xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=11   l=11
+
+* ph1 charge to cmo and the load reference
+xsw1     flyap  ph1    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw2     flybp  ph1    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw3     flyan  ph1    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw4     flybn  ph1    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+
+* ph2 share with the sense capacitors
+xsw5n    flyap  ph2    outp  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw5p    flyap  ph2b   outp  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
+xsw6n    flyan  ph2    outn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw6p    flyan  ph2b   outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
+xsw7     flybp  ph2    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw8     flybn  ph2    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+
+* --------------------------------------------------------------------------
+* Estimated wire loads
+* --------------------------------------------------------------------------
+cwoutp   outp   vss  15f
+cwoutn   outn   vss  15f
+cwtail   tail   vss  10f
+cwctrl   ctrl   vss  10f
+cwnref   nref   vss  5f
+cwibias  ibias  vss  5f
+cwflyap  flyap  vss  2f
+cwflybp  flybp  vss  2f
+cwflyan  flyan  vss  2f
+cwflybn  flybn  vss  2f
+
+.ends ota2

@@ -1,0 +1,95 @@
+* ---------------------------------------------------------------------------
+* sc_integrator1.spice  First integrator with reference feedback and resonator
+* ---------------------------------------------------------------------------
+
+.subckt sc_integrator1 inp inn vrefp vrefn cmi cmo x2p x2n ota_inp ota_inn outp outn
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd vss
+
+* ---------------------------------------------------------------------------
+* Sampling capacitors, 2 x 1 pF unit per side
+* ---------------------------------------------------------------------------
+
+* The delaying integrator is non-inverting, so Cs1p lands on ota_inn (the
+* input whose Ci drives outp). This makes outp - outn rise with inp - inn.
+xcs1p0 sample_top_p    sample_bottom_p    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcs1p1 sample_top_p    sample_bottom_p    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcs1n0 sample_top_n    sample_bottom_n    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcs1n1 sample_top_n    sample_bottom_n    sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* Input switches, 8/16 for 0.01% settling through the 1 kOhm source
+xinput_p   inp             sample_bottom_p    ph1d ph1db vdd vss tgate wn=8 wp=16
+xinput_n   inn             sample_bottom_n    ph1d ph1db vdd vss tgate wn=8 wp=16
+
+* Reference switches, 4/8 since each reference sits near one rail
+xrefp_p    vrefp           sample_bottom_p    selp selpb vdd vss tgate wn=4 wp=8
+xrefn_p    vrefn           sample_bottom_p    seln selnb vdd vss tgate wn=4 wp=8
+xrefn_n    vrefn           sample_bottom_n    selp selpb vdd vss tgate wn=4 wp=8
+xrefp_n    vrefp           sample_bottom_n    seln selnb vdd vss tgate wn=4 wp=8
+
+* Top-plate switches, 8/16 because NMOS alone is 18 kOhm at cmi 0.9 V, ss -40 C
+xtop_cm_p  sample_top_p    cmi                ph1  ph1b  vdd vss tgate wn=8 wp=16
+xtop_cm_n  sample_top_n    cmi                ph1  ph1b  vdd vss tgate wn=8 wp=16
+xtop_vg_p  sample_top_p    ota_inn            ph2  ph2b  vdd vss tgate wn=8 wp=16
+xtop_vg_n  sample_top_n    ota_inp            ph2  ph2b  vdd vss tgate wn=8 wp=16
+
+* ---------------------------------------------------------------------------
+* Integrating capacitors, 8 x 1 pF unit per side
+* ---------------------------------------------------------------------------
+
+* Bottom plates face the OTA outputs
+xci1p0 ota_inp         outn               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1p1 ota_inp         outn               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1p2 ota_inp         outn               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1p3 ota_inp         outn               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1p4 ota_inp         outn               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1p5 ota_inp         outn               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1p6 ota_inp         outn               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1p7 ota_inp         outn               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1n0 ota_inn         outp               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1n1 ota_inn         outp               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1n2 ota_inn         outp               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1n3 ota_inn         outp               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1n4 ota_inn         outp               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1n5 ota_inn         outp               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1n6 ota_inn         outp               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xci1n7 ota_inn         outp               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* ---------------------------------------------------------------------------
+* Resonator feedback, 12.8 fF per side
+* ---------------------------------------------------------------------------
+
+* Cgp lands on the opposite OTA input to Cs1p, so g x2 is subtracted
+xcgp   resonator_top_p resonator_bottom_p sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38
+xcgn   resonator_top_n resonator_bottom_n sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38
+
+* Minimum 1/2 switches, ample for a 12.8 fF load
+xres_x2_p  x2p             resonator_bottom_p ph1d ph1db vdd vss tgate wn=1 wp=2
+xres_x2_n  x2n             resonator_bottom_n ph1d ph1db vdd vss tgate wn=1 wp=2
+xres_cmo_p cmo             resonator_bottom_p ph2d ph2db vdd vss tgate wn=1 wp=2
+xres_cmo_n cmo             resonator_bottom_n ph2d ph2db vdd vss tgate wn=1 wp=2
+xres_cm_p  resonator_top_p cmi                ph1  ph1b  vdd vss tgate wn=1 wp=2
+xres_cm_n  resonator_top_n cmi                ph1  ph1b  vdd vss tgate wn=1 wp=2
+xres_vg_p  resonator_top_p ota_inp            ph2  ph2b  vdd vss tgate wn=1 wp=2
+xres_vg_n  resonator_top_n ota_inn            ph2  ph2b  vdd vss tgate wn=1 wp=2
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+
+* Bottom plates take 12 fF per 1 pF unit (met3 plate and routing, not in the MIM model)
+cwire_sample_bottom_p    sample_bottom_p    vss 24f
+cwire_sample_bottom_n    sample_bottom_n    vss 24f
+cwire_integrate_bottom_p outn               vss 96f
+cwire_integrate_bottom_n outp               vss 96f
+cwire_resonator_bottom_p resonator_bottom_p vss 3f
+cwire_resonator_bottom_n resonator_bottom_n vss 3f
+
+* Top plates and summing nodes, routing only
+cwire_sample_top_p       sample_top_p       vss 5f
+cwire_sample_top_n       sample_top_n       vss 5f
+cwire_resonator_top_p    resonator_top_p    vss 2f
+cwire_resonator_top_n    resonator_top_n    vss 2f
+cwire_summing_p          ota_inp            vss 5f
+cwire_summing_n          ota_inn            vss 5f
+
+.ends sc_integrator1

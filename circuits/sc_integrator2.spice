@@ -1,0 +1,55 @@
+* ---------------------------------------------------------------------------
+* sc_integrator2.spice  Second integrator of the loop filter
+* ---------------------------------------------------------------------------
+
+.subckt sc_integrator2 x1p x1n cmi cmo ota_inp ota_inn outp outn
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss
+
+* ---------------------------------------------------------------------------
+* Sampling capacitors, 1 x 0.25 pF unit per side
+* ---------------------------------------------------------------------------
+
+* Cs2p lands on ota_inn (the input whose Ci drives outp) because the delaying
+* integrator is non-inverting. This makes x2 rise with x1.
+xcs2p  sample_top_p sample_bottom_p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs2n  sample_top_n sample_bottom_n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* Bottom-plate switches, 2/4 keep settling near 4 ns tau at ss -40 C
+xinput_p  x1p          sample_bottom_p ph1d ph1db vdd vss tgate wn=2 wp=4
+xinput_n  x1n          sample_bottom_n ph1d ph1db vdd vss tgate wn=2 wp=4
+xcmo_p    cmo          sample_bottom_p ph2d ph2db vdd vss tgate wn=2 wp=4
+xcmo_n    cmo          sample_bottom_n ph2d ph2db vdd vss tgate wn=2 wp=4
+
+* Top-plate switches, transmission gates since cmi reaches 0.9 V
+xtop_cm_p sample_top_p cmi             ph1  ph1b  vdd vss tgate wn=2 wp=4
+xtop_cm_n sample_top_n cmi             ph1  ph1b  vdd vss tgate wn=2 wp=4
+xtop_vg_p sample_top_p ota_inn         ph2  ph2b  vdd vss tgate wn=2 wp=4
+xtop_vg_n sample_top_n ota_inp         ph2  ph2b  vdd vss tgate wn=2 wp=4
+
+* ---------------------------------------------------------------------------
+* Integrating capacitors, 2 x 0.25 pF unit per side
+* ---------------------------------------------------------------------------
+
+* Bottom plates face the OTA outputs
+xci2p0 ota_inp      outn            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci2p1 ota_inp      outn            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci2n0 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci2n1 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+
+* Bottom plates take 4 fF per 0.25 pF unit (met3 plate, not in the MIM model)
+cwire_sample_bottom_p    sample_bottom_p vss 5f
+cwire_sample_bottom_n    sample_bottom_n vss 5f
+cwire_integrate_bottom_p outn            vss 8f
+cwire_integrate_bottom_n outp            vss 8f
+
+* Top plates and summing nodes, routing only
+cwire_sample_top_p       sample_top_p    vss 3f
+cwire_sample_top_n       sample_top_n    vss 3f
+cwire_summing_p          ota_inp         vss 3f
+cwire_summing_n          ota_inn         vss 3f
+
+.ends sc_integrator2

@@ -1,0 +1,99 @@
+===========================================================
+Design notes of the modulator
+===========================================================
+
+1. Purpose
+==========
+
+Each design failure met while the modulator was built is kept here with its
+cause and its fix, in the order in which it was found. A row of the
+specification that is still missed is recorded with every attempt to meet
+it.
+
+2. Notes
+========
+
+2.1 Trim steps uneven with widened devices
+------------------------------------------
+
+The first trim array scaled each bit's current sink by width (0.5 um to
+8 um at L = 8 um). ``ota1_dc`` at tt measured steps from 0.40 mV to 2.03 mV
+between codes, with the largest at the 01111 to 10000 transition. The kit's
+models are binned by width, so devices of different widths do not carry
+currents in proportion to their widths. A second attempt used ``nf`` on one
+instance, which bins by total width as well and gave steps from 0.03 mV to
+1.6 mV. The fix builds every bit and the trim reference from 1 um units at
+L = 8 um, repeated with the kit's ``m`` and ``mult``. The steps are now
+0.516 mV within 2 % over the whole range.
+
+2.2 DC gain of ota1 short of its design target
+----------------------------------------------
+
+The LVT PMOS input pair reaches a transconductance efficiency of only about
+12 per volt at 20 uA and W/L = 50, and its output resistance at L = 4 um
+corresponds to an Early voltage near 20 V. With the current sources at
+L = 8 um and the diode and cross-coupled loads at a few tenths of a uA, the
+gain at tt is 43.3 dB, against a design target of 50 dB and a row limit of
+40 dB. A longer input pair raises the gain by about 1 dB for each um but
+adds input capacitance, which lowers the feedback factor and slows the
+first integrator past its 25 ns time-constant budget. The first cut keeps
+W/L = 200/4. The remaining margin over 40 dB is to be confirmed at every
+corner with mismatch.
+
+2.3 OTA input common mode lost with an idle DAC
+-----------------------------------------------
+
+The first ``ota1_loop`` deck held D and DB low so that x1 would stay near
+zero. The bottom plates of Cs1 then floated during ph2, the input common
+mode of ota1 was no longer pulled back to ``cmi`` each cycle, and switch
+leakage walked it down to 48 mV. The pair left saturation and the loop gain
+read -9 dB. The deck now alternates D, so that x1 ends each pair of cycles
+at zero and the input common mode returns to within 25 mV of ``cmi``. In
+the modulator the DAC is never idle, so the macro itself is not affected.
+
+2.4 Operating point of a held switched-capacitor loop
+-----------------------------------------------------
+
+Tying the floating nodes (OTA inputs, CMFB node, summer top plates) to their
+settled values with 1 TOhm resistors did not hold them in the operating
+point of the AC analysis. Subthreshold leakage of the open switches, a few
+nA, set those nodes instead and drove the outputs to a rail. The loop decks
+now tie each node through a 1 MH inductor, which is a short at DC and open
+at every frequency of interest. A 1 TOhm resistor in series keeps the tie
+open during the transient and is shorted by ``alter`` before the AC runs.
+
+2.5 Integrator sign
+-------------------
+
+With Cs1p switched onto the OTA input that feeds ``outn`` through Ci1p, x1
+fell with the input, because the delaying integrator does not invert. The
+sampling capacitors of both integrators now land on the opposite OTA input
+(Cs1p on ``ota_inn``), and the resonator capacitors on the input opposite to
+Cs1. A scratch run with ideal OTAs gave steps within 0.15 % of
+a1 (u - v) 0.9 V.
+
+2.6 Comparator decisions lost to unequal latch loading
+------------------------------------------------------
+
+The NAND inputs of the SR latch loaded the two latch nodes differently
+depending on the held state, and with 1 mV inputs the comparator repeated
+its last answer. An inverter on each latch node now drives the SR latch.
+The decision takes 0.7 ns at tt and 1.3 ns at ss and -40 C for 1 mV.
+
+2.7 First integrator step under a forced D pattern
+--------------------------------------------------
+
+A first ``int1_step`` deck forced D with a fixed pattern that should have
+walked x1 through 0.3 V, 0.15 V and 0 V. Without the loop, small charge
+errors accumulated and x1 drifted by 12 mV per cycle, so the step that was
+measured did not start from zero. The bench now runs the whole modulator at
+u = 1/3, where every cycle with D = 0 steps x1 by 0.3 V and the loop keeps
+x1 bounded, and measures the first such step after cycle 24.
+
+2.8 Start-up close to its limit
+-------------------------------
+
+With the CMFB flying capacitors at half the sense capacitors, each cycle
+removed only a third of the output common-mode error, and the first
+modulator runs at tt settled in 7.60 us against the 8 us limit. The flying
+capacitors are now equal to the sense capacitors in both OTAs.

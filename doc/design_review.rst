@@ -1,0 +1,130 @@
+===========================================================
+Design review of the modulator plan
+===========================================================
+
+1. Scope
+========
+
+The plan of the modulator was reviewed before design work began, by
+reviewers who had no part in it and worked concrete cases through it by hand.
+A second reading of the plan against the specification added two more
+cases (R1 and R2 below). Every finding changed the plan or the design. No
+limit of the specification was eased for any of them.
+
+2. Findings
+===========
+
+The table below gives each finding with its failing case, its severity, the
+fix and the test or run that covers it. A test is marked *in place* when it
+runs in CI today and *planned* when it comes with the part that it guards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, state
+   * - 1
+     - A resonator coefficient of 0.0029 places the NTF zeros at 12.1 kHz,
+       on a steep slope, so the cap-high corner alone drops the ideal loop
+       to 69.7 dB SQNR.
+     - serious
+     - g = 0.0016 (zeros at 9.0 kHz), Cg = 12.8 fF per side in
+       ``sc_integrator1``.
+     - Model test sweeping g by 25 % either way over bins 29 to 39, and
+       ``model_sndr`` at ss_hot and ss_cold. Planned with the model.
+   * - 2
+     - Counting bins 0 to 3 in the noise lets a 0.26 mV trimmed offset pull
+       the SNDR from 70.6 dB to 60.0 dB.
+     - serious
+     - Noise is summed from bin 4 to the band edge.
+     - Test of the spectrum code with a -6 dBFS coherent sine plus 0.3 mV
+       of DC. Planned with the model.
+   * - 3
+     - A summer without reset levels keeps its power-up charge, and leakage
+       walks the comparator input toward a rail.
+     - serious
+     - The summer resets its top plates to VCM and each bottom plate to its
+       own common mode in ph2.
+     - ``summer_start``: two macros at tt whose summer top plates start at
+       0 V and at 1.8 V must give the same counted decisions. In place.
+   * - 4
+     - An input common mode of 0.3 V suits neither PMOS flavour at every
+       corner.
+     - serious
+     - LVT input pair with its bulk on the tail. ``cmi`` is VDD less 0.3 V
+       less the gate-source voltage of an input-pair replica, and ``cmo`` is
+       a load-diode replica, both in ``bias``.
+     - ``ota1_dc`` and ``int1_step`` at ss_cold, ss_hot and ff at 1.62 V
+       and 125 C printing the tail and pair margins. The margins are not yet
+       printed. Planned.
+   * - 5
+     - The output common mode falls with the square of the swing, so a
+       start-up figure on the raw common mode never settles at ss_cold.
+     - serious
+     - The start-up figure uses the 4-cycle running mean of each output
+       common mode.
+     - ``modulator`` at every corner and input in CI, start-up from
+       ``measure/bitstream.py``. In place. The per-cycle print at ss_cold
+       is planned.
+   * - 6
+     - A half-range of exactly four sigma passes the 20-sample row only half
+       the time, and a wider range drifts out of the 2.5 mV row because a
+       unit copied from IBIAS drifts by +33 % at 125 C.
+     - serious
+     - Sigma held low by area, an 8 mV half-range, and a trim unit that
+       tracks gm1.
+     - ``trim`` at 20 samples is in place. The unit is still a copy of the
+       bias current, so the temperature tracking and its forced-code run
+       are planned.
+   * - 7
+     - ``ota1_dc`` as fine staircases needs up to 77 minutes on 8 cores.
+     - serious
+     - Clocks held after the CMFB settles, trip points by bisection from
+       below and from above, all 32 codes.
+     - The CPU time of ``ota1_dc`` is measured and kept in the README. In
+       place.
+   * - 8
+     - The noise budget left out the OTA white noise sampled over the
+       closed-loop bandwidth.
+     - minor
+     - Cs1 = 2 pF, and the sampled term is in the budget and in the model.
+     - Model test against kT/C plus the sampled OTA term. Planned with the
+       model.
+   * - 9
+     - The offset before trim was taken at code 10000, which already
+       corrects one unit.
+     - minor
+     - Mean of codes 01111 and 10000.
+     - ``trim``. In place.
+   * - 10
+     - DC inputs under about 0.3 mV give a bitstream mean of exactly zero,
+       so the last decision of a model trim is arbitrary.
+     - minor
+     - The model search adds a known pedestal of about 1 mV and removes it.
+     - Model test with 0.1 to 0.4 mV inputs. Planned with the model.
+   * - R1
+     - x1 swings to 0.4 V, where the incremental gain of ota1 can be far
+       below its gain at zero output, while the model uses one constant
+       gain. The cubic error folds noise into the band and the SNDR row
+       is read optimistic.
+     - serious
+     - The cross-coupled loads must stay saturated at the x1 peak, which
+       asks for a threshold of at least 0.4 V in the load flavour
+       (standard NMOS, 0.45 V or more at every corner). The model's first
+       integrator is to use the settled input-output curve of ota1 over
+       ±0.4 V at each corner.
+     - Curve from ``ota1_dc`` feeding the model. Planned with the model.
+   * - R2
+     - D was specified as valid while ph2 is high, and ph2 is no pin. If ph2
+       followed CLK high, D would change a few ns after the rising CLK
+       edge, on the edge that a decimator uses.
+     - serious
+     - ph1 is CLK high, so D changes after CLK falls and is captured on the
+       next rising edge. The D delay from CLK is in the pin table of the
+       README.
+     - ``modulator`` samples D 1 ns before each rising CLK edge. In place.
+       The decimator's input delay comes with the decimator.
