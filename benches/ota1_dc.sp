@@ -163,8 +163,8 @@ while code < 32
       let tries = tries + 1
     end
     if tries > 6
-      echo "bracket not found for code $&code"
-      let bracketed = 1
+      echo "no sign change found around the estimate at code $&code"
+      quit 1
     end
   end
   let bottom = lower
@@ -263,6 +263,63 @@ while code < 32
   let previous = trip
   let code = code + 1
 end
+
+* --------------------------------------------------------------------------
+* Large-signal curve at code 10000
+* --------------------------------------------------------------------------
+* Inputs that give x1 of -0.4, -0.2, 0.2 and 0.4 V, for the model's first
+* integrator and for the load saturation at the x1 peak.
+let level = 0
+alter vtrim0 dc = $&level
+alter vtrim1 dc = $&level
+alter vtrim2 dc = $&level
+alter vtrim3 dc = $&level
+let level = vdd_value
+alter vtrim4 dc = $&level
+let centre = triplist[16]
+alter vdiff dc = $&centre
+alter vrun dc = 1
+let t = t + refresh*tclk
+delete all
+stop when time = $&t
+resume
+alter vrun dc = 0
+let targets = vector(4)
+let targets[0] = -0.4
+let targets[1] = -0.2
+let targets[2] = 0.2
+let targets[3] = 0.4
+let curve = vector(4)
+let j = 0
+while j < 4
+  let target = targets[j]
+  let lower = centre - 10m
+  let upper = centre + 10m
+  let k = 0
+  while k < 12
+    let middle = (lower + upper)/2
+    alter vdiff dc = $&middle
+    let t = t + settle*tclk
+    delete all
+    stop when time = $&t
+    resume
+    let n = length(time) - 1
+    let out = v(outp)[n] - v(outn)[n]
+    if out > target
+      let upper = middle
+    else
+      let lower = middle
+    end
+    let k = k + 1
+  end
+  let curve[j] = (lower + upper)/2
+  let inputmv = (curve[j] - centre)*1000
+  echo "curve x1_v $&target input_mv $&inputmv"
+  let j = j + 1
+end
+let edgelow = 20*log10(0.2/abs(curve[1] - curve[0]))
+let edgehigh = 20*log10(0.2/abs(curve[3] - curve[2]))
+echo "incremental gain from 0.2 to 0.4 V in dB $&edgelow and $&edgehigh"
 
 * --------------------------------------------------------------------------
 * Figures

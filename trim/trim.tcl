@@ -1,0 +1,516 @@
+# ==========================================================================
+# trim.tcl    ota1 offset trim search and its transistor bench
+# ==========================================================================
+
+# --------------------------------------------------------------------------
+# Trim search
+# --------------------------------------------------------------------------
+namespace eval trim {
+    variable bits 5
+}
+
+# The sign callback takes a code and returns the sign of the output with the
+# input shorted (1 while the trip point is below zero). The offset callback
+# takes a list of codes and returns a dict of code and input offset in mV.
+# Extra codes ride along with the final offset reading, so a bench can
+# measure them in the same run.
+proc trim::search {sign offset {extra {}}} {
+    variable bits
+
+    # successive approximation, MSB first
+    set code 0
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {[{*}$sign $trial] > 0} {
+            set code $trial
+        }
+    }
+
+    # final choice between the last code and the next
+    set candidates [list $code]
+    if {$code < (1 << $bits) - 1} {
+        lappend candidates [expr {$code + 1}]
+    }
+    set codes $candidates
+    foreach other $extra {
+        if {$other ni $codes} {
+            lappend codes $other
+        }
+    }
+    set offsets [{*}$offset $codes]
+
+    set chosen ""
+    foreach candidate $candidates {
+        if {![dict exists $offsets $candidate]} {
+            error "no offset returned for code $candidate"
+        }
+        set magnitude [expr {abs([dict get $offsets $candidate])}]
+        if {$chosen eq "" || $magnitude < $best} {
+            set chosen $candidate
+            set best   $magnitude
+        }
+    }
+    return [dict create code $chosen searched $code offsets $offsets]
+}
+
+proc trim::binary {code} {
+    variable bits
+    return [format %0${bits}b $code]
+}
+
+# --------------------------------------------------------------------------
+# Transistor bench
+# --------------------------------------------------------------------------
+namespace eval bench {
+    variable folder  ""
+    variable header  ""
+    variable netlist ""
+    variable signs   [dict create]
+
+    # clock cycles
+    variable start       16
+    variable refresh     2
+    variable hold        8
+
+    # offset runs, volts
+    variable slope       0.516e-3
+    variable first_width 1e-3
+    variable width       0.5e-3
+    variable steps       9
+
+    # A code whose sign and offset runs disagree by more than this (mV)
+    # points to a different mismatch draw in the two decks.
+    variable agreement   0.05
+
+    variable circuit {@TITLE@
+* the last .temp wins, so this one overrides the header's
+.include "@HEADER@"
+.temp @TEMP@
+.include "@NETLIST@"
+
+* --------------------------------------------------------------------------
+* Supplies and bench sources
+* --------------------------------------------------------------------------
+vsupply  supply 0     {vdd}
+rsupply  supply vdd   10
+vhigh    high   0     {vdd}
+ibench   ibias  0     10u
+rbench   ibias  0     1meg
+
+* The clock is gated by vrun so that it can be held high, with the phases
+* frozen, while the output settles.
+vclkraw  clkraw 0     pulse(0 {vdd} 0 1n 1n 249n 500n)
+vrun     run    0     dc 1
+bclk     clkgate 0    v = v(high) - v(run)*(v(high) - v(clkraw))
+rclk     clkgate clk  50
+
+* differential input around the bias block's cmi, 1 kOhm per side
+vdiff    diff   0     dc @DIFF@
+einp     inpsrc 0     vol = 'v(cmi) + v(diff)/2'
+einn     innsrc 0     vol = 'v(cmi) - v(diff)/2'
+rinp     inpsrc inp   1k
+rinn     innsrc inn   1k
+
+* trim code pins, 1 kOhm each
+vtrim0   tsrc0  0     dc @TRIM0@
+vtrim1   tsrc1  0     dc @TRIM1@
+vtrim2   tsrc2  0     dc @TRIM2@
+vtrim3   tsrc3  0     dc @TRIM3@
+vtrim4   tsrc4  0     dc @TRIM4@
+rtrim0   tsrc0  trim0 1k
+rtrim1   tsrc1  trim1 1k
+rtrim2   tsrc2  trim2 1k
+rtrim3   tsrc3  trim3 1k
+rtrim4   tsrc4  trim4 1k
+
+* comparator outputs held, DAC select idle
+rdlow    d      0     1k
+rdbhigh  db     high  1k
+
+* --------------------------------------------------------------------------
+* Circuit
+* --------------------------------------------------------------------------
+xbias    ibias ibias1 ibias2 cmi cmo vdd 0 bias
+xclk     clk d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb vdd 0 clockgen
+xdut     inp inn outp outn cmo ibias1 ph1 ph2 ph1b ph2b trim0 trim1 trim2 trim3 trim4 vdd 0 ota1
+
+* next-stage load per side
+cloadp   outp   0     0.5p
+cloadn   outn   0     0.5p
+
+@CONTROL@
+.end
+}
+
+    # The hold starts 100 ns into a clock period, while the raw clock is
+    # high, so gating the clock never cuts a phase short. The offset runs
+    # keep the same rule for every boundary.
+    variable sign_control {.control
+set num_threads=1
+save v(outp) v(outn)
+
+let running = 100n + @START@*500n
+stop when time = $&running
+tran 2n @STOP@ 0 100n
+alter vrun dc = 0
+resume
+
+let n = length(time) - 1
+let out = v(outp)[n] - v(outn)[n]
+echo "sign code @CODE@ out $&out"
+.endc}
+
+    variable offset_control {.control
+set num_threads=1
+save v(outp) v(outn) v(high)
+
+* --------------------------------------------------------------------------
+* Schedule
+* --------------------------------------------------------------------------
+let tclk     = 500n
+let t        = 100n
+let refresh  = @REFRESH@
+let approach = 1
+let settle   = 4
+let steps    = @STEPS@
+let nominal  = @SLOPE@
+let first    = @ESTIMATE@
+let wide     = @FIRSTWIDTH@
+let narrow   = @WIDTH@
+
+let total    = @TOTAL@
+let codes    = vector(total + 1)
+@CODES@
+let trips    = vector(total + 1)
+let lowest   = 0
+let highest  = 0
+
+let t = t + @START@*tclk
+stop when time = $&t
+tran 2n 50m 0 100n
+alter vrun dc = 0
+let vdd_value = v(high)[0]
+
+let i = 0
+while i < total
+  let code = codes[i]
+
+  * trim code
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit4 = floor(code/16)
+  let level = bit0*vdd_value
+  alter vtrim0 dc = $&level
+  let level = bit1*vdd_value
+  alter vtrim1 dc = $&level
+  let level = bit2*vdd_value
+  alter vtrim2 dc = $&level
+  let level = bit3*vdd_value
+  alter vtrim3 dc = $&level
+  let level = bit4*vdd_value
+  alter vtrim4 dc = $&level
+
+  * estimate from the nearest code done, slope from the widest pair
+  let estimate = first
+  let width = wide
+  if i > 0
+    let nearest = 0
+    let best = 1e9
+    let j = 0
+    while j < i
+      let distance = abs(codes[j] - code)
+      if distance < best
+        let best = distance
+        let nearest = j
+      end
+      let j = j + 1
+    end
+    let slope = nominal
+    let span = codes[highest] - codes[lowest]
+    if span > 3
+      let slope = (trips[highest] - trips[lowest])/span
+    end
+    let estimate = trips[nearest] + slope*(code - codes[nearest])
+    let width = narrow
+  end
+  let count = steps
+
+  * CMFB refresh at the estimate, where the start left none
+  if i > 0
+    alter vdiff dc = $&estimate
+    alter vrun dc = 1
+    let t = t + refresh*tclk
+    delete all
+    stop when time = $&t
+    resume
+    alter vrun dc = 0
+  end
+
+  * window check, widened until the output changes sign across it
+  let lower = estimate - width
+  let upper = estimate + width
+  let bracketed = 0
+  let tries = 0
+  while bracketed = 0
+    alter vdiff dc = $&lower
+    let t = t + settle*tclk
+    delete all
+    stop when time = $&t
+    resume
+    let n = length(time) - 1
+    let outlower = v(outp)[n] - v(outn)[n]
+    alter vdiff dc = $&upper
+    let t = t + settle*tclk
+    delete all
+    stop when time = $&t
+    resume
+    let n = length(time) - 1
+    let outupper = v(outp)[n] - v(outn)[n]
+    let bracketed = 1
+    if outlower > 0
+      let bracketed = 0
+      let lower = lower - 2*width
+    end
+    if outupper < 0
+      let bracketed = 0
+      let upper = upper + 2*width
+    end
+    if bracketed = 0
+      let width = 2*width
+      let count = count + 1
+      let tries = tries + 1
+    end
+    if tries > 6
+      echo "unbracketed code $&code"
+      let bracketed = 1
+    end
+  end
+
+  * rising sweep
+  let k = 0
+  while k < count
+    let middle = (lower + upper)/2
+    alter vdiff dc = $&lower
+    let t = t + approach*tclk
+    delete all
+    stop when time = $&t
+    resume
+    alter vdiff dc = $&middle
+    let t = t + settle*tclk
+    delete all
+    stop when time = $&t
+    resume
+    let n = length(time) - 1
+    let out = v(outp)[n] - v(outn)[n]
+    if out > 0
+      let upper = middle
+    else
+      let lower = middle
+    end
+    let k = k + 1
+  end
+  let trip = (lower + upper)/2
+  let resolution = upper - lower
+  echo "trip code $&code volts $&trip resolution $&resolution tries $&tries"
+
+  let trips[i] = trip
+  if code < codes[lowest]
+    let lowest = i
+  end
+  if code > codes[highest]
+    let highest = i
+  end
+  let i = i + 1
+end
+.endc}
+}
+
+proc bench::setup {} {
+    variable folder
+    variable header
+    variable netlist
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set folder  [file normalize $::env(SIGNOFF_DIR)]
+    set header  [file normalize $::env(SIGNOFF_HEADER)]
+    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    file mkdir $folder
+    cd $folder
+}
+
+proc bench::deck {title temp code difference control} {
+    variable circuit
+    variable header
+    variable netlist
+    set map [list @TITLE@ $title @HEADER@ $header @NETLIST@ $netlist @TEMP@ $temp \
+                 @DIFF@ $difference @CONTROL@ $control]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend map @TRIM$bit@ [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+    }
+    return [string map $map $circuit]
+}
+
+# Runs one deck in the run folder and returns its log. The log is checked
+# for the errors that void a run and for the temperature asked for.
+proc bench::simulate {name text temp} {
+    variable folder
+    set deck [file join $folder $name.sp]
+    set log  [file join $folder $name.log]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set failed [catch {exec ngspice -b $deck >& $log}]
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {$failed} {
+        error "ngspice stopped with a fault on $name, see $log"
+    }
+
+    set pattern {(?n)^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such command|is not a valid|Undefined parameter|Unable to open|unbracketed}
+    if {[regexp $pattern $output line]} {
+        error "ngspice reported '$line' on $name, see $log"
+    }
+    set temperatures [regexp -all -inline {Doing analysis at TEMP = ([-+0-9.eE]+)} $output]
+    if {[llength $temperatures] == 0} {
+        error "no analysis ran in $name, see $log"
+    }
+    foreach {whole value} $temperatures {
+        if {abs($value - $temp) > 0.01} {
+            error "$name ran at $value C, not $temp C"
+        }
+    }
+    return $output
+}
+
+# A figure must be a finite number, because ngspice prints nan and inf
+# through echo like any other value.
+proc bench::number {text what} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "no number read for $what"
+    }
+    return $text
+}
+
+# sign of the output with the input shorted, at 27 C
+proc bench::sign {code} {
+    variable start
+    variable hold
+    variable sign_control
+    variable signs
+    set stop [format %.4gu [expr {0.1 + ($start + $hold) * 0.5}]]
+    set control [string map [list @START@ $start @STOP@ $stop @CODE@ $code] $sign_control]
+    set name sign_[trim::binary $code]
+    set text [bench::deck "* trim $name: ota1 output sign, input shorted" 27 $code 0 $control]
+    set output [bench::simulate $name $text 27]
+
+    if {![regexp -line "^sign code $code out (\\S+)" $output -> out]} {
+        error "no output read from $name"
+    }
+    bench::number $out "the output in $name"
+    set sign [expr {$out > 0 ? 1 : -1}]
+    dict set signs $code $sign
+    puts [format "sign at code %s: %s (%+.2f mV out)" [trim::binary $code] \
+              [expr {$sign > 0 ? "trip below zero, bit kept" : "trip above zero"}] [expr {$out * 1e3}]]
+    return $sign
+}
+
+# Input offsets in mV of several codes, in one run. The first code's
+# estimate is an offset in mV; by default it is half a step above zero,
+# where the search leaves its last code.
+proc bench::offsets {temp codes {estimate ""}} {
+    variable slope
+    variable first_width
+    variable width
+    variable steps
+    variable offset_control
+    variable start
+    variable refresh
+    if {$estimate eq ""} {
+        set trip [expr {-$slope / 2}]
+    } else {
+        set trip [expr {-$estimate / 1e3}]
+    }
+
+    # ngspice can't index a vector of one element, so the deck keeps a spare
+    # element after the codes.
+    set elements {}
+    set index 0
+    foreach code $codes {
+        lappend elements "let codes\[$index\] = $code"
+        incr index
+    }
+    set control [string map [list @START@ $start @REFRESH@ $refresh @STEPS@ $steps @SLOPE@ $slope @ESTIMATE@ $trip \
+                                 @FIRSTWIDTH@ $first_width @WIDTH@ $width @TOTAL@ [llength $codes] \
+                                 @CODES@ [join $elements \n]] $offset_control]
+    set name offset_[string map {- m} $temp]
+    set text [bench::deck "* trim $name: ota1 input offset by bisection" $temp [lindex $codes 0] $trip $control]
+    set output [bench::simulate $name $text $temp]
+
+    set offsets [dict create]
+    foreach code $codes {
+        if {![regexp -line "^trip code $code volts (\\S+)" $output -> volts]} {
+            error "no trip point read for code $code from $name"
+        }
+        bench::number $volts "the trip point of code $code in $name"
+        dict set offsets $code [expr {-$volts * 1e3}]
+        puts [format "offset at code %s, %s C: %+.4f mV" [trim::binary $code] $temp [expr {-$volts * 1e3}]]
+    }
+    return $offsets
+}
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+proc main {} {
+    bench::setup
+
+    set result  [trim::search bench::sign {bench::offsets 27} {0 15 16 31}]
+    set code    [dict get $result code]
+    set offsets [dict get $result offsets]
+    puts [format "code chosen %s (%d), search ended at %s" [trim::binary $code] $code \
+              [trim::binary [dict get $result searched]]]
+
+    # sign runs against the offset run
+    dict for {tried sign} $bench::signs {
+        if {[dict exists $offsets $tried]} {
+            set offset [dict get $offsets $tried]
+            if {$sign * $offset < -$bench::agreement} {
+                error [format "code %s gave an output sign against its %+.4f mV offset" [trim::binary $tried] $offset]
+            }
+        }
+    }
+
+    # trimmed offset over temperature
+    set largest [expr {abs([dict get $offsets $code])}]
+    foreach temp {-40 125} {
+        set other [bench::offsets $temp [list $code] [dict get $offsets $code]]
+        set largest [expr {max($largest, abs([dict get $other $code]))}]
+    }
+
+    set before    [expr {([dict get $offsets 15] + [dict get $offsets 16]) / 2}]
+    set halfrange [expr {abs([dict get $offsets 31] - [dict get $offsets 0]) / 2}]
+    if {$halfrange <= 0} {
+        error "the trim range is empty"
+    }
+    set step      [expr {abs([dict get $offsets 16] - [dict get $offsets 15])}]
+
+    puts [format "offset_before_mv = %.4f" $before]
+    puts [format "offset_after_mv = %.4f"  $largest]
+    puts [format "offset_share = %.4f"     [expr {$before / $halfrange}]]
+    puts [format "step_mv = %.4f"          $step]
+}
+
+# run only as a script, so that a model bench can source the search
+if {[info script] eq $::argv0} {
+    if {[catch {main} message]} {
+        puts stderr "trim: $message"
+        exit 1
+    }
+}
