@@ -7,6 +7,10 @@
 * with the second integrator and the summer loading x1 as in use. The loop
 * keeps x1 bounded, and the first such step after cycle 24 is measured.
 
+* The 0.1% band is 0.3 mV, under the default relative tolerance on these
+* nodes, so this bench tightens it.
+.options reltol=1e-4
+
 * --------------------------------------------------------------------------
 * Supplies and bench sources
 * --------------------------------------------------------------------------

@@ -13,10 +13,12 @@ ibench   ibias  0     10u
 rbench   ibias  0     1meg
 
 * The bench clock is gated by vrun so that it can be held high (ph1) while
-* the bisection steps settle, and restarted between codes for the CMFB.
-vclkraw  clkraw 0     pulse(0 {vdd} 0 1n 1n 249n 500n)
+* the bisection steps settle, and restarted between codes for the CMFB. It
+* is a smooth square wave with 1 ns edges rather than a pulse source,
+* because a pulse source would set two breakpoints per cycle while the
+* clock is held and keep the time step small for the whole search.
 vrun     run    0     dc 1
-bclk     clkgate 0    v = v(high) - v(run)*(v(high) - v(clkraw))
+bclk     clkgate 0    v = v(high)*(1 - v(run)*(0.5 - 0.5*tanh(200*sin(2*pi*2e6*time))))
 rclk     clkgate clk  50
 
 * differential input around the bias block's cmi, 1 kOhm per side
@@ -60,11 +62,12 @@ save v(outp) v(outn) v(cmi) v(high)
 * --------------------------------------------------------------------------
 * Schedule
 * --------------------------------------------------------------------------
-* Every boundary lies 100 ns into a clock period, while the raw clock is
-* high, so gating the clock never cuts a phase short.
+* Every boundary lies 100 ns into a clock period, while the clock is high,
+* so gating it never cuts a phase short. The largest time step, 200 ns, is
+* under half a period, so that no clock phase can be stepped over.
 let tclk      = 500n
 let t         = 100n
-let refresh   = 4
+let refresh   = 2
 let approach  = 1
 let settle    = 4
 let gainwait  = 6
@@ -82,9 +85,9 @@ let hystmax   = 0
 let triplist  = vector(32)
 let gainlist  = vector(32)
 
-let t = t + 20*tclk
+let t = t + 12*tclk
 stop when time = $&t
-tran 2n 50m 0 100n
+tran 2n 50m 0 200n
 let vdd_value = v(high)[0]
 
 while code < 32

@@ -23,9 +23,9 @@ xmota2   ibias2 nbias  vss   vss  sky130_fd_pr__nfet_01v8 w=2.5  l=4  as=0.725 a
 * --------------------------------------------------------------------------
 * Output common mode, cmo
 * --------------------------------------------------------------------------
-* replica of the load diodes at 0.4 uA/um, 2.4 uA
+* replica of the load diodes at 0.2 uA/um and L=16, 2.4 uA
 xmpcmo   cmo    ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2  as=0.70  ad=0.70  ps=5.4  pd=5.4
-xmncmo   cmo    cmo    vss   vss  sky130_fd_pr__nfet_01v8 w=6    l=8  as=1.74  ad=1.74  ps=12.6 pd=12.6
+xmncmo   cmo    cmo    vss   vss  sky130_fd_pr__nfet_01v8 w=12   l=16 as=3.48  ad=3.48  ps=24.6 pd=24.6
 * decoupling against the summer and CMFB charge, about 1.7 pF
 xmccmo   vss    cmo    vss   vss  sky130_fd_pr__nfet_01v8 w=14   l=14 as=4.06  ad=4.06  ps=28.6 pd=28.6
 

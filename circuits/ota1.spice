@@ -34,12 +34,14 @@ xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=200  l=4  as=58 
 * current sources carry most of the branch current, L=8 for low gds
 xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=24   l=8  as=6.96  ad=6.96  ps=48.6  pd=48.6
 xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=24   l=8  as=6.96  ad=6.96  ps=48.6  pd=48.6
-* diodes, a few tenths of a uA, set the common-mode conductance
-xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=8  as=0.174 ad=0.174 ps=1.8   pd=1.8
-xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=8  as=0.174 ad=0.174 ps=1.8   pd=1.8
-* cross-coupled pair, alpha = 0.5/0.6 = 0.83
-xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.6   pd=1.6
-xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.6   pd=1.6
+* Diodes at 0.08 uA set the common-mode conductance. Narrow and long keeps
+* them out of weak inversion, so that their conductance grows slowly with
+* the swing and the gain at x1 = 0.4 V stays within 3 dB of the gain at 0.
+xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
+xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
+* cross-coupled pair, alpha = 16/19 = 0.84 by length at equal width
+xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=19 as=0.122 ad=0.122 ps=1.7   pd=1.7
+xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=19 as=0.122 ad=0.122 ps=1.7   pd=1.7
 
 * --------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback

@@ -28,20 +28,22 @@ xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=24   l=2  as=6.9
 * --------------------------------------------------------------------------
 xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
 xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
-* diodes and cross-coupled pair as in ota1, alpha = 0.83
-xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=8  as=0.174 ad=0.174 ps=1.8   pd=1.8
-xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=8  as=0.174 ad=0.174 ps=1.8   pd=1.8
-xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.6   pd=1.6
-xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.6   pd=1.6
+* diodes and cross-coupled pair as in ota1, alpha = 0.84
+xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
+xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
+xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=19 as=0.122 ad=0.122 ps=1.7   pd=1.7
+xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=19 as=0.122 ad=0.122 ps=1.7   pd=1.7
 
 * --------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback
 * --------------------------------------------------------------------------
-* sense and flying capacitors equal, 0.25 pF, as in ota1
-xccp     outp   ctrl   sky130_fd_pr__cap_mim_m3_1 w=11   l=11
-xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=11   l=11
-xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=11   l=11
-xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=11   l=11
+* sense and flying capacitors equal, 0.5 pF as in ota1. The sense
+* capacitors must dwarf the gates on ctrl, because the common-mode shift
+* with the x2 swing is held down by the loop within each cycle.
+xccp     outp   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ph1 charge to cmo and the load reference
 xsw1     flyap  ph1    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8

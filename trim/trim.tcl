@@ -68,7 +68,7 @@ namespace eval bench {
     variable signs   [dict create]
 
     # clock cycles
-    variable start       16
+    variable start       12
     variable refresh     2
     variable hold        8
 
@@ -98,10 +98,11 @@ ibench   ibias  0     10u
 rbench   ibias  0     1meg
 
 * The clock is gated by vrun so that it can be held high, with the phases
-* frozen, while the output settles.
-vclkraw  clkraw 0     pulse(0 {vdd} 0 1n 1n 249n 500n)
+* frozen, while the output settles. A smooth square wave with 1 ns edges
+* sets no breakpoints while it is held, where a pulse source would keep
+* the time step small.
 vrun     run    0     dc 1
-bclk     clkgate 0    v = v(high) - v(run)*(v(high) - v(clkraw))
+bclk     clkgate 0    v = v(high)*(1 - v(run)*(0.5 - 0.5*tanh(200*sin(2*pi*2e6*time))))
 rclk     clkgate clk  50
 
 * differential input around the bias block's cmi, 1 kOhm per side
@@ -142,16 +143,17 @@ cloadn   outn   0     0.5p
 .end
 }
 
-    # The hold starts 100 ns into a clock period, while the raw clock is
-    # high, so gating the clock never cuts a phase short. The offset runs
-    # keep the same rule for every boundary.
+    # The hold starts 100 ns into a clock period, while the clock is high,
+    # so gating it never cuts a phase short. The offset runs keep the same
+    # rule for every boundary. The largest time step, 200 ns, is under half
+    # a period, so that no clock phase can be stepped over.
     variable sign_control {.control
 set num_threads=1
 save v(outp) v(outn)
 
 let running = 100n + @START@*500n
 stop when time = $&running
-tran 2n @STOP@ 0 100n
+tran 2n @STOP@ 0 200n
 alter vrun dc = 0
 resume
 
@@ -187,7 +189,7 @@ let highest  = 0
 
 let t = t + @START@*tclk
 stop when time = $&t
-tran 2n 50m 0 100n
+tran 2n 50m 0 200n
 alter vrun dc = 0
 let vdd_value = v(high)[0]
 
