@@ -85,7 +85,7 @@ let hystmax   = 0
 let triplist  = vector(32)
 let gainlist  = vector(32)
 
-let t = t + 12*tclk
+let t = t + 40*tclk
 stop when time = $&t
 tran 2n 50m 0 200n
 let vdd_value = v(high)[0]

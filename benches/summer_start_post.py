@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.bitstream import (COUNT, SKIP, WaveformError, bit_differences,  # noqa: E402
-                               decisions, read_waveforms, supply_points)
+                               decisions, read_waveforms, supply_points,
+                               weighted_mean)
 
 WAVEFORM_FILE = "summer_start.txt"
 COLUMNS = ("time", "supply", "clksrc", "dlow", "dhigh")
@@ -32,11 +33,14 @@ def main():
             _, runs[name] = decisions(time, waves["clksrc"], waves[name],
                                       supply.vdd, supply.ramp_end)
         differing = bit_differences(runs["dlow"], runs["dhigh"])
+        means = {name: weighted_mean(bits) for name, bits in runs.items()}
     except WaveformError as error:
         print(f"summer_start_post: {path}: {error}", file=sys.stderr)
         return 1
 
     print(f"decisions {SKIP} to {SKIP + COUNT - 1} after the ramp compared")
+    print(f"sinc2 means {means['dlow']:.5f} started low and {means['dhigh']:.5f} "
+          f"started high")
     print(f"differing_bits = {differing}")
     return 0
 

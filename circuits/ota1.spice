@@ -9,39 +9,42 @@
 * --------------------------------------------------------------------------
 * mirror reference, LVT so that the ibias pin stays above 0.7 V at ss_cold
 xmbias   ibias  ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=10   l=2  as=2.9   ad=2.9   ps=20.6  pd=20.6
-* tail, 8x the reference for 80 uA
-xmtail   tail   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=80   l=2  as=23.2  ad=23.2  ps=160.6 pd=160.6
+* tail, 12x the reference for 120 uA, sized by the 0.1% settling at ss_hot
+xmtail   tail   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=120  l=2  as=34.8  ad=34.8  ps=240.6 pd=240.6
 * feed of the load reference diode, 10 uA
 xmnfeed  nref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=10   l=2  as=2.9   ad=2.9   ps=20.6  pd=20.6
-* load reference, same density as the current sources (W/L x1/4)
+* load reference, same density as the current sources (W/L x1/6)
 xmnref   nref   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
-* feed of the trim reference, 1.25 uA for a 0.5 mV step
-xmtfeed  tref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.25 l=2  as=0.36  ad=0.36  ps=3.1   pd=3.1
+* feed of the trim reference, 1.65 uA for a 0.5 mV step at gm1 = 0.53 mS
+xmtfeed  tref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.65 l=2  as=0.48  ad=0.48  ps=3.9   pd=3.9
 * trim reference, sixteen 1 um units as a diode
 xmtref   tref   tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=16 mult=16 as=0.29 ad=0.29 ps=2.6 pd=2.6
 
 * --------------------------------------------------------------------------
 * Input pair
 * --------------------------------------------------------------------------
-* W/L 50 puts the pair near weak inversion; 800 um2 each holds the pair's
-* offset near 0.3 mV sigma. Bulk on the tail node to save headroom.
-xmin1    outn   inp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=200  l=4  as=58    ad=58    ps=400.6 pd=400.6
-xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=200  l=4  as=58    ad=58    ps=400.6 pd=400.6
+* W/L 60 puts the pair near weak inversion. L = 3 keeps the input
+* capacitance at 2.4 pF, so that the feedback factor stays near 0.63, and
+* 540 um2 each holds the pair's offset near 0.3 mV sigma. Bulk on the tail
+* node to save headroom.
+xmin1    outn   inp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.2  ad=52.2  ps=360.6 pd=360.6
+xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.2  ad=52.2  ps=360.6 pd=360.6
 
 * --------------------------------------------------------------------------
 * Loads
 * --------------------------------------------------------------------------
 * current sources carry most of the branch current, L=8 for low gds
-xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=24   l=8  as=6.96  ad=6.96  ps=48.6  pd=48.6
-xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=24   l=8  as=6.96  ad=6.96  ps=48.6  pd=48.6
-* Diodes at 0.08 uA set the common-mode conductance. Narrow and long keeps
+xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=36   l=8  as=10.44 ad=10.44 ps=72.6  pd=72.6
+xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=36   l=8  as=10.44 ad=10.44 ps=72.6  pd=72.6
+* Diodes at 0.1 uA set the common-mode conductance. Narrow and long keeps
 * them out of weak inversion, so that their conductance grows slowly with
 * the swing and the gain at x1 = 0.4 V stays within 3 dB of the gain at 0.
-xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
-xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
-* cross-coupled pair, alpha = 16/19 = 0.84 by length at equal width
-xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=19 as=0.122 ad=0.122 ps=1.7   pd=1.7
-xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=19 as=0.122 ad=0.122 ps=1.7   pd=1.7
+xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
+xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
+* cross-coupled pair, alpha = 0.42/0.5 = 0.84. Longer devices fall in
+* a model bin whose channel-length modulation turns negative at ss.
+xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
+xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
 
 * --------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback

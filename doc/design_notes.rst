@@ -97,3 +97,44 @@ With the CMFB flying capacitors at half the sense capacitors, each cycle
 removed only a third of the output common-mode error, and the first
 modulator runs at tt settled in 7.60 us against the 8 us limit. The flying
 capacitors are now equal to the sense capacitors in both OTAs.
+
+2.9 Diode loads in weak inversion
+---------------------------------
+
+The first loads ran the diode and cross-coupled devices at 0.2 uA with
+W = 0.6 um and L = 8 um, which puts them in weak inversion. Their currents
+grow exponentially with the output swing, so the output common mode fell by
+87 mV at x1 = 0.4 V with the CMFB node frozen. At ss_cold with a 0.45 V
+input, the common mode of ota2 dipped by 26 mV over a few cycles as x2
+swung, and the start-up figure of that run reached the end of the run. The
+diode and cross-coupled devices are now 0.5 um and 0.42 um wide at
+L = 16 um, near 0.1 uA. With the CMFB node frozen, the shift at 0.4 V is
+55 mV, and the incremental gain between x1 = 0.2 V and 0.4 V is within
+1 dB of the small-signal gain at tt. The sense capacitors of ota2 were also
+doubled to 0.5 pF, so that the loop holds the common mode within a cycle.
+
+2.10 Model bin with negative channel-length modulation
+------------------------------------------------------
+
+The cross-coupled devices were first set to L = 19 um to give alpha by
+length. At the ss corner the kit's bin for W = 0.42 um and L of 19 um or
+more has a negative Pclm, which BSIM4 refuses. signoff runs ngspice with
+model checks off, so the runs went on with an invalid output conductance.
+The cross-coupled devices are now L = 16 um and alpha is set by width
+(0.42 um against 0.5 um). Every MOSFET geometry in ``circuits/`` was then
+checked with model checks on at tt, ss and ff at -40, 27 and 125 C, and
+all of them pass.
+
+2.11 Bitstream depends on the summer's start state
+--------------------------------------------------
+
+``summer_start`` runs two macros whose summer top plates start at 0 V and
+at 1.8 V. The first decisions come during the supply ramp, before the ph2
+reset switches conduct well, so they differ between the two macros. The
+loop never forgets its state, and the two bitstreams stay different: 47 of
+the 128 counted decisions differ at tt, while the sinc2 means are 0.2221
+and 0.2216 against an ideal 0.2222. A control run with both macros started
+at 0 V gives identical bitstreams, so the difference comes from the start
+state and not from the simulator. The row is listed as a miss. The planned
+fix holds the comparator and the integrators in reset until the supply and
+bias are up, so that every start state leads to the same loop state.

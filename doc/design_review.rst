@@ -50,7 +50,9 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - The summer resets its top plates to VCM and each bottom plate to its
        own common mode in ph2.
      - ``summer_start``: two macros at tt whose summer top plates start at
-       0 V and at 1.8 V must give the same counted decisions. In place.
+       0 V and at 1.8 V must give the same counted decisions. In place, and
+       a listed miss: the decisions taken during the supply ramp differ and
+       the loop keeps the difference (design notes, 2.11).
    * - 4
      - An input common mode of 0.3 V suits neither PMOS flavour at every
        corner.

@@ -68,7 +68,7 @@ namespace eval bench {
     variable signs   [dict create]
 
     # clock cycles
-    variable start       12
+    variable start       40
     variable refresh     2
     variable hold        8
 
