@@ -33,9 +33,14 @@ xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.
 * --------------------------------------------------------------------------
 * Loads
 * --------------------------------------------------------------------------
-* current sources carry most of the branch current, L=8 for low gds
-xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=36   l=8  as=10.44 ad=10.44 ps=72.6  pd=72.6
-xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=36   l=8  as=10.44 ad=10.44 ps=72.6  pd=72.6
+* Current sources carry most of the branch current, L=8 for low gds. Three
+* quarters sit on the load reference and one quarter on the CMFB node, so
+* that the CMFB drives 1.2 pF of gate instead of 4.8 pF and settles within
+* the 8 us start-up at ss_cold.
+xmcsf1   outn   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=27   l=8  as=7.83  ad=7.83  ps=54.6  pd=54.6
+xmcsf2   outp   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=27   l=8  as=7.83  ad=7.83  ps=54.6  pd=54.6
+xmcsc1   outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=9    l=8  as=2.61  ad=2.61  ps=18.6  pd=18.6
+xmcsc2   outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=9    l=8  as=2.61  ad=2.61  ps=18.6  pd=18.6
 * Diodes at 0.1 uA set the common-mode conductance. Narrow and long keeps
 * them out of weak inversion, so that their conductance grows slowly with
 * the swing and the gain at x1 = 0.4 V stays within 3 dB of the gain at 0.
@@ -56,19 +61,21 @@ xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
-* ph1 charge to cmo and the load reference
-xsw1     flyap  ph1    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw2     flybp  ph1    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw3     flyan  ph1    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw4     flybn  ph1    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+* ph2 charge to cmo and the load reference
+xsw1     flyap  ph2    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw2     flybp  ph2    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw3     flyan  ph2    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw4     flybn  ph2    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
 
-* ph2 share with the sense capacitors, outputs through full gates
-xsw5n    flyap  ph2    outp  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw5p    flyap  ph2b   outp  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
-xsw6n    flyan  ph2    outn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw6p    flyan  ph2b   outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
-xsw7     flybp  ph2    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw8     flybn  ph2    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+* ph1 share with the sense capacitors, outputs through full gates. The
+* sharing is placed in ph1 so that its charge step settles while the first
+* integrator holds, never while it integrates.
+xsw5n    flyap  ph1    outp  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw5p    flyap  ph1b   outp  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
+xsw6n    flyan  ph1    outn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw6p    flyan  ph1b   outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
+xsw7     flybp  ph1    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw8     flybn  ph1    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
 
 * --------------------------------------------------------------------------
 * Offset trim

@@ -26,8 +26,11 @@ xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=24   l=2  as=6.9
 * --------------------------------------------------------------------------
 * Loads
 * --------------------------------------------------------------------------
-xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
-xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
+* three quarters on the load reference, one quarter on the CMFB node
+xmcsf1   outn   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=4.5  l=8  as=1.31  ad=1.31  ps=9.6   pd=9.6
+xmcsf2   outp   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=4.5  l=8  as=1.31  ad=1.31  ps=9.6   pd=9.6
+xmcsc1   outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=8  as=0.44  ad=0.44  ps=3.6   pd=3.6
+xmcsc2   outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=8  as=0.44  ad=0.44  ps=3.6   pd=3.6
 * diodes and cross-coupled pair as in ota1, alpha = 0.84
 xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
 xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
@@ -45,19 +48,21 @@ xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
-* ph1 charge to cmo and the load reference
-xsw1     flyap  ph1    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw2     flybp  ph1    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw3     flyan  ph1    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw4     flybn  ph1    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+* ph2 charge to cmo and the load reference
+xsw1     flyap  ph2    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw2     flybp  ph2    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw3     flyan  ph2    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw4     flybn  ph2    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
 
-* ph2 share with the sense capacitors
-xsw5n    flyap  ph2    outp  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw5p    flyap  ph2b   outp  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
-xsw6n    flyan  ph2    outn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw6p    flyan  ph2b   outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
-xsw7     flybp  ph2    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw8     flybn  ph2    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+* ph1 share with the sense capacitors. The
+* sharing is placed in ph1 so that its charge step settles while the second
+* integrator holds, never while it integrates.
+xsw5n    flyap  ph1    outp  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw5p    flyap  ph1b   outp  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
+xsw6n    flyan  ph1    outn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw6p    flyan  ph1b   outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
+xsw7     flybp  ph1    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw8     flybn  ph1    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
