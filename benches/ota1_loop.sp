@@ -102,7 +102,7 @@ vfoutn   foutn  0      dc 0 ac 0
 
 .control
 set num_threads=1
-save v(a1p) v(a1n) v(cmi) v(xota.ctrl) v(sp) v(sn) v(oap) v(oan) v(x1p) v(x1n) i(vbrkp) i(vbrkn)
+save v(a1p) v(a1n) v(cmi) v(cmo) v(xota.nref) v(xota.ctrl) v(sp) v(sn) v(oap) v(oan) v(x1p) v(x1n) i(vbrkp) i(vbrkn)
 
 * --------------------------------------------------------------------------
 * Settle with clocks, then hold ph1
@@ -128,7 +128,9 @@ let x1held = (outp - outn)*1000
 let cmheld = (outp + outn)/2
 let cminput = (v(a1p)[n] + v(a1n)[n])/2
 let cmiheld = v(cmi)[n]
-echo "held x1_mv $&x1held output_cm $&cmheld input_cm $&cminput cmi $&cmiheld ctrl $&ctrlheld"
+let cmoheld = v(cmo)[n]
+let nrefheld = v(xota.nref)[n]
+echo "held x1_mv $&x1held output_cm $&cmheld input_cm $&cminput cmi $&cmiheld cmo $&cmoheld nref $&nrefheld ctrl $&ctrlheld"
 alter vfree dc = 0
 alter ranc1 = 1e-3
 alter ranc2 = 1e-3

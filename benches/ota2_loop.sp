@@ -85,7 +85,7 @@ vfoutn   foutn  0      dc 0 ac 0
 
 .control
 set num_threads=1
-save v(a2p) v(a2n) v(xota.ctrl) v(sp) v(sn) v(oap) v(oan) v(x2p) v(x2n) i(vbrkp) i(vbrkn)
+save v(a2p) v(a2n) v(cmi) v(cmo) v(xota.nref) v(xota.ctrl) v(sp) v(sn) v(oap) v(oan) v(x2p) v(x2n) i(vbrkp) i(vbrkn)
 
 * --------------------------------------------------------------------------
 * Settle with clocks, then hold ph1
@@ -109,7 +109,11 @@ alter vfoutp dc = $&outp
 alter vfoutn dc = $&outn
 let x2held = (outp - outn)*1000
 let cmheld = (outp + outn)/2
-echo "held x2_mv $&x2held output_cm $&cmheld ctrl $&ctrlheld"
+let cminput = (v(a2p)[n] + v(a2n)[n])/2
+let cmiheld = v(cmi)[n]
+let cmoheld = v(cmo)[n]
+let nrefheld = v(xota.nref)[n]
+echo "held x2_mv $&x2held output_cm $&cmheld input_cm $&cminput cmi $&cmiheld cmo $&cmoheld nref $&nrefheld ctrl $&ctrlheld"
 alter vfree dc = 0
 alter ranc1 = 1e-3
 alter ranc2 = 1e-3

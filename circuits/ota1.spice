@@ -7,16 +7,18 @@
 * --------------------------------------------------------------------------
 * Bias from the 10 uA ibias sink
 * --------------------------------------------------------------------------
-* mirror reference, LVT so that the ibias pin stays above 0.7 V at ss_cold
-xmbias   ibias  ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=10   l=2  as=2.9   ad=2.9   ps=20.6  pd=20.6
+* mirror reference, LVT so that the ibias pin stays above 0.7 V at ss_cold.
+* L = 4 through the mirror, because the tail runs at 0.3 V and the
+* reference at its Vsg, and a shorter tail would lose 5 % of its current.
+xmbias   ibias  ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=20   l=4  as=5.8   ad=5.8   ps=40.6  pd=40.6
 * tail, 12x the reference for 120 uA, sized by the 0.1% settling at ss_hot
-xmtail   tail   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=120  l=2  as=34.8  ad=34.8  ps=240.6 pd=240.6
+xmtail   tail   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=240  l=4  as=69.6  ad=69.6  ps=480.6 pd=480.6
 * feed of the load reference diode, 10 uA
-xmnfeed  nref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=10   l=2  as=2.9   ad=2.9   ps=20.6  pd=20.6
-* load reference, same density as the current sources (W/L x1/6)
-xmnref   nref   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
+xmnfeed  nref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=20   l=4  as=5.8   ad=5.8   ps=40.6  pd=40.6
+* load reference, same length and density as the fixed current sources
+xmnref   nref   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=12   l=16 as=3.48  ad=3.48  ps=24.6  pd=24.6
 * feed of the trim reference, 1.65 uA for a 0.5 mV step at gm1 = 0.53 mS
-xmtfeed  tref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.65 l=2  as=0.48  ad=0.48  ps=3.9   pd=3.9
+xmtfeed  tref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3.3  l=4  as=0.96  ad=0.96  ps=7.2   pd=7.2
 * trim reference, sixteen 1 um units as a diode
 xmtref   tref   tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=16 mult=16 as=0.29 ad=0.29 ps=2.6 pd=2.6
 
@@ -33,14 +35,17 @@ xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.
 * --------------------------------------------------------------------------
 * Loads
 * --------------------------------------------------------------------------
-* Current sources carry most of the branch current, L=8 for low gds. Three
-* quarters sit on the load reference and one quarter on the CMFB node, so
-* that the CMFB drives 1.2 pF of gate instead of 4.8 pF and settles within
-* the 8 us start-up at ss_cold.
-xmcsf1   outn   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=27   l=8  as=7.83  ad=7.83  ps=54.6  pd=54.6
-xmcsf2   outp   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=27   l=8  as=7.83  ad=7.83  ps=54.6  pd=54.6
-xmcsc1   outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=9    l=8  as=2.61  ad=2.61  ps=18.6  pd=18.6
-xmcsc2   outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=9    l=8  as=2.61  ad=2.61  ps=18.6  pd=18.6
+* Current sources carry most of the branch current. Half sits on the load
+* reference at L=16 for low gds, and half on the CMFB node at L=8 so that
+* its gate stays small. The CMFB
+* drives 2.4 pF of gate instead of 4.8 pF and settles within the 8 us
+* start-up at ss_cold. A smaller share on the CMFB node would move the
+* output common mode too far from cmo, because the CMFB node then has to
+* stray further from nref to absorb the same current error.
+xmcsf1   outn   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=36   l=16 as=10.44 ad=10.44 ps=72.6  pd=72.6
+xmcsf2   outp   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=36   l=16 as=10.44 ad=10.44 ps=72.6  pd=72.6
+xmcsc1   outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=18   l=8  as=5.22  ad=5.22  ps=36.6  pd=36.6
+xmcsc2   outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=18   l=8  as=5.22  ad=5.22  ps=36.6  pd=36.6
 * Diodes at 0.1 uA set the common-mode conductance. Narrow and long keeps
 * them out of weak inversion, so that their conductance grows slowly with
 * the swing and the gain at x1 = 0.4 V stays within 3 dB of the gain at 0.

@@ -7,12 +7,12 @@
 * --------------------------------------------------------------------------
 * Bias from the 5 uA ibias sink
 * --------------------------------------------------------------------------
-* mirror reference, same density as in ota1
-xmbias   ibias  ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=5    l=2  as=1.45  ad=1.45  ps=10.6  pd=10.6
+* mirror reference, same density and length as in ota1
+xmbias   ibias  ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=10   l=4  as=2.9   ad=2.9   ps=20.6  pd=20.6
 * tail, 4x the reference for 20 uA
-xmtail   tail   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=20   l=2  as=5.8   ad=5.8   ps=40.6  pd=40.6
+xmtail   tail   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=40   l=4  as=11.6  ad=11.6  ps=80.6  pd=80.6
 * feed of the load reference diode, 5 uA
-xmnfeed  nref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=5    l=2  as=1.45  ad=1.45  ps=10.6  pd=10.6
+xmnfeed  nref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=10   l=4  as=2.9   ad=2.9   ps=20.6  pd=20.6
 * load reference, same density as the current sources
 xmnref   nref   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=8  as=0.87  ad=0.87  ps=6.6   pd=6.6
 
@@ -26,11 +26,10 @@ xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=24   l=2  as=6.9
 * --------------------------------------------------------------------------
 * Loads
 * --------------------------------------------------------------------------
-* three quarters on the load reference, one quarter on the CMFB node
-xmcsf1   outn   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=4.5  l=8  as=1.31  ad=1.31  ps=9.6   pd=9.6
-xmcsf2   outp   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=4.5  l=8  as=1.31  ad=1.31  ps=9.6   pd=9.6
-xmcsc1   outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=8  as=0.44  ad=0.44  ps=3.6   pd=3.6
-xmcsc2   outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=8  as=0.44  ad=0.44  ps=3.6   pd=3.6
+* All on the CMFB node. The gates are small next to the CMFB capacitors,
+* and the full gm keeps the common mode close to cmo as x2 swings.
+xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
+xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
 * diodes and cross-coupled pair as in ota1, alpha = 0.84
 xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
 xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
@@ -40,13 +39,13 @@ xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.1
 * --------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback
 * --------------------------------------------------------------------------
-* sense and flying capacitors equal, 0.5 pF as in ota1. The sense
-* capacitors must dwarf the gates on ctrl, because the common-mode shift
-* with the x2 swing is held down by the loop within each cycle.
-xccp     outp   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* Sense and flying capacitors equal, 1 pF. The sense capacitors must
+* dwarf the gates on ctrl, because the common-mode shift with the x2 swing
+* is held down by the loop within each cycle.
+xccp     outp   ctrl   sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ph2 charge to cmo and the load reference
 xsw1     flyap  ph2    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8

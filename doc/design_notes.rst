@@ -138,3 +138,71 @@ at 0 V gives identical bitstreams, so the difference comes from the start
 state and not from the simulator. The row is listed as a miss. The planned
 fix holds the comparator and the integrators in reset until the supply and
 bias are up, so that every start state leads to the same loop state.
+
+2.12 First integrator settling at ss_hot
+----------------------------------------
+
+The 0.1 % settling row is held at ss_hot (1.62 V, 125 C) against 200 ns.
+
+- Attempt 1, ota1 at 80 uA with a 200/4 input pair: 189 ns with the first
+  loads, then 219 ns once the loads left weak inversion (2.9), measured by
+  ``int1_step``.
+- Attempt 2, ota1 at 120 uA with a 180/3 input pair, which raises gm by
+  about 40 % and trims the input capacitance to 2.4 pF: 202 ns. The error
+  fell to 3 mV within 100 ns and then decayed with a 55 ns time constant,
+  while the output common mode drifted by 24 mV during the integrating
+  phase. The CMFB flying capacitors were shared with the sense capacitors
+  in ph2, so their charge step landed on the outputs while ota1 was
+  integrating, and the slow common-mode loop pulled the differential
+  output with it.
+- Attempt 3, the same OTA with the sharing moved to ph1, where the first
+  integrator holds: 106 ns. The row is met.
+
+2.13 DC gain of ota1 at ss_hot
+------------------------------
+
+At ss_hot the gain of ota1 is gds-limited. ``ota1_dc`` measured 39.5 dB
+(nominal, 32 codes) with the 120 uA design of 2.12 and the current sources
+all on the CMFB node, against 42.8 dB at tt and 41.8 dB at ss_cold. A
+scratch run of the core with an ideal CMFB gives 41.4 dB at the same
+corner and input common mode, and raising alpha from 0.84 to 0.9 added
+only 0.1 dB. The incremental gain between x1 = 0.2 V and 0.4 V at ss_hot
+is 34.7 dB. This is the first recorded attempt at the row at ss_hot; the
+figure of the present design is in the CI run and the row stays pending
+until it is met at every corner with mismatch.
+
+2.14 CMFB slowed by the current-source gates
+--------------------------------------------
+
+With all of the load current sources on the CMFB node, that node carried
+4.8 pF of gate at ss_cold against 1 pF of sense and 1 pF of flying
+capacitance, so each cycle removed only a sixth of the common-mode error.
+``ota1_dc`` at ss_cold read 34.4 dB at the first code and 42.1 dB only
+after eight codes of refresh, and the modulator at ss_cold started in
+30 us against 8 us. Three quarters of each current source now sit on the
+load reference and one quarter on the CMFB node, which cuts the gate on
+that node by four without changing the output conductance. The DC benches
+also run 40 cycles before the first code instead of 12.
+
+2.15 Output common mode off cmo at ss_cold
+------------------------------------------
+
+With three quarters of the ota1 current sources on the load reference,
+``ota1_loop`` at ss_cold held the output common mode of ota1 74 mV under
+cmo, and that of ota2, split the same way, 125 mV under. The switched
+CMFB keeps the output common mode above cmo by exactly the distance of the
+CMFB node from the load reference, so a current error between the tail
+and the reference feed shows up as a common-mode error, larger as the
+share on the CMFB node shrinks. At ss_cold the tail runs at 0.3 V and its
+reference at its own Vsg, and at L = 2 um the tail delivered several
+percent less than its ratio. The fixes are a half share on the CMFB node in
+ota1, the whole current source on it again in ota2, whose gates are small,
+L = 4 um through both tail mirrors, and the fixed half of the ota1 current
+sources and its reference at L = 16 um. ota1 then sat 9 mV under cmo at
+ss_cold. The longer fixed half changed the gain at ss_hot by only 0.02 dB
+(39.67 dB), so the gain there is set by the input pair. In the modulator at ss_cold with a 0.45 V input, the 125 mV
+offset of ota2 had left its CMFB near the end of its range, and x2 swings
+pulled its common mode down by up to 45 mV, which failed the start-up row.
+With the whole current source on the CMFB node the dip was still 25 mV,
+and the sense and flying capacitors of ota2 were raised to 1 pF to
+strengthen the common-mode loop within each cycle.
