@@ -25,7 +25,10 @@ $(VENV)/.done: requirements.txt
 # Modulator at the typical corner, three DC inputs
 # --------------------------------------------------------------------------
 run: venv
-	signoff sim $(CONFIG) modulator --corner tt
+	signoff sim $(CONFIG) modulator --corner tt --out build/run
+	@for log in build/run/spec/modulator/tt_vin_*/post.log; do \
+	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^mean' $$log)"; \
+	done
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

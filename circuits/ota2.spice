@@ -39,13 +39,12 @@ xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.1
 * --------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback
 * --------------------------------------------------------------------------
-* Sense and flying capacitors equal, 1 pF. The sense capacitors must
-* dwarf the gates on ctrl, because the common-mode shift with the x2 swing
-* is held down by the loop within each cycle.
-xccp     outp   ctrl   sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* Sense and flying capacitors equal, 0.5 pF. Larger ones raise the
+* common-mode crossover and cost phase margin at ff_cold.
+xccp     outp   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * ph2 charge to cmo and the load reference
 xsw1     flyap  ph2    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8

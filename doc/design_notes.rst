@@ -206,3 +206,27 @@ pulled its common mode down by up to 45 mV, which failed the start-up row.
 With the whole current source on the CMFB node the dip was still 25 mV,
 and the sense and flying capacitors of ota2 were raised to 1 pF to
 strengthen the common-mode loop within each cycle.
+
+2.16 Common-mode phase margin of ota2
+-------------------------------------
+
+Raising the sense and flying capacitors of ota2 to 1 pF (2.15) raised its
+common-mode loop gain, and ``ota2_loop`` then read 43.2 deg at ff_cold and
+45.5 deg at tt against 45 deg. Wider CMFB switches made it worse (41 deg),
+so the second pole is not the switch resistance. The capacitors are back at
+0.5 pF, which gives 54.6 deg at ff_cold, 54.8 deg at tt, 63.7 deg at
+ss_cold and 68.0 deg at ss_hot. The common-mode dip of ota2 with the x2
+swing at ss_cold stays open under the start-up row.
+
+2.17 Start-up at ss_cold
+------------------------
+
+At ss_cold both output common modes approach their final values by only 5
+to 10 % a cycle, much slower than the ratio of the CMFB capacitors
+suggests, and the start-up figure at ss_cold read 11 to 16 us against
+8 us in the full run with the 1 pF capacitors of 2.15, and 8.6 to 9.1 us
+with the design of 2.16 (``modulator`` at ss_cold, three inputs). At tt,
+ss_hot and ff_cold it was 5.1 to 6.6 us. The cause is not found yet. The CMFB switches that pass cmo,
+nref and the CMFB node are minimum NMOS at about 0.8 V of gate drive at
+ss_cold, and the CT common-mode loop of ota1 is weaker with half of its
+current sources on the reference. The row stays pending.
