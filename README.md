@@ -28,31 +28,39 @@ included by the testbenches.
 
 ## 2. Results
 
-The table below lists every row of the specification with its latest
-figure. Every figure comes from `signoff` on the schematic netlist with
-estimated wire loads. The run column names the bench, the corner and the
-input. Rows that are not yet met, or not yet built, are in
-`signoff/pending`, which CI prints.
+The table below lists every row of the specification with its worst
+figure over the corners and samples that the row names. All figures come
+from one run of `.ci/run` (which calls `make test`) on a clean clone, on the
+schematic netlists with estimated wire loads. The run column names the
+bench and the corners or samples behind the worst figure. Rows that are not
+yet met, or not yet built, are in `signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| DC error, typical | at most 2 % FS | 0.91 to 0.96 % FS | `modulator`, tt, vin -0.45, 0, +0.45 V |
-| Analog power | at most 0.75 mW | 0.319 mW | `modulator`, tt, vin 0 V |
-| Start-up | at most 8 us | 5.1 us | `modulator`, tt, all three inputs |
-| ota1 DC gain, least of 32 codes | at least 40 dB | 44.2 dB | `ota1_dc`, tt, no mismatch |
-| ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.005 mV | `ota1_dc`, tt, no mismatch |
-| ota1 phase margin, differential | at least 55 deg | 79.4 deg | `ota1_loop`, tt |
-| ota1 phase margin, common mode | at least 45 deg | 87.6 deg | `ota1_loop`, tt |
-| ota2 phase margin, differential | at least 55 deg | 87.6 deg | `ota2_loop`, tt |
-| ota2 phase margin, common mode | at least 45 deg | 83.3 deg | `ota2_loop`, tt |
-| First integrator settling | at most 200 ns | 189 ns | `int1_step`, ss_hot |
-| Offset after trim, -40 to 125 C | at most 2.5 mV | 0.30 mV | `trim`, tt, 2 mismatch samples |
-| Untrimmed offset over half-range, sigma | at most 0.25 | 0.053 | `trim`, tt, 2 mismatch samples |
+| DC error, typical | at most 2 % FS | 0.82 % FS | `modulator`, tt, vin +0.45 V (of -0.45, 0, +0.45 V) |
+| DC error, every corner | at most 2 % FS | 0.91 % FS | `modulator`, ss_hot, vin +0.45 V (4 corners x 3 inputs) |
+| Analog power | at most 0.75 mW | 0.401 mW | `modulator`, tt, vin 0 V |
+| Start-up | at most 8 us | 9.1 us, missed | `modulator`, ss_cold, vin 0 V (5.1 to 6.6 us at the other corners) |
+| ota1 DC gain, least of 32 codes | at least 40 dB | 39.2 dB, missed | `ota1_dc`, ss_hot sample 2 (43.5 dB greatest; 7 of 32 runs under 40 dB, all at ss_hot) |
+| ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.018 mV | `ota1_dc`, ss_cold sample 2 |
+| ota1 phase margin, differential | at least 55 deg | 82.6 deg | `ota1_loop`, ff_cold |
+| ota1 phase margin, common mode | at least 45 deg | 78.1 deg | `ota1_loop`, tt |
+| ota2 phase margin, differential | at least 55 deg | 90.7 deg | `ota2_loop`, ss_cold |
+| ota2 phase margin, common mode | at least 45 deg | 54.6 deg | `ota2_loop`, ff_cold |
+| First integrator settling to 0.1 % | at most 200 ns | 107 ns | `int1_step`, ss_hot |
+| Offset after trim, -40 to 125 C | at most 2.5 mV | 0.34 mV | `trim`, tt sample 5 (20 samples) |
+| Untrimmed offset over half-range, sigma | at most 0.25 | 0.063 | `trim`, tt, 20 samples |
+| Untrimmed offset, sigma (reported) | none | 0.42 mV | `trim`, tt, 20 samples |
+| Trim step at 27 C (reported) | none | 0.28 to 0.56 mV | `trim`, tt, 20 samples |
 | SNDR at -6 dBFS | at least 70 dB | not built | model |
+| Model against transistors | at most 1 % FS | not built | model |
+| Decimator rows | see the limits | not built | decimator |
 
-Only `tt` figures are listed for rows that CI also runs at the other
-corners. CI's own figures for every corner and sample are in
-`build/signoff/modulator/` after `make test`.
+The project's own row `summer_start_state` (identical counted decisions
+for summer top plates started at 0 V and at 1.8 V) read 41 differing
+decisions of 128 in the same run and is listed as a miss. The planted
+fault (D and DB exchanged at the DAC select) was caught by
+`dc_error_typical`.
 
 ## 3. Sign-off
 
@@ -104,16 +112,22 @@ delays come from the clock generator and comparator run alone at tt, ss
 ## 6. CI time
 
 The table below gives the CPU time of one run of each bench on this
-machine, and the number of runs that CI makes.
+machine, measured with `time` around `signoff sim` of that bench alone, and
+the number of runs that CI makes. The times of `ota1_dc` and `trim` were
+measured on the present circuits. The others were measured one revision
+earlier, before the last changes to the OTA current sources and CMFB
+capacitors, which do not change the number of devices by more than four. The whole of `.ci/run` took 25 minutes on
+8 cores (156 CPU minutes).
 
 | Bench | CPU time of one run | Runs in CI |
 |---|---|---|
-| `ota1_dc` | 29 s (tt) | 4 corners x 8 samples |
-| `int1_step` | about 4 min (ss_hot) | 1 |
-| `ota1_loop`, `ota2_loop` | about 1 min (tt) | 4 each |
-| `trim` | about 37 s per sample (tt) | 20 samples |
-| `modulator` | about 3.3 min (tt) | 4 corners x 3 inputs, and 3 more for the planted fault |
-| `summer_start` | two macros in one run | 1 |
+| `ota1_dc` | 26 s (tt), 22 s (ss_cold) | 4 corners x 8 samples |
+| `int1_step` | 3.3 min (ss_hot) | 1 |
+| `ota1_loop` | 1.4 min (tt) | 4 |
+| `ota2_loop` | 1.0 min (tt) | 4 |
+| `trim` | 1.1 min (tt, one sample) | 20 samples |
+| `modulator` | 3.3 min (tt) | 4 corners x 3 inputs, and 3 more for the planted fault |
+| `summer_start` | 11.4 min (tt, two macros) | 1 |
 
 ## 7. Contents
 
