@@ -173,7 +173,8 @@ alter @iinjn[acmag] = 0
 * --------------------------------------------------------------------------
 * The forward path is taken with the CMFB node forced and the sense path
 * with the outputs forced. Their product omits the feed-through of the
-* sense capacitors, which is under 5% of gm near the crossover.
+* sense capacitors from the CMFB node to the outputs, so this margin is an
+* estimate of the broken-loop figure.
 alter rfctrl = 1e-3
 alter @vfctrl[acmag] = 1
 ac dec 20 1k 10g

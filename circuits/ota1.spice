@@ -17,7 +17,7 @@ xmtail   tail   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=240  l=4  as
 xmnfeed  nref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt     w=20   l=4  as=5.8   ad=5.8   ps=40.6  pd=40.6
 * load reference, same length and density as the fixed current sources
 xmnref   nref   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=12   l=16 as=3.48  ad=3.48  ps=24.6  pd=24.6
-* feed of the trim reference, 1.65 uA for a 0.5 mV step at gm1 = 0.53 mS
+* feed of the trim reference, 1.65 uA, about 0.43 mV a step at tt
 xmtfeed  tref   ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3.3  l=4  as=0.96  ad=0.96  ps=7.2   pd=7.2
 * trim reference, sixteen 1 um units as a diode
 xmtref   tref   tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=16 mult=16 as=0.29 ad=0.29 ps=2.6 pd=2.6
@@ -27,8 +27,8 @@ xmtref   tref   tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=16 mult
 * --------------------------------------------------------------------------
 * W/L 60 puts the pair near weak inversion. L = 3 keeps the input
 * capacitance at 2.4 pF, so that the feedback factor stays near 0.63, and
-* 540 um2 each holds the pair's offset near 0.3 mV sigma. Bulk on the tail
-* node to save headroom.
+* 540 um2 each keeps the pair's own mismatch small. Bulk on the tail node
+* to save headroom.
 xmin1    outn   inp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.2  ad=52.2  ps=360.6 pd=360.6
 xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.2  ad=52.2  ps=360.6 pd=360.6
 
@@ -36,10 +36,9 @@ xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.
 * Loads
 * --------------------------------------------------------------------------
 * Current sources carry most of the branch current. Half sits on the load
-* reference at L=16 for low gds, and half on the CMFB node at L=8 so that
-* its gate stays small. The CMFB
-* drives 2.4 pF of gate instead of 4.8 pF and settles within the 8 us
-* start-up at ss_cold. A smaller share on the CMFB node would move the
+* reference at L=16 for low gds, and half on the CMFB node at L=8, so that
+* the CMFB drives 2.4 pF of gate instead of 4.8 pF and settles faster at
+* ss_cold. A smaller share on the CMFB node would move the
 * output common mode too far from cmo, because the CMFB node then has to
 * stray further from nref to absorb the same current error.
 xmcsf1   outn   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=36   l=16 as=10.44 ad=10.44 ps=72.6  pd=72.6
@@ -48,7 +47,8 @@ xmcsc1   outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=18   l=8  as=5.2
 xmcsc2   outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=18   l=8  as=5.22  ad=5.22  ps=36.6  pd=36.6
 * Diodes at 0.1 uA set the common-mode conductance. Narrow and long keeps
 * them out of weak inversion, so that their conductance grows slowly with
-* the swing and the gain at x1 = 0.4 V stays within 3 dB of the gain at 0.
+* the swing and the gain between x1 = 0.2 and 0.4 V stays within 1 dB of
+* the gain at 0 at tt.
 xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
 xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
 * cross-coupled pair, alpha = 0.42/0.5 = 0.84. Longer devices fall in
@@ -59,8 +59,7 @@ xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.1
 * --------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback
 * --------------------------------------------------------------------------
-* sense and flying capacitors equal, 0.5 pF, so that each cycle halves the
-* common-mode error and start-up stays within 8 us at the slow corners
+* sense and flying capacitors equal, 0.5 pF
 xccp     outp   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
