@@ -44,9 +44,9 @@ yet met, or not yet built, are in `signoff/pending`, which CI prints.
 | ota1 DC gain, least of 32 codes | at least 40 dB | 39.2 dB, missed | `ota1_dc`, ss_hot sample 2 (43.5 dB greatest; 7 of 32 runs under 40 dB, all at ss_hot) |
 | ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.018 mV | `ota1_dc`, ss_cold sample 2 |
 | ota1 phase margin, differential | at least 55 deg | 82.6 deg | `ota1_loop`, ff_cold |
-| ota1 phase margin, common mode | at least 45 deg | 78.1 deg | `ota1_loop`, tt |
+| ota1 phase margin, common mode | at least 45 deg | 78.1 deg, estimate | `ota1_loop`, tt |
 | ota2 phase margin, differential | at least 55 deg | 90.7 deg | `ota2_loop`, ss_cold |
-| ota2 phase margin, common mode | at least 45 deg | 54.6 deg | `ota2_loop`, ff_cold |
+| ota2 phase margin, common mode | at least 45 deg | 54.6 deg, estimate | `ota2_loop`, ff_cold |
 | First integrator settling to 0.1 % | at most 200 ns | 107 ns | `int1_step`, ss_hot |
 | Offset after trim, -40 to 125 C | at most 2.5 mV | 0.34 mV | `trim`, tt sample 5 (20 samples) |
 | Untrimmed offset over half-range, sigma | at most 0.25 | 0.063 | `trim`, tt, 20 samples |
@@ -55,6 +55,13 @@ yet met, or not yet built, are in `signoff/pending`, which CI prints.
 | SNDR at -6 dBFS | at least 70 dB | not built | model |
 | Model against transistors | at most 1 % FS | not built | model |
 | Decimator rows | see the limits | not built | decimator |
+
+The common-mode margins are the product of a forward path, taken with the
+CMFB node forced, and a sense path, taken with the outputs forced, because
+the CMFB loop closes inside the OTA. That product leaves out the
+feed-through of the sense capacitors, so those two figures are estimates.
+The differential margins come from voltage and current injection at a
+break between each OTA and its load.
 
 The project's own row `summer_start_state` (identical counted decisions
 for summer top plates started at 0 V and at 1.8 V) read 41 differing
