@@ -156,7 +156,8 @@ The 0.1 % settling row is held at ss_hot (1.62 V, 125 C) against 200 ns.
   integrating, and the slow common-mode loop pulled the differential
   output with it.
 - Attempt 3, the same OTA with the sharing moved to ph1, where the first
-  integrator holds: 106 ns. The row is met.
+  integrator holds: 106 ns. The row is met. The larger input pair of
+  2.13 later brought it to 130 ns.
 
 2.13 DC gain of ota1 at ss_hot
 ------------------------------
@@ -167,9 +168,16 @@ all on the CMFB node, against 42.8 dB at tt and 41.8 dB at ss_cold. A
 scratch run of the core with an ideal CMFB gives 41.4 dB at the same
 corner and input common mode, and raising alpha from 0.84 to 0.9 added
 only 0.1 dB. The incremental gain between x1 = 0.2 V and 0.4 V at ss_hot
-is 34.7 dB. This is the first recorded attempt at the row at ss_hot; the
-figure of the present design is in the CI run and the row stays pending
-until it is met at every corner with mismatch.
+is 34.7 dB.
+
+- Attempt 1, input pair 180/3: 39.2 dB at ss_hot in the least of 8
+  mismatch samples (CI run), 7 of the 32 runs under 40 dB.
+- Attempt 2, the fixed half of the current sources at L = 16 um (2.15):
+  39.67 dB at ss_hot without mismatch, 0.02 dB more than before.
+- Attempt 3, input pair 240/4 with the cmi replica at the same density:
+  40.09 dB at ss_hot in the least of 8 mismatch samples (``ota1_dc``,
+  ss_hot). The row is met, by 0.09 dB. The larger input capacitance
+  slows the first integrator to 130 ns at ss_hot, still within 200 ns.
 
 2.14 CMFB slowed by the current-source gates
 --------------------------------------------
