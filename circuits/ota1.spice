@@ -25,12 +25,12 @@ xmtref   tref   tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=16 mult
 * --------------------------------------------------------------------------
 * Input pair
 * --------------------------------------------------------------------------
-* W/L 60 puts the pair near weak inversion. L = 4 sets the output
-* conductance that limits the gain at ss_hot, at 3.4 pF of input
-* capacitance, and 960 um2 each keeps the pair's own mismatch small. Bulk
-* on the tail node to save headroom.
-xmin1    outn   inp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=240  l=4  as=69.6  ad=69.6  ps=480.6 pd=480.6
-xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=240  l=4  as=69.6  ad=69.6  ps=480.6 pd=480.6
+* W/L 60 puts the pair near weak inversion. L = 3 keeps the input
+* capacitance at 2.4 pF, so that the feedback factor stays near 0.63, and
+* 540 um2 each keeps the pair's own mismatch small. Bulk on the tail node
+* to save headroom.
+xmin1    outn   inp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.2  ad=52.2  ps=360.6 pd=360.6
+xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.2  ad=52.2  ps=360.6 pd=360.6
 
 * --------------------------------------------------------------------------
 * Loads

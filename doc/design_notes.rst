@@ -156,8 +156,7 @@ The 0.1 % settling row is held at ss_hot (1.62 V, 125 C) against 200 ns.
   integrating, and the slow common-mode loop pulled the differential
   output with it.
 - Attempt 3, the same OTA with the sharing moved to ph1, where the first
-  integrator holds: 106 ns. The row is met. The larger input pair of
-  2.13 later brought it to 130 ns.
+  integrator holds: 106 ns. The row is met.
 
 2.13 DC gain of ota1 at ss_hot
 ------------------------------
@@ -175,9 +174,13 @@ is 34.7 dB.
 - Attempt 2, the fixed half of the current sources at L = 16 um (2.15):
   39.67 dB at ss_hot without mismatch, 0.02 dB more than before.
 - Attempt 3, input pair 240/4 with the cmi replica at the same density:
-  40.09 dB at ss_hot in the least of 8 mismatch samples (``ota1_dc``,
-  ss_hot). The row is met, by 0.09 dB. The larger input capacitance
-  slows the first integrator to 130 ns at ss_hot, still within 200 ns.
+  40.09 dB at ss_hot in the least of 8 mismatch samples, and 130 ns of
+  settling there. In the CI run of that design, however, ``ota1_dc`` at
+  ss_cold sample 1 read a 16.5 mV gap and no gain at code 0 and then found
+  no sign change at code 1, so the run gave no figure. The cause was not
+  found in the time left, and the pair is back at 180/3.
+
+The row stays pending with the figure of attempt 1.
 
 2.14 CMFB slowed by the current-source gates
 --------------------------------------------
