@@ -177,8 +177,8 @@ is 34.7 dB.
   40.09 dB at ss_hot in the least of 8 mismatch samples, and 130 ns of
   settling there. In the CI run of that design, however, ``ota1_dc`` at
   ss_cold sample 1 read a 16.5 mV gap and no gain at code 0 and then found
-  no sign change at code 1, so the run gave no figure. The cause was not
-  found in the time left, and the pair is back at 180/3.
+  no sign change at code 1, so the run gave no figure. The cause is not
+  found yet, and the pair is back at 180/3.
 
 The row stays pending with the figure of attempt 1.
 
