@@ -4,6 +4,11 @@
 * ==========================================================================
 
 .param code = 16
+.param bit0 = {floor(code/1) - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit4 = {floor(code/16)}
 .param differential = {vin}
 
 * --------------------------------------------------------------------------
@@ -41,11 +46,13 @@ rinp     inpsrc inp    1k
 rinn     innsrc inn    1k
 
 * trim code, 1 kOhm per pin
-btrim0   tsrc0  0      v = v(supply)*{floor(code/1) - 2*floor(code/2)}
-btrim1   tsrc1  0      v = v(supply)*{floor(code/2) - 2*floor(code/4)}
-btrim2   tsrc2  0      v = v(supply)*{floor(code/4) - 2*floor(code/8)}
-btrim3   tsrc3  0      v = v(supply)*{floor(code/8) - 2*floor(code/16)}
-btrim4   tsrc4  0      v = v(supply)*{floor(code/16)}
+* The bits are taken as .params. Written as braces inside the B-source
+* expression, they came out as 12.8, 6.4, 3.2 and 1.6 V for code 10000.
+btrim0   tsrc0  0      v = v(supply)*bit0
+btrim1   tsrc1  0      v = v(supply)*bit1
+btrim2   tsrc2  0      v = v(supply)*bit2
+btrim3   tsrc3  0      v = v(supply)*bit3
+btrim4   tsrc4  0      v = v(supply)*bit4
 rtrim0   tsrc0  trim0  1k
 rtrim1   tsrc1  trim1  1k
 rtrim2   tsrc2  trim2  1k

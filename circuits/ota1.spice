@@ -117,19 +117,4 @@ xit3n    trimb3 trim3  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0
 xit4p    trimb4 trim4  vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.5 pd=2.5
 xit4n    trimb4 trim4  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.7 pd=1.7
 
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-cwoutp   outp   vss  25f
-cwoutn   outn   vss  25f
-cwtail   tail   vss  20f
-cwctrl   ctrl   vss  10f
-cwnref   nref   vss  5f
-cwtref   tref   vss  5f
-cwibias  ibias  vss  10f
-cwflyap  flyap  vss  3f
-cwflybp  flybp  vss  3f
-cwflyan  flyan  vss  3f
-cwflybn  flybn  vss  3f
-
 .ends ota1
