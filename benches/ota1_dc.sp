@@ -1,7 +1,12 @@
-* ota1_dc: first OTA DC gain and hysteresis over all 32 trim codes
+* ota1_dc: first OTA settled transfer curve over all 32 trim codes
 * ==========================================================================
-* ota1_dc.sp    ota1 gain and hysteresis by bisection
+* ota1_dc.sp    ota1 gain, hysteresis, fold and margins
 * ==========================================================================
+
+* Bias and clock generator schematics. A configuration that lists them as
+* cells replaces these copies with its own.
+.include circuits/bias.spice
+.include circuits/clockgen.spice
 
 * --------------------------------------------------------------------------
 * Supplies and bench sources
@@ -55,9 +60,30 @@ xdut     inp inn outp outn cmo ibias1 ph1 ph2 ph1b ph2b trim0 trim1 trim2 trim3 
 cloadp   outp   0     0.5p
 cloadn   outn   0     0.5p
 
+* --------------------------------------------------------------------------
+* Replicas for the margins
+* --------------------------------------------------------------------------
+* Each replica copies the terminal voltages of one ota1 device through
+* controlled sources and reports its Vdsat. Node names survive extraction
+* while device names inside ota1 do not, so @m probes into xdut cannot be
+* used. The sizes are those of xmtail and xmin1/2 in circuits/ota1.spice.
+etlsrc   tlsrc  0     vdd       0 1
+etlgate  tlgate 0     ibias1    0 1
+etldrn   tldrn  0     xdut.tail 0 1
+xreptail tldrn  tlgate tlsrc tlsrc sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
+
+eprsrc   prsrc  0     xdut.tail 0 1
+eprgate1 prg1   0     inp       0 1
+eprdrn1  prd1   0     outn      0 1
+eprgate2 prg2   0     inn       0 1
+eprdrn2  prd2   0     outp      0 1
+xrepin1  prd1   prg1  prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=180 l=3 as=52.2 ad=52.2 ps=360.6 pd=360.6
+xrepin2  prd2   prg2  prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=180 l=3 as=52.2 ad=52.2 ps=360.6 pd=360.6
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(cmi) v(high)
+save v(outp) v(outn) v(cmi) v(high) v(vdd) v(xdut.tail)
+save @m.xreptail.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrepin1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrepin2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * --------------------------------------------------------------------------
 * Schedule
@@ -65,49 +91,62 @@ save v(outp) v(outn) v(cmi) v(high)
 * Every boundary lies 100 ns into a clock period, while the clock is high,
 * so gating it never cuts a phase short. The largest time step, 200 ns, is
 * under half a period, so that no clock phase can be stepped over.
-let tclk      = 500n
-let t         = 100n
-let refresh   = 2
-let approach  = 1
-let settle    = 4
-let gainwait  = 6
-let steps     = 7
+*
+* Each hold ends on "stop when time ge". A stop on equality is missed
+* whenever ngspice lands a few ps short of the breakpoint and counts it as
+* reached, and the transient then runs on to its end, so that every later
+* step reads the same last point.
+let tclk       = 500n
+let t          = 100n
+let refresh    = 2
+let approach   = 1
+let settle     = 4
+let steps      = 7
 let stepsfirst = 12
-let wide      = 12m
-let narrow    = 0.3m
-let delta     = 0.25m
+let wide       = 12m
+let narrow     = 0.3m
+let halfstep   = 10u
+let span       = 0.45
+let hold       = 4
+let railhold   = 40
+let outstep    = 8m
+let outfar     = 30m
+let nearout    = 0.6
+let inmax      = 20m
+let inmin      = 10u
+let seglen     = 12
+let gridsize   = 2000
 
-let code      = 0
-let previous  = 0
-let before    = 0
-let gainmin   = 1e9
-let hystmax   = 0
-let triplist  = vector(32)
-let gainlist  = vector(32)
+let code       = 0
+let previous   = 0
+let before     = 0
+let triplist   = vector(32)
+let slopelist  = vector(32)
+let steeplist  = vector(32)
+let worst      = -1
+let folded     = 0
+
+echo "ota1_dc samples" > ota1_dc.txt
 
 let t = t + 40*tclk
-stop when time = $&t
+stop when time ge $&t
 tran 2n 50m 0 200n
 let vdd_value = v(high)[0]
 
+* --------------------------------------------------------------------------
+* Trip points and slopes, every code
+* --------------------------------------------------------------------------
 while code < 32
 
   * trim code
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16)
-  let level = bit0*vdd_value
-  alter vtrim0 dc = $&level
-  let level = bit1*vdd_value
-  alter vtrim1 dc = $&level
-  let level = bit2*vdd_value
-  alter vtrim2 dc = $&level
-  let level = bit3*vdd_value
-  alter vtrim3 dc = $&level
-  let level = bit4*vdd_value
-  alter vtrim4 dc = $&level
+  let k = 0
+  let rest = code
+  while k < 5
+    let level = (rest - 2*floor(rest/2))*vdd_value
+    alter vtrim$&k dc = $&level
+    let rest = floor(rest/2)
+    let k = k + 1
+  end
 
   * estimate from the last two codes
   let estimate = previous + (previous - before)
@@ -127,11 +166,11 @@ while code < 32
   alter vrun dc = 1
   let t = t + refresh*tclk
   delete all
-  stop when time = $&t
+  stop when time ge $&t
   resume
   alter vrun dc = 0
 
-  * bracket check, widened until the output changes sign across it
+  * bracket, widened until the output changes sign across it
   let lower = estimate - width
   let upper = estimate + width
   let bracketed = 0
@@ -140,14 +179,14 @@ while code < 32
     alter vdiff dc = $&lower
     let t = t + settle*tclk
     delete all
-    stop when time = $&t
+    stop when time ge $&t
     resume
     let n = length(time) - 1
     let outlower = v(outp)[n] - v(outn)[n]
     alter vdiff dc = $&upper
     let t = t + settle*tclk
     delete all
-    stop when time = $&t
+    stop when time ge $&t
     resume
     let n = length(time) - 1
     let outupper = v(outp)[n] - v(outn)[n]
@@ -166,26 +205,26 @@ while code < 32
       let tries = tries + 1
     end
     if tries > 6
-      echo "no sign change found around the estimate at code $&code"
+      echo "ota1_dc: no sign change from $&lower to $&upper V at code $&code"
       quit 1
     end
   end
   let bottom = lower
   let top = upper
 
-  * rising sweep
+  * rising bisection
   let k = 0
   while k < count
     let middle = (lower + upper)/2
     alter vdiff dc = $&lower
     let t = t + approach*tclk
     delete all
-    stop when time = $&t
+    stop when time ge $&t
     resume
     alter vdiff dc = $&middle
     let t = t + settle*tclk
     delete all
-    stop when time = $&t
+    stop when time ge $&t
     resume
     let n = length(time) - 1
     let out = v(outp)[n] - v(outn)[n]
@@ -198,7 +237,7 @@ while code < 32
   end
   let rising = (lower + upper)/2
 
-  * falling sweep
+  * falling bisection
   let lower = bottom
   let upper = top
   let k = 0
@@ -207,12 +246,12 @@ while code < 32
     alter vdiff dc = $&upper
     let t = t + approach*tclk
     delete all
-    stop when time = $&t
+    stop when time ge $&t
     resume
     alter vdiff dc = $&middle
     let t = t + settle*tclk
     delete all
-    stop when time = $&t
+    stop when time ge $&t
     resume
     let n = length(time) - 1
     let out = v(outp)[n] - v(outn)[n]
@@ -225,66 +264,104 @@ while code < 32
   end
   let falling = (lower + upper)/2
 
-  * gain from two settled points about the trip
+  * Slope points at the trip plus and minus halfstep, reached once from
+  * below and once from above. Each approach starts outside the gap found
+  * above, so that a folded curve shows its two branches.
   let trip = (rising + falling)/2
-  let point = trip - delta
-  alter vdiff dc = $&point
-  let t = t + gainwait*tclk
-  delete all
-  stop when time = $&t
-  resume
-  let n = length(time) - 1
-  let outlow = v(outp)[n] - v(outn)[n]
-  let point = trip + delta
-  alter vdiff dc = $&point
-  let t = t + gainwait*tclk
-  delete all
-  stop when time = $&t
-  resume
-  let n = length(time) - 1
-  let outhigh = v(outp)[n] - v(outn)[n]
-  let gain = (outhigh - outlow)/(2*delta)
-  let gaindb = 20*log10(abs(gain))
-  if gain < 0
-    let gaindb = 0
+  let gap = abs(rising - falling)
+  let reach = 3*halfstep + gap
+  let below = trip - halfstep
+  let above = trip + halfstep
+  let points = vector(6)
+  let points[0] = trip - reach
+  let points[1] = below
+  let points[2] = above
+  let points[3] = trip + reach
+  let points[4] = above
+  let points[5] = below
+  let outs = vector(6)
+  let k = 0
+  while k < 6
+    let point = points[k]
+    alter vdiff dc = $&point
+    let t = t + settle*tclk
+    delete all
+    stop when time ge $&t
+    resume
+    let n = length(time) - 1
+    let outs[k] = v(outp)[n] - v(outn)[n]
+    let k = k + 1
+  end
+  let outa = outs[1]
+  let outb = outs[2]
+  let outc = outs[4]
+  let outd = outs[5]
+  echo "code $&code $&rising $&falling $&below $&outa $&above $&outb $&above $&outc $&below $&outd" >> ota1_dc.txt
+
+  * Rising and falling slopes set the gain. The crossed slope compares
+  * the point above the trip reached from below with the point below it
+  * reached from above, and turns negative where the curve folds.
+  let rise = (outb - outa)/(above - below)
+  let fall = (outc - outd)/(above - below)
+  let cross = (outb - outd)/(above - below)
+  let least = rise
+  if fall < least
+    let least = fall
+  end
+  let steepest = rise
+  if fall > steepest
+    let steepest = fall
+  end
+  let slopelist[code] = least
+  let steeplist[code] = steepest
+  if cross < 0
+    if folded = 0
+      let worst = code
+    end
+    let folded = 1
+  end
+  if folded = 0
+    if worst < 0
+      let worst = code
+    end
+    if least > slopelist[worst]
+      let worst = code
+    end
   end
 
-  let gap = abs(rising - falling)
-  if gaindb < gainmin
-    let gainmin = gaindb
-  end
-  if gap > hystmax
-    let hystmax = gap
+  if time[n] > t + tclk
+    echo "ota1_dc: the transient passed a stop at $&t s, code $&code"
+    quit 1
   end
 
   let tripmv = trip*1000
   let gapuv = gap*1e6
-  echo "code $&code trip_mv $&tripmv gap_uv $&gapuv gain_db $&gaindb"
+  echo "code $&code trip_mv $&tripmv gap_uv $&gapuv slopes $&rise $&fall $&cross"
   let triplist[code] = trip
-  let gainlist[code] = gaindb
   let before = previous
   let previous = trip
   let code = code + 1
 end
 
 * --------------------------------------------------------------------------
-* Large-signal curve at code 10000
+* Large-signal curve and margins at code 10000
 * --------------------------------------------------------------------------
 * Inputs that give x1 of -0.4, -0.2, 0.2 and 0.4 V, for the model's first
-* integrator and for the load saturation at the x1 peak.
-let level = 0
-alter vtrim0 dc = $&level
-alter vtrim1 dc = $&level
-alter vtrim2 dc = $&level
-alter vtrim3 dc = $&level
-let level = vdd_value
-alter vtrim4 dc = $&level
+* integrator. At the x1 peak the tail and pair replicas give the margins.
+let k = 0
+let rest = 16
+while k < 5
+  let level = (rest - 2*floor(rest/2))*vdd_value
+  alter vtrim$&k dc = $&level
+  let rest = floor(rest/2)
+  let k = k + 1
+end
 let centre = triplist[16]
 alter vdiff dc = $&centre
 alter vrun dc = 1
 let t = t + refresh*tclk
 delete all
-stop when time = $&t
+stop when time ge $&t
 resume
 alter vrun dc = 0
 let targets = vector(4)
@@ -304,7 +381,7 @@ while j < 4
     alter vdiff dc = $&middle
     let t = t + settle*tclk
     delete all
-    stop when time = $&t
+    stop when time ge $&t
     resume
     let n = length(time) - 1
     let out = v(outp)[n] - v(outn)[n]
@@ -318,21 +395,176 @@ while j < 4
   let curve[j] = (lower + upper)/2
   let inputmv = (curve[j] - centre)*1000
   echo "curve x1_v $&target input_mv $&inputmv"
+
+  if abs(target) > 0.3
+    let point = curve[j]
+    alter vdiff dc = $&point
+    let t = t + settle*tclk
+    delete all
+    stop when time ge $&t
+    resume
+    let n = length(time) - 1
+    let x1 = v(outp)[n] - v(outn)[n]
+    let tailsd = v(vdd)[n] - v(xdut.tail)[n]
+    let sd1 = v(xdut.tail)[n] - v(outn)[n]
+    let sd2 = v(xdut.tail)[n] - v(outp)[n]
+    let sat = @m.xreptail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let tailsat = abs(sat[n])
+    let sat = @m.xrepin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let sat1 = abs(sat[n])
+    let sat = @m.xrepin2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let sat2 = abs(sat[n])
+    echo "peak $&x1 $&tailsd $&tailsat $&sd1 $&sat1 $&sd2 $&sat2" >> ota1_dc.txt
+  end
   let j = j + 1
 end
 let edgelow = 20*log10(0.2/abs(curve[1] - curve[0]))
 let edgehigh = 20*log10(0.2/abs(curve[3] - curve[2]))
 echo "incremental gain from 0.2 to 0.4 V in dB $&edgelow and $&edgehigh"
-
-* --------------------------------------------------------------------------
-* Figures
-* --------------------------------------------------------------------------
-let hystmv = hystmax*1000
 let offsetmv = (triplist[15] + triplist[16])/2*1000
 let stepmv = (triplist[16] - triplist[15])*1000
 echo "offset_mid_mv $&offsetmv step_mv $&stepmv"
-echo "gain_db = $&gainmin"
-echo "hysteresis_mv = $&hystmv"
+
+* --------------------------------------------------------------------------
+* Sweep of ±0.45 V both ways at the code of highest alpha
+* --------------------------------------------------------------------------
+* The code of highest alpha is taken as the code of greatest slope, or the
+* first code whose crossed slope is negative. The input rises in segments
+* of seglen steps, each sized from the last slopes so that the output moves
+* by about outstep near the trip, and each segment is then retraced
+* downwards over the same inputs before the input returns to its top.
+* While the clocks are held the CMFB node leaks, and at 125 C the output
+* common mode drifts by tens of mV per ms. Retracing segment by segment
+* keeps the two readings of each input a few tens of us apart, so that the
+* drift cannot pass for two branches. A fold is still caught, because the
+* segment that holds its upper turning point is retraced on the other
+* branch.
+let k = 0
+let rest = worst
+while k < 5
+  let level = (rest - 2*floor(rest/2))*vdd_value
+  alter vtrim$&k dc = $&level
+  let rest = floor(rest/2)
+  let k = k + 1
+end
+let centre = triplist[worst]
+let steep = steeplist[worst]
+if steep < 1
+  let steep = 1
+end
+let band = nearout/steep
+echo "sweep code $&worst, slope $&steep" >> ota1_dc.txt
+echo "sweep at code $&worst, the code of highest alpha"
+alter vdiff dc = $&centre
+alter vrun dc = 1
+let t = t + refresh*tclk
+delete all
+stop when time ge $&t
+resume
+alter vrun dc = 0
+
+let grid = vector(gridsize)
+let input = 0 - span
+alter vdiff dc = $&input
+let t = t + railhold*tclk
+delete all
+stop when time ge $&t
+resume
+let n = length(time) - 1
+let out = v(outp)[n] - v(outn)[n]
+echo "sweep up $&input $&out" >> ota1_dc.txt
+let grid[0] = input
+let count = 1
+let slope = 0
+let lastslope = 0
+while input < span - 1n
+
+  * rising steps
+  let start = count - 1
+  let j = 0
+  while j < seglen
+    let estimate = slope
+    if lastslope > 0
+      if slope > lastslope
+        let estimate = slope*slope/lastslope
+      end
+    end
+    if abs(input - centre) < band
+      if estimate < steep
+        let estimate = steep
+      end
+    end
+    let target = outstep
+    if abs(out) > nearout
+      let target = outfar
+    end
+    let size = inmax
+    if estimate > target/inmax
+      let size = target/estimate
+    end
+    if input < centre - band
+      if input + size > centre - band
+        let size = centre - band - input
+      end
+    end
+    if size < inmin
+      let size = inmin
+    end
+    if input + size > span - inmin
+      let size = span - input
+    end
+    let last = out
+    let input = input + size
+    alter vdiff dc = $&input
+    let t = t + hold*tclk
+    delete all
+    stop when time ge $&t
+    resume
+    let n = length(time) - 1
+    let out = v(outp)[n] - v(outn)[n]
+    echo "sweep up $&input $&out" >> ota1_dc.txt
+    let lastslope = slope
+    let slope = abs(out - last)/size
+    let grid[count] = input
+    let count = count + 1
+    if count > gridsize - 1
+      echo "ota1_dc: the rising sweep took over $&gridsize steps"
+      quit 1
+    end
+    let j = j + 1
+    if input > span - 1n
+      let j = seglen
+    end
+  end
+
+  * falling steps over the same inputs
+  let k = count - 2
+  while k > start - 1
+    let point = grid[k]
+    alter vdiff dc = $&point
+    let t = t + hold*tclk
+    delete all
+    stop when time ge $&t
+    resume
+    let n = length(time) - 1
+    let back = v(outp)[n] - v(outn)[n]
+    echo "sweep down $&point $&back" >> ota1_dc.txt
+    let k = k - 1
+  end
+
+  * return to the top of the segment
+  alter vdiff dc = $&input
+  let t = t + hold*tclk
+  delete all
+  stop when time ge $&t
+  resume
+end
+let n = length(time) - 1
+if time[n] > t + tclk
+  echo "ota1_dc: the transient passed a stop at $&t s in the sweep"
+  quit 1
+end
+echo "sweep of $&count inputs"
 .endc
 
 .end
