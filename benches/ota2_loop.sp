@@ -75,13 +75,10 @@ lanc5    sn tie5   1e6
 ranc5    tie5   anc5   1e12
 vanc5    anc5   0      dc 0.9
 
-* common-mode forcing, open until the common-mode runs
-rfctrl   xota.ctrl fctrl 1e12
-vfctrl   fctrl  0      dc 0 ac 0
-rfoutp   oap    foutp  1e12
-vfoutp   foutp  0      dc 0 ac 0
-rfoutn   oan    foutn  1e12
-vfoutn   foutn  0      dc 0 ac 0
+* common-mode injection at the outputs and at the CMFB node
+icmoutp  0      oap    dc 0 ac 0
+icmoutn  0      oan    dc 0 ac 0
+icmctrl  0      xota.ctrl dc 0 ac 0
 
 .control
 set num_threads=1
@@ -98,15 +95,12 @@ let level = v(a2n)[n]
 alter vanc2 dc = $&level
 let ctrlheld = v(xota.ctrl)[n]
 alter vanc3 dc = $&ctrlheld
-alter vfctrl dc = $&ctrlheld
 let level = v(sp)[n]
 alter vanc4 dc = $&level
 let level = v(sn)[n]
 alter vanc5 dc = $&level
 let outp = v(oap)[n]
 let outn = v(oan)[n]
-alter vfoutp dc = $&outp
-alter vfoutn dc = $&outn
 let x2held = (outp - outn)*1000
 let cmheld = (outp + outn)/2
 let cminput = (v(a2p)[n] + v(a2n)[n])/2
@@ -152,34 +146,30 @@ alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 
 * --------------------------------------------------------------------------
-* Common-mode loop gain, forward and sense paths
+* Common-mode loop gain, closed-loop injections
 * --------------------------------------------------------------------------
-* The forward path is taken with the CMFB node forced and the sense path
-* with the outputs forced. Their product omits the feed-through of the
-* sense capacitors from the CMFB node to the outputs, so this margin is an
-* estimate of the broken-loop figure.
-alter rfctrl = 1e-3
-alter @vfctrl[acmag] = 1
+* The CMFB loop closes inside the OTA, from its own output nodes through
+* the sense capacitors to the CMFB node and back through the load current
+* sources, so a break between the OTA and its network does not cut it.
+* Currents go in with the loop closed, in common mode at both outputs and
+* then at the CMFB node, and cm_loop_post.py takes the return ratio from
+* the difference between the two transfer impedances. The sense
+* capacitors' feed-through is inside every one of them.
+alter @icmoutp[acmag] = 0.5
+alter @icmoutn[acmag] = 0.5
 ac dec 20 1k 10g
-let forward = (v(oap) + v(oan))/2
-set acforward = $curplot
-alter rfctrl = 1e12
-alter @vfctrl[acmag] = 0
-alter rfoutp = 1e-3
-alter rfoutn = 1e-3
-alter @vfoutp[acmag] = 1
-alter @vfoutn[acmag] = 1
+let zoo = (v(oap) + v(oan))/2
+let zco = v(xota.ctrl)
+set acout = $curplot
+alter @icmoutp[acmag] = 0
+alter @icmoutn[acmag] = 0
+alter @icmctrl[acmag] = 1
 ac dec 20 1k 10g
-let fw = {$acforward}.forward
-let loopcm = -fw*v(xota.ctrl)
-let magcm = abs(loopcm)
-let phasecm = 180/pi*cph(loopcm)
-meas ac unitycm when magcm=1 fall=1
-meas ac crosscm find phasecm at=unitycm
-let dcgaincm = 20*log10(magcm[0])
-echo "cm loop gain at 1 kHz in dB $&dcgaincm, unity at $&unitycm Hz"
-let pmcm = 180 + crosscm
-echo "pm_cm_deg = $&pmcm"
+let zoc = (v(oap) + v(oan))/2
+let zcc = v(xota.ctrl)
+let zoo = {$acout}.zoo
+let zco = {$acout}.zco
+wrdata cm_loop.txt zoo zco zoc zcc
 .endc
 
 .end
