@@ -314,7 +314,11 @@ while code < 32
   end
   let slopelist[code] = least
   let steeplist[code] = steepest
-  if cross < 0
+  let lowest = least
+  if cross < lowest
+    let lowest = cross
+  end
+  if lowest le 0
     if folded = 0
       let worst = code
     end
@@ -429,7 +433,7 @@ echo "offset_mid_mv $&offsetmv step_mv $&stepmv"
 * Sweep of ±0.45 V both ways at the code of highest alpha
 * --------------------------------------------------------------------------
 * The code of highest alpha is taken as the code of greatest slope, or the
-* first code whose crossed slope is negative. The input rises in segments
+* first code with a slope of zero or below. The input rises in segments
 * of seglen steps, each sized from the last slopes so that the output moves
 * by about outstep near the trip, and each segment is then retraced
 * downwards over the same inputs before the input returns to its top.
