@@ -177,8 +177,8 @@ is 34.7 dB.
   40.09 dB at ss_hot in the least of 8 mismatch samples, and 130 ns of
   settling there. In the CI run of that design, however, ``ota1_dc`` at
   ss_cold sample 1 read a 16.5 mV gap and no gain at code 0 and then found
-  no sign change at code 1, so the run gave no figure. The cause is not
-  found yet, and the pair is back at 180/3.
+  no sign change at code 1, so the run gave no figure, and the pair went
+  back to 180/3. The fault was in the bench (2.18), not in the pair.
 
 The row stays pending with the figure of attempt 1.
 
@@ -241,3 +241,97 @@ ss_hot and ff_cold it was 5.1 to 6.6 us. The cause is not found yet. The CMFB sw
 nref and the CMFB node are minimum NMOS at about 0.8 V of gate drive at
 ss_cold, and the CT common-mode loop of ota1 is weaker with half of its
 current sources on the reference. The row stays pending.
+
+2.18 Missed stop in the DC benches
+----------------------------------
+
+The run of 2.13 was repeated at its commit with signoff's start-up file.
+During the rising bisection of code 0, a time point landed 7.2 ps short of
+the stop at 35.6 us and the next one 200 ns later, so ngspice had taken
+the breakpoint as reached. ``stop when time = t`` asks for a time within
+3 ulps of t, so the stop was never met. The transient ran on to its 50 ms
+end, and every later step read the same last point. That gave the gap of
+16.5 mV, a zero slope and finally no sign change. The pair only changed the
+step history that led there, and any sample or corner could meet it. With
+the present circuits and the 240/4 pair, ss_cold samples 1 and 2 give
+43.2 and 43.1 dB. Every hold of ``ota1_dc`` now ends on ``stop when time
+ge t``, which stops at the first point at or after t, and the bench quits
+with a message if a hold overruns its stop by a clock period.
+
+2.19 Folds that the hysteresis row cannot see
+---------------------------------------------
+
+``ota1_dc`` now takes each code's slopes from settled points 10 uV either
+side of the trip, reached once from below and once from above, and a
+crossed slope from the point above the trip reached from below against the
+point below it reached from above. The gain is the lesser of the rising and
+falling slopes. A slope of zero or below, most often the crossed one,
+marks a fold and sets the gain to 0 dB. At the code of greatest slope the input is swept over ±0.45 V both
+ways.
+
+Two scratch copies with wider cross-coupled devices were run at tt. With
+2 um against the 0.5 um diodes, the largest gap was 0.035 mV, within the
+hysteresis row, while code 0 gave a crossed slope of -206 and the sweep a
+difference of 29 mV. With 3 um the gap was 3 mV and the sweep difference
+1.31 V. Both set the gain to 0 dB.
+
+A first sweep that rose over the whole range and then fell gave 16 to
+18 mV between the two readings of one input at ss_hot, code 0. With the
+clocks held, the CMFB node leaks and the output common mode drifts by about
+26 mV per ms there, and a refresh of 2 cycles every 8 steps did not help,
+because the common mode settles over many cycles. The sweep now rises over
+12 steps, retraces them downwards and returns, so the two readings of one
+input are a few tens of us apart. Its difference is then 0.4 to 2.0 mV
+over 8 samples at each corner. The first point at -0.45 V is held
+for 20 us, since 5 us left 7.5 mV of unsettled output at ss_cold.
+
+2.20 Common-mode loop gain by closed-loop injection
+---------------------------------------------------
+
+The CMFB loop of each OTA closes inside the cell, from its output nodes
+through the sense capacitors to the CMFB node and back through the load
+current sources. Common-mode injection at the break between the OTA and its
+integrator does not cut that loop. Run that way on ``ota2_loop`` at tt, it
+gave a return ratio of about 0.03 at every frequency. The benches now
+inject current with the loop closed, in common mode at both outputs and
+then at the CMFB node, and take the return ratio from the difference
+between the two transfer impedances, since the current sources are the
+only non-reciprocal path between those nodes. On scratch copies with a
+voltage and a current injection at the gates of the CMFB current sources,
+the two methods agreed within 0.5 deg (ota1 at tt, ota2 at tt and
+ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``ota1_loop``, pm_cm_deg
+     - 90.9
+     - 89.6
+     - 94.1
+     - 93.0
+   * - ``ota2_loop``, pm_cm_deg
+     - 84.7
+     - 84.7
+     - 86.8
+     - 85.3
+
+The forward-times-sense estimate read 54.6 deg for ota2 at ff_cold, about
+30 deg low. The choice of 0.5 pF for the ota2 CMFB capacitors in 2.16
+rested on that estimate.
+
+2.21 CPU time of ``ota1_dc`` at ff_cold
+---------------------------------------
+
+One ``ota1_dc`` run takes 32 s of CPU at tt and 34 s at ss_cold, but
+5.4 min at ff_cold, as did the bench before these changes (4.8 min). The
+clock generator alone at ff_cold takes about 270 time points and 28 Newton
+iterations a point for each running clock cycle, against 16 and 12 at tt,
+and the bench runs 108 cycles. The held periods cost little. Neither
+another integration method nor a shunt resistance changed it. The cause
+inside the clock generator is not found yet.
+

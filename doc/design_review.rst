@@ -8,7 +8,8 @@ Design review of the modulator plan
 The plan of the modulator was reviewed before design work began, by
 reviewers who had no part in it and worked concrete cases through it by hand.
 A second reading of the plan against the specification added two more
-cases (R1 and R2 below). Every finding changed the plan or the design. No
+cases (R1 and R2 below), and the review of the first cut added the rows
+numbered from 11. Every finding changed the plan or the design. No
 limit of the specification was eased for any of them.
 
 2. Findings
@@ -60,9 +61,9 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - LVT input pair with its bulk on the tail. ``cmi`` is VDD less 0.3 V
        less the gate-source voltage of an input-pair replica, and ``cmo`` is
        a load-diode replica, both in ``bias``.
-     - ``ota1_dc`` and ``int1_step`` at ss_cold, ss_hot and ff at 1.62 V
-       and 125 C printing the tail and pair margins. The margins are not yet
-       printed. Planned.
+     - ``ota1_dc`` prints the tail and pair margins at the x1 peak at each
+       of its corners, from replicas at the same terminal voltages. In
+       place. ``int1_step`` and the ff, 1.62 V, 125 C crossing are planned.
    * - 5
      - The output common mode falls with the square of the swing, so a
        start-up figure on the raw common mode never settles at ss_cold.
@@ -88,7 +89,8 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - Clocks held after the CMFB settles, trip points by bisection from
        below and from above, all 32 codes.
      - The CPU time of ``ota1_dc`` is measured and kept in the README. In
-       place.
+       place. Under one minute at tt and ss_cold, 5.4 minutes at ff_cold
+       (design notes, 2.21).
    * - 8
      - The noise budget left out the OTA white noise sampled over the
        closed-loop bandwidth.
@@ -130,3 +132,25 @@ runs in CI today and *planned* when it comes with the part that it guards.
        README.
      - ``modulator`` samples D 1 ns before each rising CLK edge. In place.
        The decimator's input delay comes with the decimator.
+   * - 11
+     - The cross-coupled pair adds only 0.8 to 1.4 dB of gain.
+     - serious
+     - The pair carries enough current for alpha to matter.
+     - ``make alpha`` prints the gain with and without the pair at tt and
+       ss_hot. Run outside CI.
+   * - 13
+     - The common-mode margins were a forward path times a sense path and
+       left out the sense capacitors' feed-through.
+     - serious
+     - Current injected with the loop closed at the outputs and at the CMFB
+       node (design notes, 2.20).
+     - ``ota1_loop`` and ``ota2_loop`` at every corner. In place.
+   * - 17
+     - Near alpha = 1 a hysteresis under 0.1 mV does not prove alpha below
+       one, and the curve can fold at the x1 peak.
+     - serious
+     - Slopes from 10 uV steps reached from both sides, and a sweep of
+       ±0.45 V both ways that must give one output for each input.
+     - ``ota1_dc`` at every corner and sample, rows ``ota1_gain`` and
+       ``ota1_single_valued``. In place. The load overdrive rule is
+       planned.

@@ -43,10 +43,11 @@ yet met, or not yet built, are in `signoff/pending`, which CI prints.
 | Start-up | at most 8 us | 9.1 us, missed | `modulator`, ss_cold, vin 0 V (5.1 to 6.6 us at the other corners) |
 | ota1 DC gain, least of 32 codes | at least 40 dB | 39.2 dB, missed | `ota1_dc`, ss_hot sample 2 (43.5 dB greatest; 7 of 32 runs under 40 dB, all at ss_hot) |
 | ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.018 mV | `ota1_dc`, ss_cold sample 2 |
+| ota1 single-valued curve (own row) | at most 10 mV | 1.98 mV | `ota1_dc`, ss_hot sample 1 (4 corners x 8 samples, `signoff sim`) |
 | ota1 phase margin, differential | at least 55 deg | 82.6 deg | `ota1_loop`, ff_cold |
-| ota1 phase margin, common mode | at least 45 deg | 78.1 deg, estimate | `ota1_loop`, tt |
+| ota1 phase margin, common mode | at least 45 deg | 89.6 deg | `ota1_loop`, ss_hot (4 corners, `signoff sim`) |
 | ota2 phase margin, differential | at least 55 deg | 90.7 deg | `ota2_loop`, ss_cold |
-| ota2 phase margin, common mode | at least 45 deg | 54.6 deg, estimate | `ota2_loop`, ff_cold |
+| ota2 phase margin, common mode | at least 45 deg | 84.7 deg | `ota2_loop`, ss_hot (4 corners, `signoff sim`) |
 | First integrator settling to 0.1 % | at most 200 ns | 107 ns | `int1_step`, ss_hot |
 | Offset after trim, -40 to 125 C | at most 2.5 mV | 0.34 mV | `trim`, tt sample 5 (20 samples) |
 | Untrimmed offset over half-range, sigma | at most 0.25 | 0.063 | `trim`, tt, 20 samples |
@@ -56,12 +57,25 @@ yet met, or not yet built, are in `signoff/pending`, which CI prints.
 | Model against transistors | at most 1 % FS | not built | model |
 | Decimator rows | see the limits | not built | decimator |
 
-The common-mode margins are the product of a forward path, taken with the
-CMFB node forced, and a sense path, taken with the outputs forced, because
-the CMFB loop closes inside the OTA. That product leaves out the
-feed-through of the sense capacitors, so those two figures are estimates.
 The differential margins come from voltage and current injection at a
-break between each OTA and its load.
+break between each OTA and its load. The CMFB loop closes inside the OTA,
+so the common-mode margins come from current injected with the loop closed,
+in common mode at the outputs and at the CMFB node (design notes, 2.20).
+The two common-mode rows and the single-valued row were measured with
+`signoff sim` of their bench alone at every corner, not in a CI run.
+
+The single-valued row is the largest difference between the rising and the
+falling output at one input, in a sweep of ±0.45 V at the code of greatest
+gain. `ota1_dc` also prints the tail and input-pair margins (Vds less
+Vdsat) at the x1 peak of ±0.4 V. The table below gives the least of each
+over the 8 samples of each corner.
+
+| Corner | Tail margin | Pair margin |
+|---|---|---|
+| tt | 96.9 mV | 334.8 mV |
+| ss_hot | 106.3 mV | 88.6 mV |
+| ss_cold | 155.0 mV | 150.6 mV |
+| ff_cold | 81.4 mV | 562.2 mV |
 
 The project's own row `summer_start_state` (identical counted decisions
 for summer top plates started at 0 V and at 1.8 V) read 41 differing
@@ -92,7 +106,12 @@ make test    # pytest, then signoff run, then signoff/pending
 ```
 
 `make run` prints, for each input, the sinc2-weighted bitstream mean
-against its ideal value, the DC error and the power.
+against its ideal value, the DC error and the power. `make alpha`, which is
+not part of CI, runs `ota1_dc` on the schematic at tt and ss_hot, once on
+the project and once on a copy in `build/alpha` whose cross-coupled pair is
+deleted by `benches/no_cross_pair.patch`, and prints both gains. On the
+present circuits it gives 42.9 and 41.4 dB at tt, and 39.7 and 38.8 dB at
+ss_hot.
 
 ## 5. Pins
 
@@ -120,18 +139,21 @@ delays come from the clock generator and comparator run alone at tt, ss
 
 The table below gives the CPU time of one run of each bench on this
 machine, measured with `time` around `signoff sim` of that bench alone, and
-the number of runs that CI makes. The times of `ota1_dc` and `trim` were
-measured on the present circuits. The others were measured one revision
-earlier, before the last changes to the OTA current sources and CMFB
-capacitors, which do not change the number of devices by more than four. The whole of `.ci/run` took 25 minutes on
-8 cores (156 CPU minutes).
+the number of runs that CI makes. The times of `ota1_dc`, `ota1_loop`,
+`ota2_loop` and `trim` were measured on the present circuits. The others
+were measured one revision earlier, before the last changes to the OTA
+current sources and CMFB capacitors, which do not change the number of
+devices by more than four. `ota1_dc` is slow at ff_cold because the clock
+generator is (design notes, 2.21). The whole of `.ci/run` took 25 minutes on
+8 cores (156 CPU minutes) with the previous `ota1_dc`, and has not been
+timed since.
 
 | Bench | CPU time of one run | Runs in CI |
 |---|---|---|
-| `ota1_dc` | 26 s (tt), 22 s (ss_cold) | 4 corners x 8 samples |
+| `ota1_dc` | 32 s (tt), 34 s (ss_cold), 5.4 min (ff_cold) | 4 corners x 8 samples |
 | `int1_step` | 3.3 min (ss_hot) | 1 |
-| `ota1_loop` | 1.4 min (tt) | 4 |
-| `ota2_loop` | 1.0 min (tt) | 4 |
+| `ota1_loop` | 20 s (tt), 45 s (ff_cold) | 4 |
+| `ota2_loop` | 16 s (tt), 34 s (ff_cold) | 4 |
 | `trim` | 1.1 min (tt, one sample) | 20 samples |
 | `modulator` | 3.3 min (tt) | 4 corners x 3 inputs, and 3 more for the planted fault |
 | `summer_start` | 11.4 min (tt, two macros) | 1 |
