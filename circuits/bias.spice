@@ -23,19 +23,19 @@ xmota2   ibias2 nbias  vss   vss  sky130_fd_pr__nfet_01v8 w=2.5  l=4  as=0.725 a
 * --------------------------------------------------------------------------
 * Output common mode, cmo
 * --------------------------------------------------------------------------
-* replica of the load diodes at 0.2 uA/um and L=16, 2.4 uA
+* replica of the OTA load unit, 16 units at 0.15 uA each, 2.4 uA
 xmpcmo   cmo    ibias  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=2.4  l=2  as=0.70  ad=0.70  ps=5.4  pd=5.4
-xmncmo   cmo    cmo    vss   vss  sky130_fd_pr__nfet_01v8 w=12   l=16 as=3.48  ad=3.48  ps=24.6 pd=24.6
+xmncmo   cmo    cmo    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5  l=8  m=16 mult=16 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * decoupling against the summer and CMFB charge, about 1.7 pF
 xmccmo   vss    cmo    vss   vss  sky130_fd_pr__nfet_01v8 w=14   l=14 as=4.06  ad=4.06  ps=28.6 pd=28.6
 
 * --------------------------------------------------------------------------
 * Input common mode, cmi
 * --------------------------------------------------------------------------
-* cmi = VDD - 0.3 V - Vsg of an input-pair replica at 0.33 uA/um, so the
+* cmi = VDD - 0.3 V - Vsg of an input-pair replica at 0.25 uA/um, so the
 * tail keeps 0.3 V at every corner and the pair follows its own threshold.
 xrtail   vdd    rep    vss    sky130_fd_pr__res_high_po w=0.35 l=32
-xmprep   cmi    cmi    rep   rep  sky130_fd_pr__pfet_01v8_lvt w=30 l=3  as=8.7   ad=8.7   ps=60.6  pd=60.6
+xmprep   cmi    cmi    rep   rep  sky130_fd_pr__pfet_01v8_lvt w=40 l=4  as=11.6  ad=11.6  ps=80.6  pd=80.6
 xmncmi   cmi    nbias  vss   vss  sky130_fd_pr__nfet_01v8 w=5    l=4  as=1.45  ad=1.45  ps=10.6 pd=10.6
 * decoupling against the top-plate charge, about 1.7 pF
 xmccmi   vss    cmi    vss   vss  sky130_fd_pr__nfet_01v8 w=14   l=14 as=4.06  ad=4.06  ps=28.6 pd=28.6

@@ -25,12 +25,12 @@ xmtref   tref   tref   vss   vss  sky130_fd_pr__nfet_01v8     w=1  l=8 m=16 mult
 * --------------------------------------------------------------------------
 * Input pair
 * --------------------------------------------------------------------------
-* W/L 60 puts the pair near weak inversion. L = 3 keeps the input
-* capacitance at 2.4 pF, so that the feedback factor stays near 0.63, and
-* 540 um2 each keeps the pair's own mismatch small. Bulk on the tail node
-* to save headroom.
-xmin1    outn   inp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.2  ad=52.2  ps=360.6 pd=360.6
-xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.2  ad=52.2  ps=360.6 pd=360.6
+* W/L 60 puts the pair near weak inversion. L = 4 halves the output
+* conductance of L = 3, which sets the gain at ss_hot, for 4.3 pF of input
+* capacitance (feedback factor 0.56). 960 um2 each keeps the pair's own
+* mismatch small. Bulk on the tail node to save headroom.
+xmin1    outn   inp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=240  l=4  as=69.6  ad=69.6  ps=480.6 pd=480.6
+xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=240  l=4  as=69.6  ad=69.6  ps=480.6 pd=480.6
 
 * --------------------------------------------------------------------------
 * Loads
@@ -38,23 +38,23 @@ xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=180  l=3  as=52.
 * Current sources carry most of the branch current. Half sits on the load
 * reference at L=16 for low gds, and half on the CMFB node at L=8, so that
 * the CMFB drives 2.4 pF of gate instead of 4.8 pF and settles faster at
-* ss_cold. A smaller share on the CMFB node would move the
-* output common mode too far from cmo, because the CMFB node then has to
-* stray further from nref to absorb the same current error.
-xmcsf1   outn   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=36   l=16 as=10.44 ad=10.44 ps=72.6  pd=72.6
-xmcsf2   outp   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=36   l=16 as=10.44 ad=10.44 ps=72.6  pd=72.6
+* ss_cold. The switched CMFB holds the output common mode at cmo plus the
+* distance of the CMFB node from the load reference, so the fixed half is
+* cut to 30 um to leave the diode, cross-coupled and trim currents to the
+* loads with the CMFB node within 3 mV of the reference at every corner.
+xmcsf1   outn   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=30   l=16 as=8.7   ad=8.7   ps=60.6  pd=60.6
+xmcsf2   outp   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=30   l=16 as=8.7   ad=8.7   ps=60.6  pd=60.6
 xmcsc1   outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=18   l=8  as=5.22  ad=5.22  ps=36.6  pd=36.6
 xmcsc2   outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=18   l=8  as=5.22  ad=5.22  ps=36.6  pd=36.6
-* Diodes at 0.1 uA set the common-mode conductance. Narrow and long keeps
-* them out of weak inversion, so that their conductance grows slowly with
-* the swing and the gain between x1 = 0.2 and 0.4 V stays within 1 dB of
-* the gain at 0 at tt.
-xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
-xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
-* cross-coupled pair, alpha = 0.42/0.5 = 0.84. Longer devices fall in
-* a model bin whose channel-length modulation turns negative at ss.
-xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
-xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
+* Diode and cross-coupled loads from one 0.5/8 unit, 2 units a diode and
+* 3 a cross-coupled device. One unit of net negative conductance cancels
+* about a third of the rest of the node conductance at ss_hot, so the pair
+* adds 8 to 19 dB, and alpha stays at 0.83 at tt and 0.89 at ff_cold.
+* Overdrive 0.16 V against a fold bound of 0.13 V at the x1 peak.
+xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  m=2 mult=2 as=0.145 ad=0.145 ps=1.58  pd=1.58
+xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  m=2 mult=2 as=0.145 ad=0.145 ps=1.58  pd=1.58
+xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  m=3 mult=3 as=0.145 ad=0.145 ps=1.58  pd=1.58
+xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  m=3 mult=3 as=0.145 ad=0.145 ps=1.58  pd=1.58
 
 * --------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback

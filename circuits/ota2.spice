@@ -30,11 +30,13 @@ xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=24   l=2  as=6.9
 * and the full gm keeps the common mode close to cmo as x2 swings.
 xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
 xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
-* diodes and cross-coupled pair as in ota1, alpha = 0.84
-xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
-xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16 as=0.145 ad=0.145 ps=1.6   pd=1.6
-xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
-xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=16 as=0.122 ad=0.122 ps=1.7   pd=1.7
+* ota1's load unit, one for the diode and one for the cross-coupled device.
+* At a sixth of the current r = 1 keeps alpha near 0.7, and the pair adds
+* 8 to 12 dB.
+xmdio1   outn   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.58  pd=1.58
+xmdio2   outp   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.58  pd=1.58
+xmcross1 outn   outp   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.58  pd=1.58
+xmcross2 outp   outn   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=8  as=0.145 ad=0.145 ps=1.58  pd=1.58
 
 * --------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback
