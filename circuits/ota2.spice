@@ -48,11 +48,14 @@ xccn     outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcfp     flyap  flybp  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xcfn     flyan  flybn  sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
-* ph2 charge to cmo and the load reference
-xsw1     flyap  ph2    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw2     flybp  ph2    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw3     flyan  ph2    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw4     flybn  ph2    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+* ph2 charge to cmo and the load reference. These switches pass 0.75 to
+* 0.9 V with their bulk at ground, so at ss_cold body effect leaves them
+* barely on. At 0.6 um the output common mode took 20 cycles to settle
+* there and sat 50 mV above cmo, so they are 3 um wide.
+xsw1     flyap  ph2    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 as=0.87  ad=0.87  ps=6.6  pd=6.6
+xsw2     flybp  ph2    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 as=0.87  ad=0.87  ps=6.6  pd=6.6
+xsw3     flyan  ph2    cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 as=0.87  ad=0.87  ps=6.6  pd=6.6
+xsw4     flybn  ph2    nref  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 as=0.87  ad=0.87  ps=6.6  pd=6.6
 
 * ph1 share with the sense capacitors. The
 * sharing is placed in ph1 so that its charge step settles while the second
@@ -61,8 +64,8 @@ xsw5n    flyap  ph1    outp  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0
 xsw5p    flyap  ph1b   outp  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
 xsw6n    flyan  ph1    outn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
 xsw6p    flyan  ph1b   outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
-xsw7     flybp  ph1    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
-xsw8     flybn  ph1    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0.174 ad=0.174 ps=1.8  pd=1.8
+xsw7     flybp  ph1    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 as=0.87  ad=0.87  ps=6.6  pd=6.6
+xsw8     flybn  ph1    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 as=0.87  ad=0.87  ps=6.6  pd=6.6
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
