@@ -7,7 +7,7 @@ PYTHON  ?= python3
 VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
-.PHONY: all run test pytest signoff pending venv clean
+.PHONY: all run test pytest signoff pending venv clean trim-loop crossings
 
 all: test
 
@@ -45,6 +45,25 @@ signoff: venv
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# --------------------------------------------------------------------------
+# Records outside CI
+# --------------------------------------------------------------------------
+# Offset of the running modulator at vin = 0 against the trim code, beside
+# the trip points of ota1_dc, at tt.
+trim-loop: venv
+	mkdir -p build
+	set -o pipefail; $(VENV)/bin/python benches/trim_loop.py | tee build/trim_loop.txt
+
+# Each block's shortest bench at the crossings of benches/crossings.toml.
+CROSSINGS        := ss_cold_lowrc,ff_hot_low
+CROSSING_BENCHES := ota1_dc ota1_loop ota2_loop int1_step modulator
+
+crossings: venv
+	mkdir -p build/crossings
+	set -o pipefail; \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings/runs | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build $(VENV)
