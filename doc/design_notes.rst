@@ -241,3 +241,83 @@ ss_hot and ff_cold it was 5.1 to 6.6 us. The cause is not found yet. The CMFB sw
 nref and the CMFB node are minimum NMOS at about 0.8 V of gate drive at
 ss_cold, and the CT common-mode loop of ota1 is weaker with half of its
 current sources on the reference. The row stays pending.
+
+2.18 Trim code of the modulator bench
+-------------------------------------
+
+Every modulator run at trim code 10000 read a weighted mean near -0.0077
+(about -7 mV) at every input and corner, code 01111 read zero and code
+00000 read +0.0077, while ``ota1_dc`` measured trim steps of 0.3 to
+0.6 mV. Runs at codes 10000 and 11111 gave identical bitstreams, and the
+differential input of ota1 in the running loop sat near +8 mV for both.
+The bench set each trim pin from a B-source whose expression held the bit
+as a brace expression (``v(supply)*{floor(code/1) - 2*floor(code/2)}``).
+The simulator expanded those braces to 12.8, 6.4, 3.2 and 1.6 V for code
+10000, so bits 0 to 3 were set and the macro ran at code 11111. Code 01111
+(bit 4 clear) came out right by chance. The circuit was never at fault.
+
+The bits are now ``.param`` values and the B-sources multiply the supply by
+them. The modulator at tt and vin = 0 then reads a weighted error of 0 % FS
+at code 10000, and 0.048 % FS at ss_cold (``modulator``, schematic, before
+the reset was added). ``make trim-loop`` runs the modulator at tt and
+vin = 0 for all 32 codes beside the trip points of ``ota1_dc``. The
+project's own row ``dc_error_zero`` holds the error at vin = 0 to
+0.15 % FS at every corner, where 2 mV of offset would read 0.22 % FS.
+
+2.19 Positive-feedback load that carries weight
+-----------------------------------------------
+
+In the first cut the cross-coupled pair ran at 0.1 uA beside 60 uA current
+sources and raised the gain of ota1 by only 0.8 to 1.4 dB. The loads are
+now built from one unit, an NMOS of 0.5/8 um near 0.2 uA at cmo. Each
+diode is 2 units and each cross-coupled device 3 units, so one unit of net
+negative conductance works against the rest of the node conductance (the
+input pair's output conductance, the current sources and the trim). The
+gain rises with that unit's share, and alpha (cross-coupled gm over the
+whole node conductance) depends on the number of diode units, so the two
+were chosen apart. With 2 and 3 units alpha stays near 0.83 at tt and
+0.89 at ff_cold, the corner where the unit's gm is largest against the
+rest. The unit length of 8 um keeps the gate load on each output under
+0.1 pF, and the cmo replica in ``bias`` is now 16 of the same units, so
+that the loads track it. The overdrive of the unit (about 0.16 V) stays
+above the fold bound of 0.13 V at the x1 peak at ff_cold.
+
+Two other changes came with the loads:
+
+- The switched CMFB holds the output common mode at cmo plus the distance
+  of the CMFB node from the load reference. With the fixed half of the
+  current sources at 36 um that distance was -22 to -36 mV, which starved
+  the units and cost gain. At 30 um it is within 16 mV of zero at every
+  corner.
+- The gain at ss_hot is set by the input pair's output conductance, and
+  the 10 % of extra bias current that the bench's 1 MOhm source adds
+  raises it further. The pair is now 240/4 with the cmi replica at the
+  same density.
+
+Attempts on ``ota1_gain`` at ss_hot, which must hold with 1 dB to spare:
+
+- Attempt 1, 4 diode and 5 cross-coupled units with the 180/3 pair:
+  42.1 dB nominal, 40.9 dB in the least of 8 mismatch samples
+  (``ota1_dc``, schematic).
+- Attempt 2, the same with the 240/4 pair and 2 and 3 units: 43.4 dB
+  nominal, 42.1 dB in the least of 8 samples. Nominal figures at the other
+  corners are 51.3 dB at tt, 48.5 dB at ss_cold and 53.8 dB at ff_cold.
+  ``int1_step`` at ss_hot settles in 130 ns with the larger pair.
+
+The curve of ota1 at ss_hot compresses at the x1 peak (35 dB incremental
+between 0.2 and 0.4 V), because the cross-coupled device whose drain is on
+the low output leaves saturation once the differential swing passes its
+threshold (0.46 V at ss_hot). It stays single-valued.
+
+2.20 Start-up at ss_cold
+------------------------
+
+At ss_cold both output common modes approached their final values by 5 to
+10 % a cycle, and ota1's settled 50 mV above cmo. The CMFB switches that
+pass cmo, the load reference and the CMFB node were 0.6 um LVT NMOS. Those
+nodes sit at 0.75 to 0.9 V with the switch bulk at ground, so body effect
+raises the threshold until the switches barely conduct at ss_cold, and the
+flying capacitors never fully charged. At 3 um the modulator at ss_cold and
+vin = 0 starts in 5.6 us instead of 9.6 us, and ota1's output common mode
+settles within 10 mV of cmo (``modulator``, schematic, before the reset was
+added).
