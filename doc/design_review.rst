@@ -8,8 +8,11 @@ Design review of the modulator plan
 The plan of the modulator was reviewed before design work began, by
 reviewers who had no part in it and worked concrete cases through it by hand.
 A second reading of the plan against the specification added two more
-cases (R1 and R2 below). Every finding changed the plan or the design. No
-limit of the specification was eased for any of them.
+cases (R1 and R2 below). The first transistor design was then read as
+netlists and waveforms and run on copies, and the changes that followed
+(reset, the positive-feedback load) were reviewed again, which gave
+findings 11 to 19. Every finding changed the plan or the design. No limit
+of the specification was eased for any of them.
 
 2. Findings
 ===========
@@ -130,3 +133,72 @@ runs in CI today and *planned* when it comes with the part that it guards.
        README.
      - ``modulator`` samples D 1 ns before each rising CLK edge. In place.
        The decimator's input delay comes with the decimator.
+   * - 11
+     - The cross-coupled pair carried 0.1 uA beside 60 uA current sources
+       and raised the gain of ota1 by only 0.8 to 1.4 dB, and
+       ``ota1_gain`` missed at ss_hot (39.16 dB).
+     - serious
+     - Loads from one 0.5/8 unit, 2 units a diode and 3 a cross-coupled
+       device, with the 240/4 input pair (design notes, 2.19).
+     - ``make alpha`` (gain with and without the pair at tt and ss_hot),
+       and ``ota1_gain`` at every corner and sample on the extracted core.
+       STATE11
+   * - 12
+     - Every modulator run at trim code 10000 read about -7 mV, and the
+       trim appeared to move the running loop 15 times more than the DC
+       bench.
+     - serious
+     - The bench drove the trim pins from brace expressions inside
+       B-sources, which set bits 0 to 3 at code 10000. The bits are now
+       parameters (design notes, 2.18).
+     - ``make trim-loop`` (offset against code beside ``ota1_dc``), and the
+       project's row ``dc_error_zero`` (0.15 % FS at vin = 0, every
+       corner). STATE12
+   * - 13
+     - The common-mode margins were a forward path times a sense path with
+       nodes forced, which leaves out the sense capacitors' feed-through.
+     - serious
+     - Common-mode injection at the same break as the differential loop.
+     - ``ota1_loop`` and ``ota2_loop`` at every corner. STATE13
+   * - 14
+     - The summer start-state test cannot pass without a reset, and the
+       settling row was ambiguous for a step that does not start at zero.
+     - serious
+     - The RST pin, and the first +0.3 V step from the reset state.
+     - ``summer_start`` at tt, ``int1_step`` at ss_hot. STATE14
+   * - 15
+     - A synchronous RST is never sampled while the supply ramps, and a
+       release on the sampling edge races.
+     - serious
+     - RST asserts at once and releases through a two-flop synchronizer on
+       CLK, and decision 0 is the first rising edge after the release.
+     - ``summer_start`` and ``modulator`` count from decision 0. STATE15
+   * - 16
+     - A release before the common modes settle leaves two start states
+       different.
+     - serious
+     - Every loop bench holds RST until 10 us and drops it at a falling
+       CLK edge.
+     - ``summer_start``, and ``startup`` at every corner. STATE16
+   * - 17
+     - With alpha near one a hysteresis under 0.1 mV does not prove alpha
+       below one, and the curve can fold at the x1 peak.
+     - serious
+     - Slopes from steps of about 10 uV on both sides fail on a negative
+       slope, a ±0.45 V sweep both ways must be single-valued, and the
+       load overdrive stays above the fold bound.
+     - ``ota1_dc`` at every corner and sample. STATE17
+   * - 18
+     - The -0.0077 weighted mean was first taken for the estimator's
+       pattern error. Bit-exact agreement of model and transistors is
+       neither needed nor possible with noise in the model.
+     - serious
+     - Agreement on weighted means, and the trim bench mended (finding 12).
+     - ``modulator`` with ``model_difference_pct``. Planned with the model.
+   * - 19
+     - A separate model agreement bench would simulate the transistor loop
+       a second time and take CI past 30 minutes.
+     - serious
+     - The modulator bench runs the transistors, the short block benches
+       and the model once per corner and input.
+     - The README's CI time table. Planned with the model.
