@@ -46,5 +46,35 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# --------------------------------------------------------------------------
+# Drawn ota1 core
+# --------------------------------------------------------------------------
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+OTA1_GDS   := build/layout/ota1.gds
+
+.PHONY: layout layout-png signoff-ota1
+
+layout: $(OTA1_GDS)
+
+# Magic ends with status 0 after a script error, so the GDS is removed first
+# and its absence is the failure.
+$(OTA1_GDS): layout/ota1.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/layout/ota1.log 2>&1
+	@test -s $@ || { grep -v '^Diagnostic' build/layout/ota1.log | tail -20; exit 1; }
+
+layout-png: $(OTA1_GDS)
+	$(PYTHON_EXE) layout/ota1_png.py $(OTA1_GDS) doc/ota1_layout.png
+
+# The modulator's rows on cell ota1 run on the extracted core too.
+signoff: layout
+test: signoff-ota1
+
+signoff-ota1: layout
+	signoff run signoff/ota1.toml
+
 clean:
 	rm -rf build $(VENV)

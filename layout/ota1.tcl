@@ -1,0 +1,527 @@
+# ==========================================================================
+# ota1.tcl    drawn ota1 core with CMFB and trim array
+# ==========================================================================
+
+# --------------------------------------------------------------------------
+# Device sizes
+# --------------------------------------------------------------------------
+# Every device is drawn as equal units, one generator call each, with nf
+# fingers of width w. LVS merges the units back into the schematic device.
+# Even strips of a unit are the source, odd strips the drain.
+
+#   device   model           w      l     nf  units  drain   gate    source
+set devices {
+    mbias    pfet_01v8_lvt   20     4     1   1      ibias   ibias   vdd
+    mtail    pfet_01v8_lvt   20     4     12  1      tail    ibias   vdd
+    mnfeed   pfet_01v8_lvt   20     4     1   1      nref    ibias   vdd
+    mtfeed   pfet_01v8_lvt   3.3    4     1   1      tref    ibias   vdd
+    min1     pfet_01v8_lvt   15     3     3   4      outn    inp     tail
+    min2     pfet_01v8_lvt   15     3     3   4      outp    inn     tail
+    dpair    pfet_01v8_lvt   15     3     3   4      tail    tail    tail
+    mnref    nfet_01v8       12     16    1   1      nref    nref    vss
+    mcsf1    nfet_01v8       18     16    1   2      outn    nref    vss
+    mcsf2    nfet_01v8       18     16    1   2      outp    nref    vss
+    mcsc1    nfet_01v8       9      8     1   2      outn    ctrl    vss
+    mcsc2    nfet_01v8       9      8     1   2      outp    ctrl    vss
+    mdio1    nfet_01v8       0.5    16    1   1      outn    outn    vss
+    mdio2    nfet_01v8       0.5    16    1   1      outp    outp    vss
+    mcross1  nfet_01v8       0.42   16    1   1      outn    outp    vss
+    mcross2  nfet_01v8       0.42   16    1   1      outp    outn    vss
+    mtref    nfet_01v8       1      8     4   4      tref    tref    vss
+    mt0      nfet_01v8       1      8     1   1      sink0   tref    vss
+    mt1      nfet_01v8       1      8     1   2      sink1   tref    vss
+    mt2      nfet_01v8       1      8     1   4      sink2   tref    vss
+    mt3      nfet_01v8       1      8     2   4      sink3   tref    vss
+    mt4      nfet_01v8       1      8     4   4      sink4   tref    vss
+    dtrim    nfet_01v8       1      8     1   1      vss     vss     vss
+    msw1     nfet_01v8_lvt   0.6    0.15  1   1      flyap   ph2     cmo
+    msw2     nfet_01v8_lvt   0.6    0.15  1   1      flybp   ph2     nref
+    msw3     nfet_01v8_lvt   0.6    0.15  1   1      flyan   ph2     cmo
+    msw4     nfet_01v8_lvt   0.6    0.15  1   1      flybn   ph2     nref
+    msw5n    nfet_01v8_lvt   0.6    0.15  1   1      flyap   ph1     outp
+    msw6n    nfet_01v8_lvt   0.6    0.15  1   1      flyan   ph1     outn
+    msw7     nfet_01v8_lvt   0.6    0.15  1   1      flybp   ph1     ctrl
+    msw8     nfet_01v8_lvt   0.6    0.15  1   1      flybn   ph1     ctrl
+    msw5p    pfet_01v8_lvt   1.2    0.35  1   1      flyap   ph1b    outp
+    msw6p    pfet_01v8_lvt   1.2    0.35  1   1      flyan   ph1b    outn
+    mst0p    nfet_01v8_lvt   0.42   0.5   1   1      outp    trim0   sink0
+    mst0n    nfet_01v8_lvt   0.42   0.5   1   1      outn    trimb0  sink0
+    mst1p    nfet_01v8_lvt   0.42   0.5   1   1      outp    trim1   sink1
+    mst1n    nfet_01v8_lvt   0.42   0.5   1   1      outn    trimb1  sink1
+    mst2p    nfet_01v8_lvt   0.42   0.5   1   1      outp    trim2   sink2
+    mst2n    nfet_01v8_lvt   0.42   0.5   1   1      outn    trimb2  sink2
+    mst3p    nfet_01v8_lvt   0.42   0.5   1   1      outp    trim3   sink3
+    mst3n    nfet_01v8_lvt   0.42   0.5   1   1      outn    trimb3  sink3
+    mst4p    nfet_01v8_lvt   0.84   0.5   1   1      outp    trim4   sink4
+    mst4n    nfet_01v8_lvt   0.84   0.5   1   1      outn    trimb4  sink4
+    mit0p    pfet_01v8       0.84   0.15  1   1      trimb0  trim0   vdd
+    mit0n    nfet_01v8       0.42   0.15  1   1      trimb0  trim0   vss
+    mit1p    pfet_01v8       0.84   0.15  1   1      trimb1  trim1   vdd
+    mit1n    nfet_01v8       0.42   0.15  1   1      trimb1  trim1   vss
+    mit2p    pfet_01v8       0.84   0.15  1   1      trimb2  trim2   vdd
+    mit2n    nfet_01v8       0.42   0.15  1   1      trimb2  trim2   vss
+    mit3p    pfet_01v8       0.84   0.15  1   1      trimb3  trim3   vdd
+    mit3n    nfet_01v8       0.42   0.15  1   1      trimb3  trim3   vss
+    mit4p    pfet_01v8       0.84   0.15  1   1      trimb4  trim4   vdd
+    mit4n    nfet_01v8       0.42   0.15  1   1      trimb4  trim4   vss
+}
+
+#   capacitor  w      l      top     bottom
+set capacitors {
+    ccn        15.6   15.6   outn    ctrl
+    cfn        15.6   15.6   flyan   flybn
+    cfp        15.6   15.6   flyap   flybp
+    ccp        15.6   15.6   outp    ctrl
+}
+
+# --------------------------------------------------------------------------
+# Floorplan
+# --------------------------------------------------------------------------
+# Rows from the top. Gates leave a row on one side and the strips and the
+# guard ring on the other, each to horizontal metal2 tracks in the channel
+# there. The input pair is ABBA across rows pa and pb, the loads are
+# interleaved about the row centre. LVT and standard devices sit in
+# separate groups because their implants may not abut.
+
+#   row   gates   bulk   units from left to right
+set rows {
+    pm    top     vdd    {mtfeed mnfeed mbias mtail}
+    pa    top     tail   {dpair min1 min2 min2 min1 dpair}
+    pb    bottom  tail   {dpair min2 min1 min1 min2 dpair}
+    nl1   top     vss    {mcsf1 mcsf2 mnref mcsf2 mcsf1}
+    nl2   top     vss    {mcsc1 mcsc2 mcsc2 mcsc1}
+    nl3   top     vss    {mdio1 mcross1 mcross2 mdio2}
+    t1    top     vss    {mtref mt4 mt3 mt2 mt1}
+    t2    top     vss    {mt1 mt2 mt3 mt4 mtref}
+    t3    top     vss    {mtref mt4 mt3 mt2 mt0}
+    t4    top     vss    {dtrim mt2 mt3 mt4 mtref}
+    ns    top     vss    {msw8 msw4 msw6n msw3 msw1 msw5n msw2 msw7
+                          mst4n mst3n mst2n mst1n mst0n mst0p mst1p mst2p mst3p mst4p
+                          gap mit0n mit1n mit2n mit3n mit4n}
+    ps    top     vdd    {msw6p msw5p gap mit0p mit1p mit2p mit3p mit4p}
+    caps  top     -      {ccn cfn cfp ccp}
+}
+
+# Trunk side of every net that leaves its channel, and the ports
+set left  {vdd vss ibias tail inp outn nref tref flyan flybn cmo
+           sink0 sink1 sink2 sink3 sink4}
+set right {inn outp ctrl flyap flybp ph1 ph2 ph1b
+           trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4}
+set ports {inp inn outp outn cmo ibias ph1 ph2 ph1b ph2b
+           trim0 trim1 trim2 trim3 trim4 vdd vss}
+
+# --------------------------------------------------------------------------
+# Drawing rules
+# --------------------------------------------------------------------------
+set pitch       0.5     ;# metal2 track pitch
+set margin      0.9     ;# guard ring to the nearest track
+set gapwidth    2.0     ;# between LVT and standard groups
+set trunkpitch  0.8     ;# metal3 trunk pitch
+set trunkgap    1.5     ;# column edge to the first trunk
+set capgap      1.5     ;# between capacitor bottom plates
+set caprise     2.6     ;# above the plates, for the top plate's via
+set ringgap     1.0     ;# between guard rings that are not shared
+set wellrim     0.265   ;# generator's well beyond the guard ring centre
+
+# gate contact distance from the diffusion, per generator
+set polycont {nfet_01v8 0.275 nfet_01v8_lvt 0.275 pfet_01v8 0.32 pfet_01v8_lvt 0.32}
+
+# --------------------------------------------------------------------------
+# Geometry helpers
+# --------------------------------------------------------------------------
+proc i {um} { expr {round($um * 200.0)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
+               [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc vline {layer x y1 y2 half} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
+proc hline {layer y x1 x2 half} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
+
+# Metal1 grows along y and metal2 along x, so that a via fits a 0.23 um strip
+# between strips 0.44 um apart.
+proc via1 {x y} {
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2   [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2   [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect m3   [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3   [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect m4   [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# --------------------------------------------------------------------------
+# Unit geometry, from the generator's rules
+# --------------------------------------------------------------------------
+proc leff {name} {
+    dict with ::device $name {}
+    expr {$nf > 1 && $l < 0.185 ? 0.185 : $l}
+}
+proc finger_pitch {name} { expr {[leff $name] + 0.29} }
+
+proc ring_width {name} {
+    dict with ::device $name {}
+    expr {($nf - 1) * [finger_pitch $name] + [leff $name] + 1.43}
+}
+
+proc ring_height {name} {
+    dict with ::device $name {}
+    expr {$w + [dict get $::polycont $model] + 0.985}
+}
+
+# --------------------------------------------------------------------------
+# Device table
+# --------------------------------------------------------------------------
+set device [dict create]
+foreach {name model w l nf units d g s} $devices {
+    dict set device $name [dict create model $model w $w l $l nf $nf units $units d $d g $g s $s]
+}
+set capacitor [dict create]
+foreach {name w l top bottom} $capacitors {
+    dict set capacitor $name [dict create w $w l $l top $top bottom $bottom]
+}
+
+# Every unit placed exactly as often as the table asks
+set placed [dict create]
+foreach {row gates bulk unitlist} $rows {
+    foreach unit $unitlist {
+        if {$unit ne "gap"} { dict incr placed $unit }
+    }
+}
+dict for {name spec} $device {
+    if {![dict exists $placed $name] || [dict get $placed $name] != [dict get $spec units]} {
+        error "$name is placed [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}] times, the table asks for [dict get $spec units]"
+    }
+}
+
+# --------------------------------------------------------------------------
+# Nets leaving each row
+# --------------------------------------------------------------------------
+proc add_net {listname net} {
+    upvar $listname nets
+    if {$net ni $nets} { lappend nets $net }
+}
+
+set rowlist {}
+foreach {row gates bulk unitlist} $rows {
+    set gatenets {}
+    set stripnets {}
+    set offsets {}
+    set width 0.0
+    set height 0.0
+    set previous ""
+    foreach unit $unitlist {
+        if {$unit eq "gap"} {
+            set width [expr {$width + $gapwidth}]
+            set previous ""
+            lappend offsets {}
+            continue
+        }
+        if {[dict exists $capacitor $unit]} {
+            set spec [dict get $capacitor $unit]
+            add_net gatenets [dict get $spec top]
+            add_net gatenets [dict get $spec bottom]
+            lappend offsets $width
+            set width [expr {$width + [dict get $spec w] + 1.86 + $capgap}]
+            set height [expr {max($height, [dict get $spec l] + 0.4 + $caprise)}]
+            continue
+        }
+        set spec [dict get $device $unit]
+        add_net gatenets [dict get $spec g]
+        add_net stripnets [dict get $spec s]
+        add_net stripnets [dict get $spec d]
+
+        # Guard rings of unequal height are not shared, since their
+        # contacts would not line up.
+        set ringheight [ring_height $unit]
+        if {$previous ne "" && $previous != $ringheight} {
+            set width [expr {$width + $ringgap}]
+        }
+        set previous $ringheight
+        lappend offsets $width
+        set width [expr {$width + [ring_width $unit]}]
+        set height [expr {max($height, $ringheight)}]
+    }
+    if {$bulk ne "-"} { add_net stripnets $bulk }
+    if {$gates eq "top"} {
+        set up $gatenets; set down $stripnets
+    } else {
+        set up $stripnets; set down $gatenets
+    }
+    lappend rowlist [dict create name $row gates $gates bulk $bulk units $unitlist \
+                         offsets $offsets up $up down $down width $width height $height]
+}
+
+# --------------------------------------------------------------------------
+# Rows and channels from the top down
+# --------------------------------------------------------------------------
+# track($channel,$group,$net) is a y; vias($key) collects the x of its vias.
+set cursor 0.0
+set count [llength $rowlist]
+for {set r 0} {$r <= $count} {incr r} {
+    set groups {}
+    if {$r > 0} { lappend groups upper [dict get [lindex $rowlist [expr {$r - 1}]] down] }
+    if {$r < $count} { lappend groups lower [dict get [lindex $rowlist $r] up] }
+    set y [expr {$cursor - $margin + $pitch}]
+    foreach {group nets} $groups {
+        foreach net $nets {
+            set y [expr {$y - $pitch}]
+            set track($r,$group,$net) $y
+            set vias($r,$group,$net) {}
+        }
+    }
+    set cursor [expr {$y - $margin}]
+    if {$r == $count} break
+    set row [lindex $rowlist $r]
+    dict set row top $cursor
+    set cursor [expr {$cursor - [dict get $row height]}]
+    dict set row bottom $cursor
+    lset rowlist $r $row
+}
+
+# --------------------------------------------------------------------------
+# Wiring helpers
+# --------------------------------------------------------------------------
+# A strip or stub of metal1 runs from y0 to the track of its net, where a
+# via to metal2 is placed.
+proc to_track {channel group net x y0} {
+    set key $channel,$group,$net
+    set y $::track($key)
+    if {$y < $y0} {
+        vline m1 $x [expr {$y - 0.16}] $y0 0.115
+    } else {
+        vline m1 $x $y0 [expr {$y + 0.16}] 0.115
+    }
+    via1 $x $y
+    if {$x ni $::vias($key)} { lappend ::vias($key) $x }
+}
+
+# --------------------------------------------------------------------------
+# Units
+# --------------------------------------------------------------------------
+load ota1
+snap internal
+drc off
+box values 0 0 0 0
+
+proc place_unit {inst name x0 rowbottom rowtop r gates bulk} {
+    dict with ::device $name {}
+    set gpc [dict get $::polycont $model]
+    if {$gates eq "top"} {
+        set y0 $rowbottom
+        set params [list topc 1 botc 0]
+        set gatechannel $r; set gategroup lower
+        set stripchannel [expr {$r + 1}]; set stripgroup upper
+    } else {
+        set y0 [expr {$rowtop - [ring_height $name]}]
+        set params [list topc 0 botc 1]
+        set gatechannel [expr {$r + 1}]; set gategroup upper
+        set stripchannel $r; set stripgroup lower
+    }
+    box values [i $x0] [i $y0] [i $x0] [i $y0]
+    magic::gencell sky130::sky130_fd_pr__$model $inst w $w l $l nf $nf guard 1 \
+        {*}$params viagl 100 viagr 100
+    set fixed [cellname property [instance list celldef $inst] FIXED_BBOX]
+    set ox [expr {$x0 - [lindex $fixed 0] / 200.0}]
+    set oy [expr {$y0 - [lindex $fixed 1] / 200.0}]
+    set rx1 $x0
+    set rx2 [expr {$ox + [lindex $fixed 2] / 200.0}]
+    set ry1 $y0
+    set ry2 [expr {$oy + [lindex $fixed 3] / 200.0}]
+
+    # diffusion centre, off the ring centre by half the one-sided contact
+    set shift [expr {($gpc + 0.035) / 2.0}]
+    set p [finger_pitch $name]
+    if {$gates eq "top"} {
+        set yd [expr {$oy - $shift}]
+        set edge [expr {$yd - $w / 2.0 + 0.1}]
+        set gy [expr {$yd + $w / 2.0 + $gpc}]
+    } else {
+        set yd [expr {$oy + $shift}]
+        set edge [expr {$yd + $w / 2.0 - 0.1}]
+        set gy [expr {$yd - $w / 2.0 - $gpc}]
+    }
+
+    # source and drain strips
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {$ox + ($j - $nf / 2.0) * $p}]
+        to_track $stripchannel $stripgroup [expr {$j % 2 ? $d : $s}] $x $edge
+    }
+
+    # gate contacts joined, one stub to the track
+    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set first [expr {$ox - ($nf - 1) / 2.0 * $p}]
+    set last  [expr {$ox + ($nf - 1) / 2.0 * $p}]
+    hline m1 $gy [expr {$first - $half}] [expr {$last + $half}] 0.115
+    to_track $gatechannel $gategroup $g [expr {($nf % 2) ? $ox : $ox + $p / 2.0}] $gy
+
+    # guard ring sides to the bulk track
+    foreach x [list $rx1 $rx2] {
+        set inner [expr {$gates eq "top" ? $ry1 + 0.3 : $ry2 - 0.3}]
+        to_track $stripchannel $stripgroup $bulk $x $inner
+    }
+}
+
+# Top plate leaves on metal4 to a via3 above the bottom plate, the bottom
+# plate on its own metal3. Both rise on metal3 to their tracks.
+proc place_capacitor {name x0 y0 r} {
+    dict with ::capacitor $name {}
+    box values [i $x0] [i $y0] [i $x0] [i $y0]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    set platetop [expr {$y0 + $l + 0.4}]
+
+    set xt [expr {$x0 + 2.0}]
+    set yt [expr {$platetop + 1.8}]
+    vline m4 $xt [expr {$platetop - 1.0}] $yt 0.3
+    via3 $xt $yt
+    set ytrack $::track($r,lower,$top)
+    vline m3 $xt $yt $ytrack 0.2
+    via2 $xt $ytrack
+    lappend ::vias($r,lower,$top) $xt
+
+    set xb [expr {$x0 + $w + 1.2}]
+    set ytrack $::track($r,lower,$bottom)
+    vline m3 $xb [expr {$platetop - 0.5}] $ytrack 0.2
+    via2 $xb $ytrack
+    lappend ::vias($r,lower,$bottom) $xb
+}
+
+set xmin 0.0
+set xmax 0.0
+for {set r 0} {$r < $count} {incr r} {
+    set row [lindex $rowlist $r]
+    dict with row {}
+    set start [expr {-$width / 2.0}]
+    set xmin [expr {min($xmin, $start)}]
+    set xmax [expr {max($xmax, $start + $width)}]
+    set previous ""
+    foreach unit $units offset $offsets {
+        if {$unit eq "gap"} { set previous ""; continue }
+        set x [expr {$start + $offset}]
+        if {[dict exists $capacitor $unit]} {
+            place_capacitor $unit $x $bottom $r
+            continue
+        }
+        place_unit x${name}_[incr index($name)] $unit $x $bottom $top $r $gates $bulk
+
+        # Wells of neighbouring rings that are not shared are joined, since
+        # two wells closer than 1.27 um must merge.
+        set height [ring_height $unit]
+        set model [dict get $device $unit model]
+        if {$previous ne "" && [string match pfet* $model] && $x > $previousend} {
+            set joined [expr {max($height, $previousheight)}]
+            if {$gates eq "top"} {
+                set y1 $bottom
+            } else {
+                set y1 [expr {$top - $joined}]
+            }
+            rect nwell $previousend [expr {$y1 - $wellrim}] $x [expr {$y1 + $joined + $wellrim}]
+        }
+        set previous $unit
+        set previousend [expr {$x + [ring_width $unit]}]
+        set previousheight $height
+    }
+}
+
+# --------------------------------------------------------------------------
+# Trunks
+# --------------------------------------------------------------------------
+# One metal3 trunk for every net with more than one track, and for every
+# port. Trunks of a side share columns where their spans do not overlap.
+set spans [dict create]
+foreach key [array names track] {
+    lassign [split $key ,] channel group net
+    if {[llength $vias($key)] == 0} continue
+    dict lappend spans $net $track($key)
+}
+dict for {net ys} $spans {
+    if {[llength $ys] > 1 && $net ni $left && $net ni $right} {
+        error "$net runs in [llength $ys] channels and has no trunk side"
+    }
+}
+set columns [dict create left {} right {}]
+set trunk [dict create]
+foreach side {left right} {
+    set nets {}
+    foreach net [set $side] {
+        if {![dict exists $spans $net]} continue
+        set ys [dict get $spans $net]
+        if {[llength $ys] < 2 && $net ni $ports} continue
+        set low [expr {min([tcl::mathfunc::min {*}$ys], [tcl::mathfunc::max {*}$ys] - 2.0)}]
+        lappend nets [list $net $low [tcl::mathfunc::max {*}$ys]]
+    }
+    set ends {}
+    foreach item [lsort -real -decreasing -index 2 $nets] {
+        lassign $item net low high
+        set column -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] > $high + 1.5} { set column $k; break }
+        }
+        if {$column < 0} { lappend ends 0; set column [expr {[llength $ends] - 1}] }
+        lset ends $column $low
+        if {$side eq "left"} {
+            set x [expr {$xmin - $trunkgap - $column * $trunkpitch}]
+        } else {
+            set x [expr {$xmax + $trunkgap + $column * $trunkpitch}]
+        }
+        dict set trunk $net [list $x $low $high]
+    }
+}
+
+foreach key [array names track] {
+    lassign [split $key ,] channel group net
+    set xs $vias($key)
+    if {[llength $xs] == 0} continue
+    set y $track($key)
+    if {[dict exists $trunk $net]} {
+        set xt [lindex [dict get $trunk $net] 0]
+        via2 $xt $y
+        lappend xs $xt
+    }
+    hline m2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.13
+}
+
+dict for {net span} $trunk {
+    lassign $span x low high
+    vline m3 $x [expr {$low - 0.3}] [expr {$high + 0.3}] 0.2
+}
+
+# --------------------------------------------------------------------------
+# Ports
+# --------------------------------------------------------------------------
+# A port with no device (ph2b) gets a labelled pad of its own.
+set spare $xmax
+dict for {net span} $trunk { set spare [expr {max($spare, [lindex $span 0])}] }
+set spare [expr {$spare + 2 * $trunkpitch}]
+foreach net $ports {
+    if {[dict exists $trunk $net]} {
+        lassign [dict get $trunk $net] x low high
+        set y [expr {$high + 0.3}]
+    } else {
+        set x $spare
+        set y 0.0
+        vline m3 $x -2.0 $y 0.2
+    }
+    rect m3 [expr {$x - 0.2}] [expr {$y - 1.0}] [expr {$x + 0.2}] $y
+    label $net c metal3
+    port make
+}
+
+# --------------------------------------------------------------------------
+# Output
+# --------------------------------------------------------------------------
+select top cell
+puts "ota1 bounding box [box size]"
+file mkdir build/layout
+gds write build/layout/ota1.gds
+quit -noprompt
