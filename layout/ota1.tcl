@@ -449,7 +449,6 @@ dict for {net ys} $spans {
         error "$net runs in [llength $ys] channels and has no trunk side"
     }
 }
-set columns [dict create left {} right {}]
 set trunk [dict create]
 foreach side {left right} {
     set nets {}
