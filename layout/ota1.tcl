@@ -15,18 +15,18 @@ set devices {
     mtail    pfet_01v8_lvt   20     4     12  1      tail    ibias   vdd
     mnfeed   pfet_01v8_lvt   20     4     1   1      nref    ibias   vdd
     mtfeed   pfet_01v8_lvt   3.3    4     1   1      tref    ibias   vdd
-    min1     pfet_01v8_lvt   15     3     3   4      outn    inp     tail
-    min2     pfet_01v8_lvt   15     3     3   4      outp    inn     tail
-    dpair    pfet_01v8_lvt   15     3     3   4      tail    tail    tail
+    min1     pfet_01v8_lvt   20     4     3   4      outn    inp     tail
+    min2     pfet_01v8_lvt   20     4     3   4      outp    inn     tail
+    dpair    pfet_01v8_lvt   20     4     1   4      tail    tail    tail
     mnref    nfet_01v8       12     16    1   1      nref    nref    vss
-    mcsf1    nfet_01v8       18     16    1   2      outn    nref    vss
-    mcsf2    nfet_01v8       18     16    1   2      outp    nref    vss
+    mcsf1    nfet_01v8       15     16    1   2      outn    nref    vss
+    mcsf2    nfet_01v8       15     16    1   2      outp    nref    vss
     mcsc1    nfet_01v8       9      8     1   2      outn    ctrl    vss
     mcsc2    nfet_01v8       9      8     1   2      outp    ctrl    vss
-    mdio1    nfet_01v8       0.5    16    1   1      outn    outn    vss
-    mdio2    nfet_01v8       0.5    16    1   1      outp    outp    vss
-    mcross1  nfet_01v8       0.42   16    1   1      outn    outp    vss
-    mcross2  nfet_01v8       0.42   16    1   1      outp    outn    vss
+    mdio1    nfet_01v8       0.5    8     1   2      outn    outn    vss
+    mdio2    nfet_01v8       0.5    8     1   2      outp    outp    vss
+    mcross1  nfet_01v8       0.5    8     1   3      outn    outp    vss
+    mcross2  nfet_01v8       0.5    8     1   3      outp    outn    vss
     mtref    nfet_01v8       1      8     4   4      tref    tref    vss
     mt0      nfet_01v8       1      8     1   1      sink0   tref    vss
     mt1      nfet_01v8       1      8     1   2      sink1   tref    vss
@@ -90,7 +90,8 @@ set rows {
     pb    bottom  tail   {dpair min2 min1 min1 min2 dpair}
     nl1   top     vss    {mcsf1 mcsf2 mnref mcsf2 mcsf1}
     nl2   top     vss    {mcsc1 mcsc2 mcsc2 mcsc1}
-    nl3   top     vss    {mdio1 mcross1 mcross2 mdio2}
+    nl3   top     vss    {mcross1 mcross2 mdio1 mdio2 mcross1 mcross2
+                          mdio1 mdio2 mcross1 mcross2}
     t1    top     vss    {mtref mt4 mt3 mt2 mt1}
     t2    top     vss    {mt1 mt2 mt3 mt4 mtref}
     t3    top     vss    {mtref mt4 mt3 mt2 mt0}
