@@ -79,9 +79,10 @@ set capacitors {
 # --------------------------------------------------------------------------
 # Rows from the top. Gates leave a row on one side and the strips and the
 # guard ring on the other, each to horizontal metal2 tracks in the channel
-# there. The input pair is ABBA across rows pa and pb, the loads are
-# interleaved about the row centre. LVT and standard devices sit in
-# separate groups because their implants may not abut.
+# there. The input pair is ABBA across rows pa and pb. In row nl3 the
+# cross-coupled and diode units of each output share one centroid, so that
+# alpha holds under a gradient. LVT and standard devices sit in separate
+# groups because their implants may not abut.
 
 #   row   gates   bulk   units from left to right
 set rows {
@@ -266,7 +267,8 @@ foreach {row gates bulk unitlist} $rows {
 # --------------------------------------------------------------------------
 # Rows and channels from the top down
 # --------------------------------------------------------------------------
-# track($channel,$group,$net) is a y; vias($key) collects the x of its vias.
+# track($channel,$group,$net) holds the y of a track and vias() the x of
+# its vias.
 set cursor 0.0
 set count [llength $rowlist]
 for {set r 0} {$r <= $count} {incr r} {
