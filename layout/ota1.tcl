@@ -34,14 +34,14 @@ set devices {
     mt3      nfet_01v8       1      8     2   4      sink3   tref    vss
     mt4      nfet_01v8       1      8     4   4      sink4   tref    vss
     dtrim    nfet_01v8       1      8     1   1      vss     vss     vss
-    msw1     nfet_01v8_lvt   0.6    0.15  1   1      flyap   ph2     cmo
-    msw2     nfet_01v8_lvt   0.6    0.15  1   1      flybp   ph2     nref
-    msw3     nfet_01v8_lvt   0.6    0.15  1   1      flyan   ph2     cmo
-    msw4     nfet_01v8_lvt   0.6    0.15  1   1      flybn   ph2     nref
+    msw1     nfet_01v8_lvt   3      0.15  1   1      flyap   ph2     cmo
+    msw2     nfet_01v8_lvt   3      0.15  1   1      flybp   ph2     nref
+    msw3     nfet_01v8_lvt   3      0.15  1   1      flyan   ph2     cmo
+    msw4     nfet_01v8_lvt   3      0.15  1   1      flybn   ph2     nref
     msw5n    nfet_01v8_lvt   0.6    0.15  1   1      flyap   ph1     outp
     msw6n    nfet_01v8_lvt   0.6    0.15  1   1      flyan   ph1     outn
-    msw7     nfet_01v8_lvt   0.6    0.15  1   1      flybp   ph1     ctrl
-    msw8     nfet_01v8_lvt   0.6    0.15  1   1      flybn   ph1     ctrl
+    msw7     nfet_01v8_lvt   3      0.15  1   1      flybp   ph1     ctrl
+    msw8     nfet_01v8_lvt   3      0.15  1   1      flybn   ph1     ctrl
     msw5p    pfet_01v8_lvt   1.2    0.35  1   1      flyap   ph1b    outp
     msw6p    pfet_01v8_lvt   1.2    0.35  1   1      flyan   ph1b    outn
     mst0p    nfet_01v8_lvt   0.42   0.5   1   1      outp    trim0   sink0
