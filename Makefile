@@ -69,8 +69,9 @@ $(OTA1_GDS): layout/ota1.tcl
 layout-png: $(OTA1_GDS)
 	$(PYTHON_EXE) layout/ota1_png.py $(OTA1_GDS) doc/ota1_layout.png
 
-# The modulator's rows on cell ota1 run on the extracted core too.
-signoff: layout
+# The modulator's configuration simulates ota1 from its extraction, so every
+# target that runs it needs the GDS.
+signoff run trim-loop crossings: layout
 test: signoff-ota1
 
 signoff-ota1: layout
