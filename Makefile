@@ -33,7 +33,7 @@ run: venv
 # --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
-test: pytest signoff
+test: pytest signoff-ota1 signoff
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
@@ -72,7 +72,6 @@ layout-png: $(OTA1_GDS)
 # The modulator's configuration simulates ota1 from its extraction, so every
 # target that runs it needs the GDS.
 signoff run trim-loop crossings: layout
-test: signoff-ota1
 
 signoff-ota1: layout
 	signoff run signoff/ota1.toml
