@@ -321,3 +321,13 @@ flying capacitors never fully charged. At 3 um the modulator at ss_cold and
 vin = 0 starts in 5.6 us instead of 9.6 us, and ota1's output common mode
 settles within 10 mV of cmo (``modulator``, schematic, before the reset was
 added).
+
+2.21 Trim unit over temperature
+-------------------------------
+
+The trim unit is a copy of the bias current and does not track gm1 over
+temperature. The plan asks for a tracking unit only if the drawn core's
+trimmed offset from -40 to 125 C exceeds 1.0 mV. The ``trim`` bench on
+the extracted core gave at most 0.33 mV over its 20 samples (untrimmed
+sigma 0.36 mV, steps of 0.32 to 0.56 mV), so the unit stays as it is and
+the item is closed.
