@@ -1,8 +1,9 @@
 * ============================================================================
-* clockgen.spice: non-overlapping phases, strobe and DAC select
+* clockgen.spice: phases, strobe, DAC select and reset synchronizer
 * ============================================================================
 
-.subckt clockgen clk d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb vdd vss
+.subckt clockgen clk rst d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb
++ reset resetb vdd vss
 
 * ----------------------------------------------------------------------------
 * Clock input
@@ -198,6 +199,92 @@ Xseln_drvb_p   selnb     seln_t    vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    
 Xseln_drvb_n   selnb     seln_t    vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ matches seln_drv
 
 * ----------------------------------------------------------------------------
+* Reset synchronizer
+* ----------------------------------------------------------------------------
+
+* Two rising-edge flops with asynchronous set. RST sets both at once, so the
+* integrator reset needs no clock while the supply ramps. The release reaches
+* reset on the second rising CLK edge after RST falls.
+
+* own clock and RST buffers, to keep the non-overlap latch timing as it was
+Xsclk_b_p      sclk_b    clk       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1
+Xsclk_b_n      sclk_b    clk       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xsclk_p        sclk      sclk_b    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1
+Xsclk_n        sclk      sclk_b    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xrst_b_p       rst_b     rst       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1
+Xrst_b_n       rst_b     rst       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xrst_t_p       rst_t     rst_b     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1
+Xrst_t_n       rst_t     rst_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+
+* flop 1, master transparent while CLK is low
+Xf1_min_n      f1_m1     sclk_b    vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf1_min_p      f1_m1     sclk      vss      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf1_mnor_pa    f1_ms     f1_m1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ series pair
+Xf1_mnor_pb    f1_m2     rst_t     f1_ms    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ series pair
+Xf1_mnor_na    f1_m2     f1_m1     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf1_mnor_nb    f1_m2     rst_t     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, set
+Xf1_mfb_p      f1_mf     f1_m2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
+Xf1_mfb_n      f1_mf     f1_m2     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
+Xf1_mkeep_n    f1_m1     sclk      f1_mf    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf1_mkeep_p    f1_m1     sclk_b    f1_mf    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+
+* flop 1, slave transparent while CLK is high
+Xf1_sin_n      f1_s1     sclk      f1_m2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf1_sin_p      f1_s1     sclk_b    f1_m2    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf1_snand_pa   sync1     f1_s1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1
+Xf1_snand_pb   sync1     rst_b     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1, set
+Xf1_snand_na   sync1     f1_s1     f1_ns    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ doubled for the stack
+Xf1_snand_nb   f1_ns     rst_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ doubled for the stack
+Xf1_sfb_p      f1_sf     sync1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
+Xf1_sfb_n      f1_sf     sync1     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
+Xf1_skeep_n    f1_s1     sclk_b    f1_sf    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf1_skeep_p    f1_s1     sclk      f1_sf    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+
+* Two long-channel stages delay sync1 by about 2 ns into flop 2, far more than
+* the skew between sclk and sclk_b, so that flop 2 never takes the new value
+* on the same edge.
+Xhold1_p       hold1     sync1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1.85 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ long channel, hold margin
+Xhold1_n       hold1     sync1     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.85 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ long channel
+Xhold2_p       sync1_d   hold1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=1.85 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ long channel, hold margin
+Xhold2_n       sync1_d   hold1     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.85 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ long channel
+
+* flop 2, master transparent while CLK is low
+Xf2_min_n      f2_m1     sclk_b    sync1_d  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf2_min_p      f2_m1     sclk      sync1_d  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf2_mnor_pa    f2_ms     f2_m1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ series pair
+Xf2_mnor_pb    f2_m2     rst_t     f2_ms    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ series pair
+Xf2_mnor_na    f2_m2     f2_m1     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf2_mnor_nb    f2_m2     rst_t     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, set
+Xf2_mfb_p      f2_mf     f2_m2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
+Xf2_mfb_n      f2_mf     f2_m2     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
+Xf2_mkeep_n    f2_m1     sclk      f2_mf    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf2_mkeep_p    f2_m1     sclk_b    f2_mf    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+
+* flop 2, slave transparent while CLK is high
+Xf2_sin_n      f2_s1     sclk      f2_m2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf2_sin_p      f2_s1     sclk_b    f2_m2    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf2_snand_pa   sync2     f2_s1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1
+Xf2_snand_pb   sync2     rst_b     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1, set
+Xf2_snand_na   sync2     f2_s1     f2_ns    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ doubled for the stack
+Xf2_snand_nb   f2_ns     rst_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ doubled for the stack
+Xf2_sfb_p      f2_sf     sync2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
+Xf2_sfb_n      f2_sf     sync2     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
+Xf2_skeep_n    f2_s1     sclk_b    f2_sf    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf2_skeep_p    f2_s1     sclk      f2_sf    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+
+* reset drivers, about 1 ns edges into the switch gates of both integrators
+Xrsd_p         rsd       sync2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1
+Xrsd_n         rsd       sync2     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xreset_drv_p   reset     rsd       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58   $ NMOS gates and the comparator
+Xreset_drv_n   reset     rsd       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ same
+Xresetb_pre_p  rsb       sync2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ matches rsd
+Xresetb_pre_n  rsb       sync2     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xresetb_buf_p  rsbb      rsb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1
+Xresetb_buf_n  rsbb      rsb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xresetb_drv_p  resetb    rsbb      vdd      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 as=1.16  ad=1.16  ps=8.58 pd=8.58   $ wider PMOS gates of the switches
+Xresetb_drv_n  resetb    rsbb      vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58   $ same
+
+* ----------------------------------------------------------------------------
 * Wire loads (estimated)
 * ----------------------------------------------------------------------------
 
@@ -252,5 +339,23 @@ Cw_seln_s2     seln_s2   vss  0.5f
 Cw_seln_s3     seln_s3   vss  0.5f
 Cw_seln_tb     seln_tb   vss  1f
 Cw_seln_t      seln_t    vss  1f
+
+Cw_sclk_b      sclk_b    vss  1f
+Cw_sclk        sclk      vss  2f
+Cw_rst_b       rst_b     vss  1f
+Cw_rst_t       rst_t     vss  2f
+Cw_f1_m1       f1_m1     vss  0.5f
+Cw_f1_m2       f1_m2     vss  0.5f
+Cw_f1_s1       f1_s1     vss  0.5f
+Cw_sync1       sync1     vss  1f
+Cw_hold1       hold1     vss  1f
+Cw_sync1_d     sync1_d   vss  1f
+Cw_f2_m1       f2_m1     vss  0.5f
+Cw_f2_m2       f2_m2     vss  0.5f
+Cw_f2_s1       f2_s1     vss  0.5f
+Cw_sync2       sync2     vss  1f
+Cw_rsd         rsd       vss  1f
+Cw_rsb         rsb       vss  1f
+Cw_rsbb        rsbb      vss  1f
 
 .ends clockgen

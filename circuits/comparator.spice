@@ -2,7 +2,7 @@
 * comparator.spice: StrongARM comparator with NAND hold latch
 * ============================================================================
 
-.subckt comparator inp inn strobe d db vdd vss
+.subckt comparator inp inn strobe reset d db vdd vss
 
 * ----------------------------------------------------------------------------
 * StrongARM latch
@@ -51,11 +51,15 @@ Xwinb_nn   win_nb   win_n    vss      vss   sky130_fd_pr__nfet_01v8     w=0.42 l
 * NAND hold latch
 * ----------------------------------------------------------------------------
 
-* hold = nand(win_pb, hold_b)
-Xhold_pa   hold     win_pb   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
-Xhold_pb   hold     hold_b   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
+* hold = not((win_pb and hold_b) or reset)
+* Reset pulls hold low, which sets hold_b and so holds D low and DB high
+* while the latch itself goes on deciding.
+Xhold_pr   hold_u   reset    vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xhold_pa   hold     win_pb   hold_u   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xhold_pb   hold     hold_b   hold_u   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
 Xhold_na   hold     win_pb   hold_s   vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
 Xhold_nb   hold_s   hold_b   vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xhold_nr   hold     reset    vss      vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
 
 * hold_b = nand(win_nb, hold)
 Xholdb_pa  hold_b   win_nb   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
@@ -87,6 +91,7 @@ Cw_win_pb  win_pb   vss  1f
 Cw_win_nb  win_nb   vss  1f
 Cw_hold    hold     vss  2f
 Cw_hold_b  hold_b   vss  2f
+Cw_hold_u  hold_u   vss  0.5f
 Cw_d       d        vss  3f
 Cw_db      db       vss  3f
 

@@ -2,32 +2,34 @@
 * modulator.spice    top level of the telemetry modulator macro
 * ==========================================================================
 
-.subckt modulator inp inn vrefp vrefn vcm ibias clk trim0 trim1 trim2 trim3 trim4 d vdd vss
+.subckt modulator inp inn vrefp vrefn vcm ibias clk rst trim0 trim1 trim2 trim3 trim4 d vdd vss
 
 * --------------------------------------------------------------------------
 * Bias and clocks
 * --------------------------------------------------------------------------
 xbias  ibias ibias1 ibias2 cmi cmo vdd vss bias
-xclk   clk d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb vdd vss clockgen
+xclk   clk rst d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb
++      reset resetb vdd vss clockgen
 
 * --------------------------------------------------------------------------
 * First integrator
 * --------------------------------------------------------------------------
 xint1  inp inn vrefp vrefn cmi cmo x2p x2n a1p a1n x1p x1n
-+      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd vss sc_integrator1
++      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb reset resetb vdd vss sc_integrator1
 xota1  a1p a1n x1p x1n cmo ibias1 ph1 ph2 ph1b ph2b trim0 trim1 trim2 trim3 trim4 vdd vss ota1
 
 * --------------------------------------------------------------------------
 * Second integrator
 * --------------------------------------------------------------------------
-xint2  x1p x1n cmi cmo a2p a2n x2p x2n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss sc_integrator2
+xint2  x1p x1n cmi cmo a2p a2n x2p x2n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db reset resetb vdd vss
++      sc_integrator2
 xota2  a2p a2n x2p x2n cmo ibias2 ph1 ph2 ph1b ph2b vdd vss ota2
 
 * --------------------------------------------------------------------------
 * Summer and quantizer
 * --------------------------------------------------------------------------
 xsum   inp inn x1p x1n x2p x2n sp sn vcm cmo ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss summer
-xcmp   sp sn strobe d db vdd vss comparator
+xcmp   sp sn strobe reset d db vdd vss comparator
 
 * --------------------------------------------------------------------------
 * Estimated wire loads between blocks
@@ -66,5 +68,8 @@ cwseln   seln   vss  20f
 cwselnb  selnb  vss  20f
 cwd      d      vss  10f
 cwdb     db     vss  10f
+* reset lines to both integrators and the comparator
+cwreset  reset  vss  40f
+cwresetb resetb vss  40f
 
 .ends modulator

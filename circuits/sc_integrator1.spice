@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt sc_integrator1 inp inn vrefp vrefn cmi cmo x2p x2n ota_inp ota_inn outp outn
-+ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd vss
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb reset resetb vdd vss
 
 * ---------------------------------------------------------------------------
 * Sampling capacitors, 2 x 1 pF unit per side
@@ -71,6 +71,18 @@ xres_cm_p  resonator_top_p cmi                ph1  ph1b  vdd vss tgate wn=1 wp=2
 xres_cm_n  resonator_top_n cmi                ph1  ph1b  vdd vss tgate wn=1 wp=2
 xres_vg_p  resonator_top_p ota_inp            ph2  ph2b  vdd vss tgate wn=1 wp=2
 xres_vg_n  resonator_top_n ota_inn            ph2  ph2b  vdd vss tgate wn=1 wp=2
+
+* ---------------------------------------------------------------------------
+* Differential reset
+* ---------------------------------------------------------------------------
+
+* With the inputs shorted, ota1 drives the output short with gm1 times its
+* offset, and the x1 that is left at release is gm1 R times that offset.
+* 8/16 is about 200 Ohm at cmo, which keeps gm1 R near 0.3 at 1.8 mS.
+xreset_out outp            outn               reset resetb vdd vss tgate wn=8 wp=16
+* The input short only has to equalize the summing nodes within ph2, about
+* 10 pF through a few kOhm, so 2/4 is ample and leaks little when open.
+xreset_in  ota_inp         ota_inn            reset resetb vdd vss tgate wn=2 wp=4
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt sc_integrator2 x1p x1n cmi cmo ota_inp ota_inn outp outn
-+ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db reset resetb vdd vss
 
 * ---------------------------------------------------------------------------
 * Sampling capacitors, 1 x 0.25 pF unit per side
@@ -35,6 +35,15 @@ xci2p0 ota_inp      outn            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci2p1 ota_inp      outn            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci2n0 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci2n1 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* ---------------------------------------------------------------------------
+* Differential reset
+* ---------------------------------------------------------------------------
+
+* Sized as in the first integrator for ota2's smaller gm, so that the x2
+* left at release stays a small fraction of ota2's offset
+xreset_out outp         outn            reset resetb vdd vss tgate wn=4 wp=8
+xreset_in  ota_inp      ota_inn         reset resetb vdd vss tgate wn=1 wp=2
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
