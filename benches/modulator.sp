@@ -10,6 +10,8 @@
 .param bit3 = {floor(code/8) - 2*floor(code/16)}
 .param bit4 = {floor(code/16)}
 .param differential = {vin}
+.param inp_level = {0.9 + differential/2}
+.param inn_level = {0.9 - differential/2}
 
 * --------------------------------------------------------------------------
 * Supply ramp and bench sources
@@ -39,9 +41,14 @@ vclkunit clkunit 0     pulse(0 1 0 1n 1n 249n 500n)
 bclk     clksrc 0      v = v(supply)*v(clkunit)
 rclk     clksrc clk    50
 
+* reset held from the start and dropped at the falling CLK edge at 10.25 us
+vrstunit rstunit 0     pwl(0 1 10.25u 1 10.251u 0)
+brst     rstsrc 0      v = v(supply)*v(rstunit)
+rrst     rstsrc rst    50
+
 * differential input, 1 kOhm per side
-binp     inpsrc 0      v = {0.9 + differential/2}*v(ramp)
-binn     innsrc 0      v = {0.9 - differential/2}*v(ramp)
+binp     inpsrc 0      v = inp_level*v(ramp)
+binn     innsrc 0      v = inn_level*v(ramp)
 rinp     inpsrc inp    1k
 rinn     innsrc inn    1k
 
@@ -63,26 +70,27 @@ rtrim4   tsrc4  trim4  1k
 * Macro
 * --------------------------------------------------------------------------
 .include circuits/modulator.spice
-xmod     inp inn vrefp vrefn vcm ibias clk trim0 trim1 trim2 trim3 trim4 d vdd 0 modulator
+xmod     inp inn vrefp vrefn vcm ibias clk rst trim0 trim1 trim2 trim3 trim4 d vdd 0 modulator
 cpin     d      0      20f
 
 .control
 set num_threads=1
-save v(supply) v(clk) v(d) v(ibias) v(refp) v(refn) v(cmsrc)
+save v(supply) v(clk) v(d) v(xmod.reset) v(ibias) v(refp) v(refn) v(cmsrc)
 + v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n)
 + i(vsupply) i(vvrefp) i(vvrefn) i(vvcm)
 
-* 1 us ramp, then 16 settling and 128 counted decisions with margin
-tran 1n 75.5u 0 5n
+* Decision 0 falls at 11.5 us, so the last counted one, 143, at 83 us
+tran 1n 83.1u 0 5n
 
 let cm1 = (v(xmod.x1p) + v(xmod.x1n))/2
 let cm2 = (v(xmod.x2p) + v(xmod.x2n))/2
+let reset = v(xmod.reset)
 let power = -(v(supply)*i(vsupply) + v(refp)*i(vvrefp) + v(refn)*i(vvrefn) + v(cmsrc)*i(vvcm)) - v(ibias)*10u
 set wr_singlescale
 set wr_vecnames
 let x1 = v(xmod.x1p) - v(xmod.x1n)
 let x2 = v(xmod.x2p) - v(xmod.x2n)
-wrdata modulator.txt v(supply) v(clk) v(d) cm1 cm2 power x1 x2
+wrdata modulator.txt v(supply) v(clk) v(d) reset cm1 cm2 power x1 x2
 .endc
 
 .end

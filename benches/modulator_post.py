@@ -51,6 +51,7 @@ def main():
 
     # report
     start, stop = figures.window_s
+    print(f"internal reset released at {1e6 * figures.release_s:.4f} us")
     print(f"mean {figures.mean:.4f} ideal {figures.ideal:.4f} "
           f"over {figures.decisions} decisions")
     print(f"power window {1e6 * start:.3f} us to {1e6 * stop:.3f} us")

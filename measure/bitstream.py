@@ -13,10 +13,9 @@ import numpy as np
 # Settings
 # ---------------------------------------------------------------------------
 
-COLUMNS = ("time", "supply", "clk", "d", "cm1", "cm2", "power")
+COLUMNS = ("time", "supply", "clk", "d", "reset", "cm1", "cm2", "power")
 
 T90_FRACTION      = 0.90
-RAMP_END_FRACTION = 0.999
 GUARD_S           = 1e-9
 SKIP              = 16
 COUNT             = 128
@@ -148,7 +147,6 @@ def first_reach(time, values, level):
 class SupplyPoints:
     vdd: float
     t90: float
-    ramp_end: float
 
 
 def supply_points(time, supply):
@@ -157,10 +155,23 @@ def supply_points(time, supply):
         raise WaveformError(f"supply never reaches 90% of a positive final value "
                             f"(final {vdd:g} V)")
     t90 = first_reach(time, supply, T90_FRACTION * vdd)
-    ramp_end = first_reach(time, supply, RAMP_END_FRACTION * vdd)
-    if t90 is None or ramp_end is None:
+    if t90 is None:
         raise WaveformError("supply never reaches 90% of its final value")
-    return SupplyPoints(vdd, t90, ramp_end)
+    return SupplyPoints(vdd, t90)
+
+
+def release_time(time, reset, vdd):
+    """Time at which the internal reset falls through half the supply."""
+    falls = crossings(time, reset, vdd / 2, rising=False)
+    if falls.size == 0:
+        raise WaveformError("internal reset never falls through half the supply")
+    if falls.size > 1:
+        times = ", ".join(f"{1e6 * fall:.3f} us" for fall in falls)
+        raise WaveformError(f"internal reset falls {falls.size} times ({times}), "
+                            f"once is expected")
+    if reset[-1] >= vdd / 2:
+        raise WaveformError("internal reset is high again at the end of the run")
+    return float(falls[0])
 
 
 # ---------------------------------------------------------------------------
@@ -168,7 +179,10 @@ def supply_points(time, supply):
 # ---------------------------------------------------------------------------
 
 def decisions(time, clk, d, vdd, after, guard=GUARD_S):
-    """Rising clk edges later than after, and D as +1/-1 just before each."""
+    """Rising clk edges later than after, and D as +1/-1 just before each.
+
+    With after at the internal reset release, the first edge is decision 0.
+    """
     edges = crossings(time, clk, vdd / 2)
     edges = edges[edges > after]
     levels = np.interp(edges - guard, time, d)
@@ -184,7 +198,7 @@ def sinc2_weights(count=COUNT):
 def weighted_mean(bits, skip=SKIP, count=COUNT):
     bits = np.asarray(bits, dtype=float)
     if bits.size < skip + count:
-        raise WaveformError(f"{bits.size} decisions after the supply ramp, "
+        raise WaveformError(f"{bits.size} decisions after the reset release, "
                             f"{skip + count} are needed")
     window = bits[skip:skip + count]
     weights = sinc2_weights(count)
@@ -198,7 +212,7 @@ def bit_differences(bits_a, bits_b, skip=SKIP, count=COUNT):
     needed = skip + count
     if bits_a.size < needed or bits_b.size < needed:
         raise WaveformError(f"{min(bits_a.size, bits_b.size)} decisions after the "
-                            f"supply ramp, {needed} are needed")
+                            f"reset release, {needed} are needed")
     return int(np.count_nonzero(bits_a[skip:needed] != bits_b[skip:needed]))
 
 
@@ -237,7 +251,7 @@ def window_mean(time, values, start, stop):
 def power_window(edges, skip=SKIP, count=COUNT):
     """Rising edges that bound the DC error window, for the power average."""
     if len(edges) < skip + count:
-        raise WaveformError(f"{len(edges)} rising clk edges after the supply ramp, "
+        raise WaveformError(f"{len(edges)} rising clk edges after the reset release, "
                             f"{skip + count} are needed")
     return float(edges[skip - 1]), float(edges[skip - 1 + count])
 
@@ -308,6 +322,7 @@ class RunFigures:
     ideal: float
     decisions: int
     window_s: tuple
+    release_s: float
     settling: dict
 
 
@@ -317,8 +332,8 @@ def measure_run(path, vin):
     time = waves["time"]
     try:
         supply = supply_points(time, waves["supply"])
-        edges, bits = decisions(time, waves["clk"], waves["d"],
-                                supply.vdd, supply.ramp_end)
+        release = release_time(time, waves["reset"], supply.vdd)
+        edges, bits = decisions(time, waves["clk"], waves["d"], supply.vdd, release)
         window = power_window(edges)
         mean = weighted_mean(bits)
         power_mw = average_power_mw(time, waves["power"], edges)
@@ -337,4 +352,5 @@ def measure_run(path, vin):
                       ideal=ideal_mean(vin),
                       decisions=COUNT,
                       window_s=window,
+                      release_s=release,
                       settling=settling)

@@ -22,6 +22,7 @@ from measure.bitstream import (  # noqa: E402
     first_reach,
     measure_run,
     read_waveforms,
+    release_time,
     settle_time,
     sinc2_weights,
     startup_edges,
@@ -53,20 +54,26 @@ POWER_BASE     = 0.4e-3
 POWER_CLOCKED  = 0.2e-3
 POWER_SLOPE    = 10.0
 POWER_ORIGIN   = 40e-6
-POWER_BUMPS    = ((2e-6, 4e-6, 5e-3), (73.2e-6, 74e-6, 5e-3))
+POWER_BUMPS    = ((2e-6, 4e-6, 5e-3), (74.2e-6, 75e-6, 5e-3))
 
-# The first two rising edges come before the ramp end and only the second
-# follows t90, so decisions start at edge 2 and start-up cycles at edge 1.
-FIRST_DECISION = 2
+# The internal reset rises with the supply and falls just after edge 3, as
+# the synchronizer releases it, so decision 0 is edge 4. Only edge 0 comes
+# before t90, so start-up cycles begin at edge 1.
+RELEASE_EDGE   = 3
+RELEASE_DELAY  = 0.8e-9
+RELEASE        = FIRST_EDGE + RELEASE_EDGE * PERIOD + RELEASE_DELAY
+FIRST_DECISION = RELEASE_EDGE + 1
 FIRST_CYCLE    = 1
 
 # Outer quarters high and middle half low, which flat weights read as zero.
-# A falling edge (1.2 us) leads the first counted rising edge (1.45 us), so a
-# falling-edge sampler is one decision late and changes the mean.
+# A falling edge (1.7 us) leads decision 0 (2.45 us), so a falling-edge
+# sampler is one decision late and changes the mean, and so does a count
+# that starts at the reset's rise during the ramp.
 WINDOW_BITS    = np.concatenate((np.ones(32), -np.ones(64), np.ones(32)))
 WINDOW_MEAN    = -2048 / 4160
 
-STANDARD_NAMES = ("time", "v(supply)", "v(clk)", "v(d)", "v(cm1)", "v(cm2)", "v(power)")
+STANDARD_NAMES = ("time", "v(supply)", "v(clk)", "v(d)", "v(reset)", "v(cm1)", "v(cm2)",
+                  "v(power)")
 
 
 def edge_time(k):
@@ -123,14 +130,21 @@ def power_points():
     return points
 
 
-def make_run(folder, bits=None, cm1=(), cm2=(), names=STANDARD_NAMES,
-             order=None, extra=False, stuck_clock=False, dead_supply=False, seed=1):
+def reset_points(release=RELEASE, stuck=False):
+    if stuck:
+        return [(0.0, 0.0), (RAMP, VDD)]
+    return [(0.0, 0.0), (RAMP, VDD), (release, VDD), (release + EDGE_TIME, 0.0)]
+
+
+def make_run(folder, bits=None, cm1=(), cm2=(), names=STANDARD_NAMES, order=None,
+             extra=False, stuck_clock=False, dead_supply=False, reset=None, seed=1):
     """Write a modulator.txt with ngspice wrdata layout and uneven steps."""
     bits = default_bits() if bits is None else bits
     shapes = {
         "supply": pwl([(0.0, 0.0), (RAMP, 0.0 if dead_supply else VDD)]),
         "clk":    pwl([(0.0, 0.0)] if stuck_clock else clock_points()),
         "d":      pwl(bitstream_points(bits)),
+        "reset":  pwl(reset or reset_points()),
         "cm1":    pwl(common_mode_points(cm1)),
         "cm2":    pwl(common_mode_points(cm2)),
         "bumps":  pwl(power_points()),
@@ -151,7 +165,8 @@ def make_run(folder, bits=None, cm1=(), cm2=(), names=STANDARD_NAMES,
     clk = sample("clk")
     power = (POWER_BASE + POWER_CLOCKED * clk / VDD
              + POWER_SLOPE * (grid - POWER_ORIGIN) + sample("bumps"))
-    columns = [grid, sample("supply"), clk, sample("d"), sample("cm1"), sample("cm2"), power]
+    columns = [grid, sample("supply"), clk, sample("d"), sample("reset"), sample("cm1"),
+               sample("cm2"), power]
     names = list(names)
     if extra:
         columns.append(np.full(grid.size, 0.45))
@@ -200,19 +215,52 @@ def test_supply_points(run):
     supply = supply_points(waves["time"], waves["supply"])
     assert supply.vdd == pytest.approx(VDD)
     assert supply.t90 == pytest.approx(T90, abs=1e-12)
-    assert supply.ramp_end == pytest.approx(0.999 * RAMP, abs=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Reset release
+# ---------------------------------------------------------------------------
+
+def test_release_is_the_fall(run):
+    # the reset crosses half the supply rising at 0.5 us and falling here
+    waves = read_waveforms(run)
+    release = release_time(waves["time"], waves["reset"], VDD)
+    assert release == pytest.approx(RELEASE + EDGE_TIME / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("points, problem", [
+    (reset_points(stuck=True),                          "never falls"),
+    ([(0.0, 0.0), (RAMP, 0.0)],                         "never falls"),
+    (reset_points() + [(20e-6, 0.0), (20.001e-6, VDD), (30e-6, VDD), (30.001e-6, 0.0)],
+     "falls 2 times"),
+    (reset_points() + [(20e-6, 0.0), (20.001e-6, VDD)], "high again at the end"),
+])
+def test_release_fails(tmp_path, points, problem):
+    waves = read_waveforms(make_run(tmp_path, reset=points))
+    with pytest.raises(WaveformError, match=re.escape(problem)):
+        release_time(waves["time"], waves["reset"], VDD)
 
 
 # ---------------------------------------------------------------------------
 # Bitstream
 # ---------------------------------------------------------------------------
 
-def test_decisions_on_rising_edges_after_ramp(run):
+def test_decisions_count_from_release(run):
     waves = read_waveforms(run)
-    edges, bits = decisions(waves["time"], waves["clk"], waves["d"], VDD, 0.999 * RAMP)
+    edges, bits = decisions(waves["time"], waves["clk"], waves["d"], VDD, RELEASE)
     expected = [edge_time(k) for k in range(FIRST_DECISION, EDGES)]
     assert edges == pytest.approx(expected, abs=1e-12)
     assert np.array_equal(bits, default_bits()[FIRST_DECISION:])
+
+
+@pytest.mark.parametrize("offset, first", [(-3e-9, RELEASE_EDGE), (3e-9, RELEASE_EDGE + 1)])
+def test_decision_zero_is_first_edge_after_release(tmp_path, offset, first):
+    # a release just before an edge makes that edge decision 0
+    release = edge_time(RELEASE_EDGE) + offset
+    path = make_run(tmp_path, reset=reset_points(release))
+    figures = measure_run(path, 0.0)
+    assert figures.release_s == pytest.approx(release + EDGE_TIME / 2, abs=1e-12)
+    assert figures.window_s[0] == pytest.approx(edge_time(first + 15), abs=1e-12)
 
 
 def test_decision_taken_before_edge():
@@ -334,6 +382,7 @@ def test_unsettled_reports_run_length(tmp_path, offsets, swap):
 
 def test_measure_run_dc_error(run):
     figures = measure_run(run, -0.45)
+    assert figures.release_s == pytest.approx(RELEASE + EDGE_TIME / 2, abs=1e-12)
     assert figures.mean == pytest.approx(WINDOW_MEAN, abs=1e-12)
     assert figures.ideal == pytest.approx(-0.5)
     assert figures.error_pct == pytest.approx(100 * (WINDOW_MEAN + 0.5), abs=1e-9)
@@ -341,12 +390,12 @@ def test_measure_run_dc_error(run):
 
 @pytest.mark.parametrize("names", [
     STANDARD_NAMES,
-    ("TIME", "V(SUPPLY)", "V(CLK)", "V(D)", "V(CM1)", "V(CM2)", "POWER"),
-    ("time", "supply", "clk", "d", "cm1", "cm2", "power"),
-    ("time", "v(supply)", "v(clk)", "v(d)", "v(cm1)", "v(cm2)", "power"),
+    ("TIME", "V(SUPPLY)", "V(CLK)", "V(D)", "V(RESET)", "V(CM1)", "V(CM2)", "POWER"),
+    ("time", "supply", "clk", "d", "reset", "cm1", "cm2", "power"),
+    ("time", "v(supply)", "v(clk)", "v(d)", "reset", "v(cm1)", "v(cm2)", "power"),
 ])
 def test_column_spellings(tmp_path, names):
-    path = make_run(tmp_path, names=names, order=[6, 0, 3, 1, 7, 2, 5, 4], extra=True)
+    path = make_run(tmp_path, names=names, order=[6, 0, 3, 8, 1, 7, 2, 5, 4], extra=True)
     figures = measure_run(path, -0.45)
     assert figures.mean == pytest.approx(WINDOW_MEAN, abs=1e-12)
     assert figures.power_mw == pytest.approx(expected_power_mw(), rel=1e-9)
@@ -381,16 +430,17 @@ HEADER = " ".join(STANDARD_NAMES) + "\n"
     (lambda folder: write_text(folder, ""),                     "file is empty"),
     (lambda folder: write_text(folder, " \n\n"),                "file is empty"),
     (lambda folder: write_text(folder, HEADER),                 "too few data rows (0)"),
-    (lambda folder: write_text(folder, HEADER + "0 " * 7),      "too few data rows (1)"),
+    (lambda folder: write_text(folder, HEADER + "0 " * 8),      "too few data rows (1)"),
     (lambda folder: write_text(folder, "0 1.8\n1e-9 1.8\n"),    "a header of vector names"),
     (lambda folder: write_text(folder, " time v(supply)\n0 0\n1e-9 0\n"),
-     "missing column v(clk), v(d), v(cm1), v(cm2), v(power)"),
-    (lambda folder: write_text(folder, HEADER + "1e-9 0 0 0 0 0 0\n0 0 0 0 0 0 0\n"),
+     "missing column v(clk), v(d), v(reset), v(cm1), v(cm2), v(power)"),
+    (lambda folder: write_text(folder, HEADER + "1e-9 0 0 0 0 0 0 0\n0 0 0 0 0 0 0 0\n"),
      "time is not monotonic"),
-    (lambda folder: truncate(make_run(folder), 0.4),            "rising clk edges after the supply ramp"),
-    (lambda folder: truncate(make_run(folder), 0.6, False),     "values, the header names 7"),
+    (lambda folder: truncate(make_run(folder), 0.4),            "rising clk edges after the reset release"),
+    (lambda folder: truncate(make_run(folder), 0.6, False),     "values, the header names 8"),
     (lambda folder: make_run(folder, dead_supply=True),         "supply never reaches 90%"),
     (lambda folder: make_run(folder, stuck_clock=True),         "0 rising clk edges"),
+    (lambda folder: make_run(folder, reset=reset_points(stuck=True)), "internal reset never falls"),
 ])
 def test_bad_input_fails(tmp_path, build, problem):
     path = build(tmp_path)
@@ -414,7 +464,7 @@ def test_committed_garbled_token():
 
 def test_non_finite_value(tmp_path):
     path = tmp_path / "modulator.txt"
-    path.write_text(" ".join(STANDARD_NAMES) + "\n" + "0 0 0 0 0 0 0\n" + "1e-9 nan 0 0 0 0 0\n")
+    path.write_text(" ".join(STANDARD_NAMES) + "\n" + "0 0 0 0 0 0 0 0\n" + "1e-9 nan 0 0 0 0 0 0\n")
     with pytest.raises(WaveformError, match="line 3 has non-numeric value 'nan'"):
         read_waveforms(path)
 

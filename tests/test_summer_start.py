@@ -17,7 +17,7 @@ from measure.bitstream import WaveformError, bit_differences  # noqa: E402
 POST   = ROOT / "benches" / "summer_start_post.py"
 VDD    = 1.8
 PERIOD = 500e-9
-EDGES  = 150
+EDGES  = 200
 
 
 # ---------------------------------------------------------------------------
@@ -49,25 +49,40 @@ def test_too_few_decisions_fail():
 # Post script
 # ---------------------------------------------------------------------------
 
-def write_run(folder, flipped=(), header=True, cut=False):
-    """Two bitstreams on one clock; flipped lists decision indices that differ."""
+RELEASE_EDGE = 20
+
+
+def write_run(folder, name, flipped=(), release_edge=RELEASE_EDGE, header=True, cut=False,
+              stuck_reset=False):
+    """One run's waveforms; flipped lists decisions, counted from 0, that are inverted.
+
+    The clock rises at 1 us + k PERIOD. The reset falls 1 ns after edge
+    release_edge, so decision j is read at edge release_edge + 1 + j. The
+    decisions follow a pattern of period 3.
+    """
     time = np.arange(0.0, 1e-6 + (EDGES + 1) * PERIOD, 5e-9)
     supply = np.minimum(time / 1e-6, 1.0) * VDD
     phase = ((time - 1e-6) % PERIOD) / PERIOD
     clk = np.where(phase < 0.5, VDD, 0.0)
     clk[time < 1e-6] = 0.0
-    cycle = np.floor((time - 1e-6) / PERIOD).astype(int)
-    low = np.where(cycle % 2 == 0, VDD, 0.0)
-    high = low.copy()
+    release = 1e-6 + release_edge * PERIOD + 1e-9
+    reset = supply.copy()
+    if not stuck_reset:
+        reset[time > release] = 0.0
+
+    # D changes 20 ns after each falling edge and holds until after edge k
+    cycle = np.floor((time - 1e-6 - PERIOD / 2 - 20e-9) / PERIOD).astype(int) + 1
+    decision = cycle - release_edge - 1
+    d = np.where(decision % 3 == 0, VDD, 0.0)
     for index in flipped:
-        # decision k is read at the rising edge that ends cycle k
-        chosen = cycle == index
-        high[chosen] = VDD - high[chosen]
-    table = np.column_stack([time, supply, clk, low, high])
+        chosen = decision == index
+        d[chosen] = VDD - d[chosen]
+
+    table = np.column_stack([time, supply, clk, d, reset])
     if cut:
         table = table[: table.shape[0] // 3]
-    names = "time v(supply) v(clksrc) v(dlow) v(dhigh)" if header else ""
-    path = Path(folder) / "summer_start.txt"
+    names = "time v(supply) v(clk) v(d) v(xmod.reset)" if header else ""
+    path = Path(folder) / f"summer_start_{name}.txt"
     np.savetxt(path, table, fmt="%.12e", header=names, comments=" ")
     return path
 
@@ -85,31 +100,59 @@ def figure(stdout):
     return int(value)
 
 
-def test_post_counts_window_differences(tmp_path):
-    # edges after the ramp end: decision j is taken at the end of cycle j
-    write_run(tmp_path, flipped=(2, 20, 100, 170))
+@pytest.mark.parametrize("swap", [False, True])
+def test_post_counts_window_differences(tmp_path, swap):
+    # decisions 2 and 170 lie outside the window of 16 to 143
+    names = ("high", "low") if swap else ("low", "high")
+    write_run(tmp_path, names[0])
+    write_run(tmp_path, names[1], flipped=(2, 20, 100, 143, 170))
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout) == 2
+    assert figure(result.stdout) == 3
 
 
 def test_post_equal_runs(tmp_path):
-    write_run(tmp_path)
+    write_run(tmp_path, "low")
+    write_run(tmp_path, "high")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout) == 0
 
 
-@pytest.mark.parametrize("kwargs", [{"header": False}, {"cut": True}])
-def test_post_bad_file_fails(tmp_path, kwargs):
-    write_run(tmp_path, **kwargs)
+def test_post_aligns_on_each_release(tmp_path):
+    # the same stream one cycle later agrees from decision 0 on; counted from
+    # the supply ramp it would differ in two of every three decisions
+    write_run(tmp_path, "low")
+    write_run(tmp_path, "high", release_edge=RELEASE_EDGE + 1)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout) == 0
+
+    # each release lies between two points of the 5 ns grid
+    assert "11.0025 us started low and 11.5025 us started high" in result.stdout
+
+
+@pytest.mark.parametrize("broken", ["low", "high"])
+@pytest.mark.parametrize("kwargs, problem", [
+    ({"header": False},      "a header of vector names"),
+    ({"cut": True},          "decisions after the reset release"),
+    ({"stuck_reset": True},  "internal reset never falls"),
+])
+def test_post_bad_file_fails(tmp_path, broken, kwargs, problem):
+    for name in ("low", "high"):
+        write_run(tmp_path, name, **(kwargs if name == broken else {}))
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
-    assert "summer_start.txt" in result.stderr
+    assert f"summer_start_{broken}.txt" in result.stderr
+    assert problem in result.stderr
 
 
-def test_post_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("present", ["low", "high", None])
+def test_post_missing_file_fails(tmp_path, present):
+    if present:
+        write_run(tmp_path, present)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
+    assert "file not found" in result.stderr
