@@ -78,11 +78,15 @@ xres_vg_n  resonator_top_n ota_inn            ph2  ph2b  vdd vss tgate wn=1 wp=2
 
 * With the inputs shorted, ota1 drives the output short with gm1 times its
 * offset, and the x1 that is left at release is gm1 R times that offset.
-* 8/16 is about 200 Ohm at cmo, which keeps gm1 R near 0.3 at 1.8 mS.
+* 8/16 is 210 to 570 Ohm at cmo, so gm1 R stays under 0.3 at 0.45 mS.
 xreset_out outp            outn               reset resetb vdd vss tgate wn=8 wp=16
 * The input short only has to equalize the summing nodes within ph2, about
-* 10 pF through a few kOhm, so 2/4 is ample and leaks little when open.
+* 10 pF through 0.6 to 1.4 kOhm, so 2/4 is ample and leaks little when open.
 xreset_in  ota_inp         ota_inn            reset resetb vdd vss tgate wn=2 wp=4
+* The summing nodes also go to cmi, because their common mode otherwise
+* keeps the power-up charge for tens of cycles and the loop starts from it.
+xreset_cmp ota_inp         cmi                reset resetb vdd vss tgate wn=2 wp=4
+xreset_cmn ota_inn         cmi                reset resetb vdd vss tgate wn=2 wp=4
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

@@ -40,10 +40,12 @@ xci2n1 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * Differential reset
 * ---------------------------------------------------------------------------
 
-* Sized as in the first integrator for ota2's smaller gm, so that the x2
-* left at release stays a small fraction of ota2's offset
+* Half the widths of the first integrator's reset switches, since ota2 has
+* a smaller gm to hold against the output short and smaller capacitors
 xreset_out outp         outn            reset resetb vdd vss tgate wn=4 wp=8
 xreset_in  ota_inp      ota_inn         reset resetb vdd vss tgate wn=1 wp=2
+xreset_cmp ota_inp      cmi             reset resetb vdd vss tgate wn=1 wp=2
+xreset_cmn ota_inn      cmi             reset resetb vdd vss tgate wn=1 wp=2
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
