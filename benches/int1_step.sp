@@ -1,11 +1,14 @@
-* int1_step: first integrator settling after a 0.3 V output step
+* int1_step: first integrator settling after a 0.3 V output step from zero
 * ==========================================================================
-* int1_step.sp    first integrator step inside the running modulator
+* int1_step.sp    first integrator step out of reset, next stage loaded
 * ==========================================================================
 
-* At u = 1/3 every cycle with D = 0 steps x1 by a1 (u + 1) 0.9 V = 0.3 V,
-* with the second integrator and the summer loading x1 as in use. The loop
-* keeps x1 bounded, and the first such step after cycle 24 is measured.
+* The loop blocks are joined as in the macro, except that D and DB come from
+* the bench, low and high. The running loop cannot make this step, because
+* its own first step from zero is a1 (u - sign u) 0.9 V, at most 0.225 V.
+* Here the reset leaves x1 at zero, and the first integrating phase after
+* the release steps it by a1 (u + 1) 0.9 V = 0.3 V at u = 1/3. The second
+* integrator, the summer and the comparator load x1 as in the macro.
 
 * The 0.1% band is 0.3 mV, under the default relative tolerance on these
 * nodes, so this bench tightens it.
@@ -31,6 +34,11 @@ vclkunit clkunit 0     pulse(0 1 0 1n 1n 249n 500n)
 bclk     clksrc 0      v = v(supply)*v(clkunit)
 rclk     clksrc clk    50
 
+* reset held from the start and dropped at the falling CLK edge at 10.25 us
+vrstunit rstunit 0     pwl(0 1 10.25u 1 10.251u 0)
+brst     rstsrc 0      v = v(supply)*v(rstunit)
+rrst     rstsrc rst    50
+
 binp     inpsrc 0      v = 1.05*v(ramp)
 binn     innsrc 0      v = 0.75*v(ramp)
 rinp     inpsrc inp    1k
@@ -41,54 +49,143 @@ rtrim0   trim0  0      1k
 rtrim1   trim1  0      1k
 rtrim2   trim2  0      1k
 rtrim3   trim3  0      1k
-rtrim4   trim4  vdd    1k
+rtrim4   trim4  supply 1k
+
+* DAC select held at D = 0
+rdlow    d      0      1k
+rdbhigh  db     supply 1k
 
 * --------------------------------------------------------------------------
-* Macro
+* Loop blocks, as joined in the macro
 * --------------------------------------------------------------------------
-.include circuits/modulator.spice
-xmod     inp inn vrefp vrefn vcm ibias clk trim0 trim1 trim2 trim3 trim4 d vdd 0 modulator
-cpin     d      0      20f
+xbias    ibias ibias1 ibias2 cmi cmo vdd 0 bias
+xclk     clk rst d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb
++        reset resetb vdd 0 clockgen
+xint1    inp inn vrefp vrefn cmi cmo x2p x2n a1p a1n x1p x1n
++        ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb reset resetb vdd 0
++        sc_integrator1
+xota1    a1p a1n x1p x1n cmo ibias1 ph1 ph2 ph1b ph2b trim0 trim1 trim2 trim3 trim4 vdd 0 ota1
+xint2    x1p x1n cmi cmo a2p a2n x2p x2n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db reset resetb vdd 0
++        sc_integrator2
+xota2    a2p a2n x2p x2n cmo ibias2 ph1 ph2 ph1b ph2b vdd 0 ota2
+xsum     inp inn x1p x1n x2p x2n sp sn vcm cmo ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 summer
+xcmp     sp sn strobe reset dcmp dbcmp vdd 0 comparator
+cdcmp    dcmp   0      30f
+cdbcmp   dbcmp  0      10f
+
+* wire loads of the macro's top level
+cwx1p    x1p    0      30f
+cwx1n    x1n    0      30f
+cwx2p    x2p    0      30f
+cwx2n    x2n    0      30f
+cwa1p    a1p    0      15f
+cwa1n    a1n    0      15f
+cwa2p    a2p    0      10f
+cwa2n    a2n    0      10f
+cwsp     sp     0      10f
+cwsn     sn     0      10f
+cwinp    inp    0      40f
+cwinn    inn    0      40f
+cwcmi    cmi    0      60f
+cwcmo    cmo    0      60f
+cwib1    ibias1 0      20f
+cwib2    ibias2 0      20f
+cwph1    ph1    0      40f
+cwph1b   ph1b   0      40f
+cwph1d   ph1d   0      40f
+cwph1db  ph1db  0      40f
+cwph2    ph2    0      40f
+cwph2b   ph2b   0      40f
+cwph2d   ph2d   0      40f
+cwph2db  ph2db  0      40f
+cwstrobe strobe 0      10f
+cwselp   selp   0      20f
+cwselpb  selpb  0      20f
+cwseln   seln   0      20f
+cwselnb  selnb  0      20f
+cwreset  reset  0      40f
+cwresetb resetb 0      40f
+
+* --------------------------------------------------------------------------
+* Replicas for the saturation margins of ota1
+* --------------------------------------------------------------------------
+* Each replica copies one ota1 device and is driven to that device's
+* terminal voltages, read as node voltages. Device probes inside ota1 would
+* fail on its extracted netlist, where the devices are renumbered.
+xrtail   rtail_d rtail_g rtail_s rtail_s sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
+brtail_s rtail_s 0     v = v(vdd)
+brtail_g rtail_g 0     v = v(ibias1)
+brtail_d rtail_d 0     v = v(xota1.tail)
+xrin1    rin1_d rin1_g rin1_s rin1_s sky130_fd_pr__pfet_01v8_lvt w=180 l=3 as=52.2 ad=52.2 ps=360.6 pd=360.6
+brin1_s  rin1_s 0      v = v(xota1.tail)
+brin1_g  rin1_g 0      v = v(a1p)
+brin1_d  rin1_d 0      v = v(x1n)
+xrin2    rin2_d rin2_g rin2_s rin2_s sky130_fd_pr__pfet_01v8_lvt w=180 l=3 as=52.2 ad=52.2 ps=360.6 pd=360.6
+brin2_s  rin2_s 0      v = v(xota1.tail)
+brin2_g  rin2_g 0      v = v(a1n)
+brin2_d  rin2_d 0      v = v(x1p)
 
 .control
 set num_threads=1
-save v(xmod.x1p) v(xmod.x1n) v(xmod.ph2) v(supply)
-tran 0.2n 20.3u 0 1n
+save v(x1p) v(x1n) v(ph2) v(reset) v(supply) v(vdd) v(xota1.tail)
++ @m.xrtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xrin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xrin2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
-let x1 = v(xmod.x1p) - v(xmod.x1n)
+* release at 11.0 us, integrating phase from 11.25 to 11.5 us
+tran 0.2n 11.55u 0 1n
+
+let x1 = v(x1p) - v(x1n)
 let half = v(supply)[length(time) - 1]/2
 
-* first +0.3 V step after cycle 24
-let cycle = 24
-let found = 0
-while found = 0
-  let tfrom = cycle*500n + 200n
-  meas tran start when v(xmod.ph2)=half rise=1 from=$&tfrom
-  meas tran stop when v(xmod.ph2)=half fall=1 from=$&tfrom
-  let before = start - 2n
-  let late = stop - 2n
-  meas tran initial find x1 at=$&before
-  meas tran final find x1 at=$&late
-  let step = final - initial
-  if step > 0.25
-    let found = 1
-  end
-  let cycle = cycle + 1
-  if cycle > 38
-    echo "no 0.3 V step found between cycles 24 and 38"
-    quit 1
-  end
+* first integrating phase after the internal reset falls
+meas tran release when v(reset)=half fall=1
+meas tran start when v(ph2)=half rise=1 from=$&release
+meas tran stop when v(ph2)=half fall=1 from=$&start
+let before = start - 2n
+let late = stop - 2n
+meas tran initial find x1 at=$&before
+meas tran final find x1 at=$&late
+let step = final - initial
+if abs(initial) > 5m
+  echo "x1 is $&initial V before the step, not zero"
+  quit 1
+end
+if abs(step - 0.3) > 0.05
+  echo "x1 steps by $&step V, not 0.3 V"
+  quit 1
 end
 
-* last excursion beyond 0.1% of the step
-let band = 0.001*abs(step)
+* last excursion beyond 0.1% of the final value
+let band = 0.001*abs(final)
 let error = abs(x1 - final)
 meas tran last when error=band fall=last from=$&start to=$&late
 let settle = (last - start)*1e9
 let stepmv = step*1000
-let cyclefound = cycle - 1
-echo "cycle $&cyclefound step_mv $&stepmv from $&initial to $&final"
+let initialmv = initial*1000
+echo "step_mv $&stepmv from $&initialmv mV, released at $&release s"
 echo "settle_ns = $&settle"
+
+* saturation margins, Vsd - Vsdsat, at the end of the step
+let tail_sd = v(vdd) - v(xota1.tail)
+let in1_sd = v(xota1.tail) - v(x1n)
+let in2_sd = v(xota1.tail) - v(x1p)
+meas tran vsd_tail find tail_sd at=$&late
+meas tran vsd_in1 find in1_sd at=$&late
+meas tran vsd_in2 find in2_sd at=$&late
+meas tran sat_tail find @m.xrtail.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&late
+meas tran sat_in1 find @m.xrin1.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&late
+meas tran sat_in2 find @m.xrin2.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&late
+let tail_margin = (vsd_tail - abs(sat_tail))*1000
+let in1_margin = (vsd_in1 - abs(sat_in1))*1000
+let in2_margin = (vsd_in2 - abs(sat_in2))*1000
+let pair_margin = in1_margin
+if in2_margin < in1_margin
+  let pair_margin = in2_margin
+end
+echo "input pair margins $&in1_margin mV (drain on x1n) and $&in2_margin mV (drain on x1p)"
+echo "tail_margin_mv = $&tail_margin"
+echo "pair_margin_mv = $&pair_margin"
 .endc
 
 .end
