@@ -14,22 +14,22 @@ from measure.bitstream import (COUNT, SKIP, WaveformError, bit_differences,  # n
                                decisions, read_waveforms, release_time,
                                supply_points, weighted_mean)
 
-RUNS    = {"low": "summer_start_low.txt", "high": "summer_start_high.txt"}
-COLUMNS = ("time", "supply", "clk", "d", "xmod.reset")
+WAVEFORM_FILE = "summer_start.txt"
+MACROS = {
+    "low":  {"clk": "xlow.clk",  "d": "dlow",  "reset": "xlow.xmod.reset"},
+    "high": {"clk": "xhigh.clk", "d": "dhigh", "reset": "xhigh.xmod.reset"},
+}
+COLUMNS = ("time", "supply") + tuple(name for macro in MACROS.values()
+                                     for name in macro.values())
 
 
-def run_bits(path):
-    """Decisions of one run, counted from decision 0 after its reset release."""
-    try:
-        waves = read_waveforms(path, COLUMNS)
-        time = waves["time"]
-        supply = supply_points(time, waves["supply"])
-        release = release_time(time, waves["xmod.reset"], supply.vdd)
-        _, bits = decisions(time, waves["clk"], waves["d"], supply.vdd, release)
-        mean = weighted_mean(bits)
-    except WaveformError as error:
-        raise WaveformError(f"{path}: {error}") from None
-    return release, bits, mean
+def macro_bits(waves, supply, columns):
+    """Decisions of one macro, counted from decision 0 after its reset release."""
+    time = waves["time"]
+    release = release_time(time, waves[columns["reset"]], supply.vdd)
+    _, bits = decisions(time, waves[columns["clk"]], waves[columns["d"]],
+                        supply.vdd, release)
+    return release, bits, weighted_mean(bits)
 
 
 def main():
@@ -38,14 +38,19 @@ def main():
         print("summer_start_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
+    path = Path(folder) / WAVEFORM_FILE
     releases, runs, means = {}, {}, {}
     try:
-        for name, file_name in RUNS.items():
-            path = Path(folder) / file_name
-            releases[name], runs[name], means[name] = run_bits(path)
+        waves = read_waveforms(path, COLUMNS)
+        supply = supply_points(waves["time"], waves["supply"])
+        for name, columns in MACROS.items():
+            try:
+                releases[name], runs[name], means[name] = macro_bits(waves, supply, columns)
+            except WaveformError as error:
+                raise WaveformError(f"macro started {name}: {error}") from None
         differing = bit_differences(runs["low"], runs["high"])
     except WaveformError as error:
-        print(f"summer_start_post: {error}", file=sys.stderr)
+        print(f"summer_start_post: {path}: {error}", file=sys.stderr)
         return 1
 
     print(f"internal reset released at {1e6 * releases['low']:.4f} us started low "

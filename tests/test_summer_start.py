@@ -50,18 +50,18 @@ def test_too_few_decisions_fail():
 # ---------------------------------------------------------------------------
 
 RELEASE_EDGE = 20
+NAMES = ("time", "v(supply)", "v(xlow.clk)", "v(dlow)", "v(xlow.xmod.reset)",
+         "v(xhigh.clk)", "v(dhigh)", "v(xhigh.xmod.reset)")
 
 
-def write_run(folder, name, flipped=(), release_edge=RELEASE_EDGE, header=True, cut=False,
-              stuck_reset=False):
-    """One run's waveforms; flipped lists decisions, counted from 0, that are inverted.
+def macro_columns(time, supply, flipped=(), release_edge=RELEASE_EDGE, stuck_reset=False):
+    """Clock, D and internal reset of one macro.
 
     The clock rises at 1 us + k PERIOD. The reset falls 1 ns after edge
     release_edge, so decision j is read at edge release_edge + 1 + j. The
-    decisions follow a pattern of period 3.
+    decisions follow a pattern of period 3, and flipped lists the ones
+    that are inverted.
     """
-    time = np.arange(0.0, 1e-6 + (EDGES + 1) * PERIOD, 5e-9)
-    supply = np.minimum(time / 1e-6, 1.0) * VDD
     phase = ((time - 1e-6) % PERIOD) / PERIOD
     clk = np.where(phase < 0.5, VDD, 0.0)
     clk[time < 1e-6] = 0.0
@@ -77,13 +77,25 @@ def write_run(folder, name, flipped=(), release_edge=RELEASE_EDGE, header=True, 
     for index in flipped:
         chosen = decision == index
         d[chosen] = VDD - d[chosen]
+    return [clk, d, reset]
 
-    table = np.column_stack([time, supply, clk, d, reset])
+
+def write_run(folder, low=None, high=None, header=True, cut=False, drop=None):
+    """Both macros in one file; low and high hold macro_columns arguments."""
+    time = np.arange(0.0, 1e-6 + (EDGES + 1) * PERIOD, 5e-9)
+    supply = np.minimum(time / 1e-6, 1.0) * VDD
+    columns = ([time, supply] + macro_columns(time, supply, **(low or {}))
+               + macro_columns(time, supply, **(high or {})))
+    names = list(NAMES)
+    if drop:
+        position = names.index(drop)
+        del names[position], columns[position]
+    table = np.column_stack(columns)
     if cut:
         table = table[: table.shape[0] // 3]
-    names = "time v(supply) v(clk) v(d) v(xmod.reset)" if header else ""
-    path = Path(folder) / f"summer_start_{name}.txt"
-    np.savetxt(path, table, fmt="%.12e", header=names, comments=" ")
+    path = Path(folder) / "summer_start.txt"
+    np.savetxt(path, table, fmt="%.12e", header=" ".join(names) if header else "",
+               comments=" ")
     return path
 
 
@@ -100,30 +112,26 @@ def figure(stdout):
     return int(value)
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_post_counts_window_differences(tmp_path, swap):
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_post_counts_window_differences(tmp_path, side):
     # decisions 2 and 170 lie outside the window of 16 to 143
-    names = ("high", "low") if swap else ("low", "high")
-    write_run(tmp_path, names[0])
-    write_run(tmp_path, names[1], flipped=(2, 20, 100, 143, 170))
+    write_run(tmp_path, **{side: {"flipped": (2, 20, 100, 143, 170)}})
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout) == 3
 
 
 def test_post_equal_runs(tmp_path):
-    write_run(tmp_path, "low")
-    write_run(tmp_path, "high")
+    write_run(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout) == 0
 
 
 def test_post_aligns_on_each_release(tmp_path):
-    # the same stream one cycle later agrees from decision 0 on; counted from
-    # the supply ramp it would differ in two of every three decisions
-    write_run(tmp_path, "low")
-    write_run(tmp_path, "high", release_edge=RELEASE_EDGE + 1)
+    # the same stream one cycle later agrees from decision 0 on, while a count
+    # from the supply ramp would differ in two of every three decisions
+    write_run(tmp_path, high={"release_edge": RELEASE_EDGE + 1})
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout) == 0
@@ -132,26 +140,31 @@ def test_post_aligns_on_each_release(tmp_path):
     assert "11.0025 us started low and 11.5025 us started high" in result.stdout
 
 
-@pytest.mark.parametrize("broken", ["low", "high"])
-@pytest.mark.parametrize("kwargs, problem", [
-    ({"header": False},      "a header of vector names"),
-    ({"cut": True},          "decisions after the reset release"),
-    ({"stuck_reset": True},  "internal reset never falls"),
-])
-def test_post_bad_file_fails(tmp_path, broken, kwargs, problem):
-    for name in ("low", "high"):
-        write_run(tmp_path, name, **(kwargs if name == broken else {}))
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_post_stuck_reset_fails(tmp_path, side):
+    write_run(tmp_path, **{side: {"stuck_reset": True}})
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
-    assert f"summer_start_{broken}.txt" in result.stderr
+    assert f"macro started {side}: internal reset never falls" in result.stderr
+
+
+@pytest.mark.parametrize("kwargs, problem", [
+    ({"header": False},                 "a header of vector names"),
+    ({"cut": True},                     "decisions after the reset release"),
+    ({"drop": "v(dhigh)"},              "missing column v(dhigh)"),
+    ({"drop": "v(xlow.xmod.reset)"},    "missing column v(xlow.xmod.reset)"),
+])
+def test_post_bad_file_fails(tmp_path, kwargs, problem):
+    write_run(tmp_path, **kwargs)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "summer_start.txt" in result.stderr
     assert problem in result.stderr
 
 
-@pytest.mark.parametrize("present", ["low", "high", None])
-def test_post_missing_file_fails(tmp_path, present):
-    if present:
-        write_run(tmp_path, present)
+def test_post_missing_file_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
