@@ -7,7 +7,7 @@ PYTHON  ?= python3
 VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
-.PHONY: all run test pytest signoff pending venv clean
+.PHONY: all run test pytest signoff pending reset-leak venv clean
 
 all: test
 
@@ -29,6 +29,14 @@ run: venv
 	@for log in build/run/spec/modulator/tt_vin_*/post.log; do \
 	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^mean' $$log)"; \
 	done
+
+# --------------------------------------------------------------------------
+# Open reset switches at 125 C, three process corners
+# --------------------------------------------------------------------------
+reset-leak:
+	signoff sim $(CONFIG) reset_leak --corner ss_hot --out build/reset_leak/ss
+	signoff sim $(CONFIG) reset_leak --corner tt --at temp=125 --out build/reset_leak/tt
+	signoff sim $(CONFIG) reset_leak --corner ff_cold --at temp=125 --out build/reset_leak/ff
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
