@@ -241,3 +241,93 @@ ss_hot and ff_cold it was 5.1 to 6.6 us. The cause is not found yet. The CMFB sw
 nref and the CMFB node are minimum NMOS at about 0.8 V of gate drive at
 ss_cold, and the CT common-mode loop of ota1 is weaker with half of its
 current sources on the reference. The row stays pending.
+
+2.20 Leakage of the reset switches at 125 C
+-------------------------------------------
+
+The reset switches of the first integrator are open in normal operation,
+so whatever they leak lands on the summing nodes and the outputs of ota1.
+``reset_leak`` holds copies of the open switches at the loop's levels from
+the bias block. The summing nodes sit at cmi with 4 mV between them, which
+loads the input short and both ties to cmi, and the outputs sit at cmo with
+the 0.4 V x1 peak between them. A current that differs between the two
+summing nodes shifts the input by that difference over Cs1 fs. A current
+that differs between the two outputs must come from ota1, which moves its
+summing nodes apart by that difference over gm1. gm1 comes from a replica
+input device at 60 uA. The bench lowers gmin to 1e-16 S, because the
+default 1 pS across every junction carried more current than the channels
+did.
+
+The table below lists the currents and the shift of the summing nodes that
+the output difference causes. The summing-node difference is below the
+resolution of the bench, 0.001 pA, which is under 0.25 nV at the input.
+
+=====================  ============  ============  ============  ============
+Corner                 Summing       Summing       Output        Summing-node
+                       nodes,        nodes,        difference    shift
+                       together      difference
+=====================  ============  ============  ============  ============
+ss, 1.62 V, 125 C      71.0 pA       < 0.001 pA    0.014 pA      0.03 nV
+tt, 1.8 V, 125 C       71.0 pA       < 0.001 pA    0.069 pA      0.15 nV
+ff, 1.98 V, 125 C      71.0 pA       < 0.001 pA    0.52 pA       1.2 nV
+=====================  ============  ============  ============  ============
+
+The channels are shut hard. Every NMOS gate sits at ground, at least
+0.6 V below the nodes it joins, and every PMOS gate sits at VDD, so only
+junction leakage is left. That current is common mode, 35 pA on each
+summing node, and the charge that Cs1 brings from cmi every cycle holds
+that common mode. Its difference between the nodes depends on junction
+matching, which the models do not vary. A 10 % mismatch would leave
+3.5 pA, or 0.9 uV at the input.
+The offset from the reset switches is thus under 1 uV, against 2.5 mV for
+the trimmed offset. The runs, which ``make reset-leak`` repeats, were:
+
+.. code-block:: none
+
+   signoff sim signoff/modulator.toml reset_leak --corner ss_hot
+   signoff sim signoff/modulator.toml reset_leak --corner tt --at temp=125
+   signoff sim signoff/modulator.toml reset_leak --corner ff_cold --at temp=125
+
+2.21 Start state through the reset
+----------------------------------
+
+With the RST pin, both integrators and D are held until 10.25 us, so the
+summer's start state can no longer reach the counted decisions through the
+loop (2.11). ``summer_start`` was first rebuilt as one macro run twice in
+one deck, with the summer's top plates set by a parameter that
+``alterparam`` changed between two transients. At tt, 20 of the 128
+counted decisions differed, from decision 75 on, while both sinc2 means
+were 0.22212. Saving x1 and x2 in both runs showed x1 apart by 0.5 uV at
+the release, and then steps of up to 0.1 mV in that difference at clock
+edges after the two runs had taken different time steps. Those are the
+simulator's own step errors at the default relative tolerance of 1e-3.
+With 1e-4 the steps fell to about 1 uV, but the difference still grew in
+x2 and the run took 2.5 times as long. The loop keeps any such difference
+and turns it into other decisions later, whatever the start state.
+
+The bench therefore runs both macros in one transient, where they share
+one time grid and the same step errors. There, x1 of the two macros was
+0.8 uV apart at the release. That came from the common mode of the summing
+nodes, which a short alone leaves floating, and which still held 0.1 mV of
+the power-up difference at the release. Both summing nodes of each
+integrator are now tied to cmi during reset, which brought the difference
+at the release to 0.24 uV. ``summer_start`` at tt then gave no differing
+decision, with both sinc2 means at 0.22212.
+
+2.22 First integrator step from the reset
+-----------------------------------------
+
+The settling row asks for a 0.3 V step from zero. The running loop cannot
+make one, because its first step after the reset is a1 (u - sign u) 0.9 V,
+never more than 0.225 V. ``int1_step`` therefore joins the loop blocks as
+the macro does but takes D and DB from the bench, low and high, at
+u = 1/3. The reset holds x1 at -0.32 mV, and the first integrating phase
+after the release steps it to 293.96 mV. At ss_hot it settles within
+0.1 % of that final value 106.8 ns after ph2 rises, against 200 ns.
+
+The bench also prints the saturation margins of ota1 at the end of the
+step, Vsd less Vsdsat, for the tail and for the worse device of the input
+pair. Each Vsdsat comes from a replica device in the bench, driven to the
+node voltages of its ota1 device, because device probes inside ota1 fail
+on its extracted netlist. At ss_hot the tail keeps 115 mV and the pair
+163 mV, the device whose drain is on x1p.

@@ -18,7 +18,7 @@ first OTA cancels its offset.
                 +--------------------------------------> [summer] <--------------+
                            |                               |
                            +------------ D <-- [comparator]<+
-  CLK --> [clockgen] --> ph1, ph1d, ph2, ph2d, strobe, DAC select
+  CLK, RST --> [clockgen] --> ph1, ph1d, ph2, ph2d, strobe, DAC select, integrator reset
   IBIAS --> [bias] --> OTA currents, cmi, cmo
 ```
 
@@ -65,9 +65,21 @@ break between each OTA and its load.
 
 The project's own row `summer_start_state` (identical counted decisions
 for summer top plates started at 0 V and at 1.8 V) read 41 differing
-decisions of 128 in the same run and is listed as a miss. The planted
-fault (D and DB exchanged at the DAC select) was caught by
-`dc_error_typical`.
+decisions of 128 in the same run. The planted fault (D and DB exchanged at
+the DAC select) was caught by `dc_error_typical`.
+
+The RST pin came after that run and changed the modulator, `int1_step`
+and `summer_start`. Only the runs below have been made since, each as
+`signoff sim` of one bench at one corner, so the table above still shows
+the earlier figures for those rows.
+
+| Bench | Corner and input | Figures |
+|---|---|---|
+| `modulator` | tt, vin -0.45, 0, +0.45 V | 0, 0, 0.048 % FS; 0.400 to 0.401 mW; start-up 5.1 us |
+| `modulator` | ss_cold, vin 0 V | 0 % FS; start-up 7.6 us |
+| `modulator` | ss_cold, vin +0.45 V | 0 % FS; start-up 8.1 us, missed |
+| `int1_step` | ss_hot | 106.8 ns for a 0.294 V step from zero; tail and pair margins 115 and 163 mV |
+| `summer_start` | tt | no differing decision |
 
 ## 3. Sign-off
 
@@ -108,6 +120,7 @@ given.
 | IBIAS | current in | 10 uA drawn out of the pin | current sink with 1 MOhm |
 | CLK | digital in | 2 MHz, 50 % duty | 1 ns edges, 50 ohm |
 | TRIM[4:0] | digital in | static code | 1 kOhm |
+| RST | digital in | high resets both integrators and holds D low | held to 10.25 us, 1 ns edges, 50 ohm |
 | D | digital out | bitstream | 20 fF load |
 
 ph1 (sampling) is high while CLK is high. The comparator decides as ph1
@@ -115,6 +128,15 @@ falls, so D changes 1.3 to 3.0 ns after the falling edge of CLK and is
 stable at the next rising edge, where a decimator captures it. These
 delays come from the clock generator and comparator run alone at tt, ss
 (1.62 V, -40 C) and ff (1.98 V, -40 C).
+
+RST asserts the integrator reset at once, without a clock, so the reset
+holds through the supply ramp. The release passes two flops clocked on the
+rising edge of CLK, so the internal reset falls just after the second rising
+edge that follows the fall of RST. Decision 0 is read at the next rising
+edge. The testbenches drop RST at the falling edge at 10.25 us, which puts
+the release at 11.0 us and decision 0 at 11.5 us. The DC error, the power
+and `summer_start` skip 16 decisions from decision 0 and count the next 128.
+Start-up is still measured from the supply ramp.
 
 ## 6. CI time
 
