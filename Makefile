@@ -7,7 +7,7 @@ PYTHON  ?= python3
 VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
-.PHONY: all run test pytest signoff pending venv clean trim-loop crossings
+.PHONY: all run test pytest signoff pending reset-leak venv clean trim-loop crossings
 
 all: test
 
@@ -29,6 +29,14 @@ run: venv
 	@for log in build/run/spec/modulator/tt_vin_*/post.log; do \
 	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^mean' $$log)"; \
 	done
+
+# --------------------------------------------------------------------------
+# Open reset switches at 125 C, three process corners
+# --------------------------------------------------------------------------
+reset-leak:
+	signoff sim $(CONFIG) reset_leak --corner ss_hot --out build/reset_leak/ss
+	signoff sim $(CONFIG) reset_leak --corner tt --at temp=125 --out build/reset_leak/tt
+	signoff sim $(CONFIG) reset_leak --corner ff_cold --at temp=125 --out build/reset_leak/ff
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
@@ -71,7 +79,7 @@ layout-png: $(OTA1_GDS)
 
 # The modulator's configuration simulates ota1 from its extraction, so every
 # target that runs it needs the GDS.
-signoff run trim-loop crossings: layout
+signoff run trim-loop crossings reset-leak: layout
 
 signoff-ota1: layout
 	signoff run signoff/ota1.toml

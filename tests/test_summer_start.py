@@ -17,7 +17,7 @@ from measure.bitstream import WaveformError, bit_differences  # noqa: E402
 POST   = ROOT / "benches" / "summer_start_post.py"
 VDD    = 1.8
 PERIOD = 500e-9
-EDGES  = 150
+EDGES  = 200
 
 
 # ---------------------------------------------------------------------------
@@ -49,26 +49,53 @@ def test_too_few_decisions_fail():
 # Post script
 # ---------------------------------------------------------------------------
 
-def write_run(folder, flipped=(), header=True, cut=False):
-    """Two bitstreams on one clock; flipped lists decision indices that differ."""
-    time = np.arange(0.0, 1e-6 + (EDGES + 1) * PERIOD, 5e-9)
-    supply = np.minimum(time / 1e-6, 1.0) * VDD
+RELEASE_EDGE = 20
+NAMES = ("time", "v(supply)", "v(xlow.clk)", "v(dlow)", "v(xlow.xmod.reset)",
+         "v(xhigh.clk)", "v(dhigh)", "v(xhigh.xmod.reset)")
+
+
+def macro_columns(time, supply, flipped=(), release_edge=RELEASE_EDGE, stuck_reset=False):
+    """Clock, D and internal reset of one macro.
+
+    The clock rises at 1 us + k PERIOD. The reset falls 1 ns after edge
+    release_edge, so decision j is read at edge release_edge + 1 + j. The
+    decisions follow a pattern of period 3, and flipped lists the ones
+    that are inverted.
+    """
     phase = ((time - 1e-6) % PERIOD) / PERIOD
     clk = np.where(phase < 0.5, VDD, 0.0)
     clk[time < 1e-6] = 0.0
-    cycle = np.floor((time - 1e-6) / PERIOD).astype(int)
-    low = np.where(cycle % 2 == 0, VDD, 0.0)
-    high = low.copy()
+    release = 1e-6 + release_edge * PERIOD + 1e-9
+    reset = supply.copy()
+    if not stuck_reset:
+        reset[time > release] = 0.0
+
+    # D changes 20 ns after each falling edge and holds until after edge k
+    cycle = np.floor((time - 1e-6 - PERIOD / 2 - 20e-9) / PERIOD).astype(int) + 1
+    decision = cycle - release_edge - 1
+    d = np.where(decision % 3 == 0, VDD, 0.0)
     for index in flipped:
-        # decision k is read at the rising edge that ends cycle k
-        chosen = cycle == index
-        high[chosen] = VDD - high[chosen]
-    table = np.column_stack([time, supply, clk, low, high])
+        chosen = decision == index
+        d[chosen] = VDD - d[chosen]
+    return [clk, d, reset]
+
+
+def write_run(folder, low=None, high=None, header=True, cut=False, drop=None):
+    """Both macros in one file; low and high hold macro_columns arguments."""
+    time = np.arange(0.0, 1e-6 + (EDGES + 1) * PERIOD, 5e-9)
+    supply = np.minimum(time / 1e-6, 1.0) * VDD
+    columns = ([time, supply] + macro_columns(time, supply, **(low or {}))
+               + macro_columns(time, supply, **(high or {})))
+    names = list(NAMES)
+    if drop:
+        position = names.index(drop)
+        del names[position], columns[position]
+    table = np.column_stack(columns)
     if cut:
         table = table[: table.shape[0] // 3]
-    names = "time v(supply) v(clksrc) v(dlow) v(dhigh)" if header else ""
     path = Path(folder) / "summer_start.txt"
-    np.savetxt(path, table, fmt="%.12e", header=names, comments=" ")
+    np.savetxt(path, table, fmt="%.12e", header=" ".join(names) if header else "",
+               comments=" ")
     return path
 
 
@@ -85,12 +112,13 @@ def figure(stdout):
     return int(value)
 
 
-def test_post_counts_window_differences(tmp_path):
-    # edges after the ramp end: decision j is taken at the end of cycle j
-    write_run(tmp_path, flipped=(2, 20, 100, 170))
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_post_counts_window_differences(tmp_path, side):
+    # decisions 2 and 170 lie outside the window of 16 to 143
+    write_run(tmp_path, **{side: {"flipped": (2, 20, 100, 143, 170)}})
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figure(result.stdout) == 2
+    assert figure(result.stdout) == 3
 
 
 def test_post_equal_runs(tmp_path):
@@ -100,16 +128,44 @@ def test_post_equal_runs(tmp_path):
     assert figure(result.stdout) == 0
 
 
-@pytest.mark.parametrize("kwargs", [{"header": False}, {"cut": True}])
-def test_post_bad_file_fails(tmp_path, kwargs):
+def test_post_aligns_on_each_release(tmp_path):
+    # the same stream one cycle later agrees from decision 0 on, while a count
+    # from the supply ramp would differ in two of every three decisions
+    write_run(tmp_path, high={"release_edge": RELEASE_EDGE + 1})
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout) == 0
+
+    # each release lies between two points of the 5 ns grid
+    assert "11.0025 us started low and 11.5025 us started high" in result.stdout
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_post_stuck_reset_fails(tmp_path, side):
+    write_run(tmp_path, **{side: {"stuck_reset": True}})
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert f"macro started {side}: internal reset never falls" in result.stderr
+
+
+@pytest.mark.parametrize("kwargs, problem", [
+    ({"header": False},                 "a header of vector names"),
+    ({"cut": True},                     "decisions after the reset release"),
+    ({"drop": "v(dhigh)"},              "missing column v(dhigh)"),
+    ({"drop": "v(xlow.xmod.reset)"},    "missing column v(xlow.xmod.reset)"),
+])
+def test_post_bad_file_fails(tmp_path, kwargs, problem):
     write_run(tmp_path, **kwargs)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
     assert "summer_start.txt" in result.stderr
+    assert problem in result.stderr
 
 
 def test_post_missing_file_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
+    assert "file not found" in result.stderr
