@@ -7,7 +7,7 @@ PYTHON  ?= python3
 VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
-.PHONY: all run test pytest signoff pending reset-leak venv clean trim-loop crossings
+.PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop crossings
 
 all: test
 
@@ -37,6 +37,38 @@ reset-leak:
 	signoff sim $(CONFIG) reset_leak --corner ss_hot --out build/reset_leak/ss
 	signoff sim $(CONFIG) reset_leak --corner tt --at temp=125 --out build/reset_leak/tt
 	signoff sim $(CONFIG) reset_leak --corner ff_cold --at temp=125 --out build/reset_leak/ff
+
+# --------------------------------------------------------------------------
+# Gain with and without the cross-coupled pair, outside CI
+# --------------------------------------------------------------------------
+ALPHA_CORNERS := tt ss_hot
+ALPHA         := build/alpha
+comma         := ,
+empty         :=
+space         := $(empty) $(empty)
+
+# The copy holds the working tree as it stands, less build/ and the venv,
+# which is linked so that the post scripts run in the copy.
+alpha: venv
+	rm -rf $(ALPHA)
+	mkdir -p $(ALPHA)/copy
+	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(ALPHA)/copy
+	patch -d $(ALPHA)/copy -p1 --forward --no-backup-if-mismatch < benches/no_cross_pair.patch
+	ln -s ../../../$(VENV) $(ALPHA)/copy/$(VENV)
+	signoff sim $(CONFIG) ota1_dc --schematic --samples 0 -j 2 \
+	  --corner $(subst $(space),$(comma),$(ALPHA_CORNERS)) --out $(ALPHA)/with
+	cd $(ALPHA)/copy && signoff sim $(CONFIG) ota1_dc --schematic --samples 0 -j 2 \
+	  --corner $(subst $(space),$(comma),$(ALPHA_CORNERS)) --out ../without
+	@echo "ota1_dc gain_db, nominal schematic"
+	@printf '%-8s %12s %12s\n' corner "with pair" "without"
+	@for corner in $(ALPHA_CORNERS); do \
+	  with=$$(sed -n 's/^gain_db = //p' $(ALPHA)/with/spec/ota1_dc/$$corner/post.log 2>/dev/null); \
+	  without=$$(sed -n 's/^gain_db = //p' $(ALPHA)/without/spec/ota1_dc/$$corner/post.log 2>/dev/null); \
+	  if [ -z "$$with" ] || [ -z "$$without" ]; then \
+	    echo "alpha: no gain_db at $$corner; see $(ALPHA)/with and $(ALPHA)/without"; exit 1; \
+	  fi; \
+	  printf '%-8s %12s %12s\n' $$corner $$with $$without; \
+	done
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
