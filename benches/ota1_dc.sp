@@ -52,11 +52,9 @@ rdbhigh  db     high  1k
 * --------------------------------------------------------------------------
 * Circuit
 * --------------------------------------------------------------------------
-.include circuits/bias.spice
-.include circuits/clockgen.spice
-
 xbias    ibias ibias1 ibias2 cmi cmo vdd 0 bias
-xclk     clk d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb vdd 0 clockgen
+xclk     clk 0 d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb
++        reset resetb vdd 0 clockgen
 xdut     inp inn outp outn cmo ibias1 ph1 ph2 ph1b ph2b trim0 trim1 trim2 trim3 trim4 vdd 0 ota1
 
 * next-stage load: Cs2, summer C1 and wiring per side

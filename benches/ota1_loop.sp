@@ -51,14 +51,15 @@ rtrim4   trim4  high   1k
 * Circuit
 * --------------------------------------------------------------------------
 xbias    ibias ibias1 ibias2 cmi cmo vdd 0 bias
-xclk     clk d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb vdd 0 clockgen
+xclk     clk 0 d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb
++        reset resetb vdd 0 clockgen
 xint     inp inn vrefp vrefn cmi cmo cmo cmo a1p a1n x1p x1n
-+        ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd 0 sc_integrator1
++        ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb 0 high vdd 0 sc_integrator1
 xota     a1p a1n oap oan cmo ibias1 ph1 ph2 ph1b ph2b trim0 trim1 trim2 trim3 trim4 vdd 0 ota1
 
 * next stage: second integrator sampling x1 into a held virtual ground,
 * and the summer
-xint2    x1p x1n cmi cmo cmi cmi cmo cmo ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 sc_integrator2
+xint2    x1p x1n cmi cmo cmi cmi cmo cmo ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db 0 high vdd 0 sc_integrator2
 xsum     vcm vcm x1p x1n cmo cmo sp sn vcm cmo ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 summer
 
 * --------------------------------------------------------------------------

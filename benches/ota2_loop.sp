@@ -34,14 +34,15 @@ rvrefn   refn   vrefn  50
 * Circuit
 * --------------------------------------------------------------------------
 xbias    ibias ibias1 ibias2 cmi cmo vdd 0 bias
-xclk     clk d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb vdd 0 clockgen
-xint     cmo cmo cmi cmo a2p a2n x2p x2n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 sc_integrator2
+xclk     clk 0 d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb
++        reset resetb vdd 0 clockgen
+xint     cmo cmo cmi cmo a2p a2n x2p x2n ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db 0 high vdd 0 sc_integrator2
 xota     a2p a2n oap oan cmo ibias2 ph1 ph2 ph1b ph2b vdd 0 ota2
 
 * loads on x2: the resonator capacitors of the first integrator around a
 * held virtual ground, and the summer
 xint1    vcm vcm vrefp vrefn cmi cmo x2p x2n cmi cmi cmo cmo
-+        ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb vdd 0 sc_integrator1
++        ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db selp selpb seln selnb 0 high vdd 0 sc_integrator1
 xsum     vcm vcm cmo cmo x2p x2n sp sn vcm cmo ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 summer
 
 * --------------------------------------------------------------------------
