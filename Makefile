@@ -7,7 +7,7 @@ PYTHON  ?= python3
 VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
-.PHONY: all run alpha test pytest signoff pending venv clean
+.PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop crossings
 
 all: test
 
@@ -29,6 +29,14 @@ run: venv
 	@for log in build/run/spec/modulator/tt_vin_*/post.log; do \
 	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^mean' $$log)"; \
 	done
+
+# --------------------------------------------------------------------------
+# Open reset switches at 125 C, three process corners
+# --------------------------------------------------------------------------
+reset-leak:
+	signoff sim $(CONFIG) reset_leak --corner ss_hot --out build/reset_leak/ss
+	signoff sim $(CONFIG) reset_leak --corner tt --at temp=125 --out build/reset_leak/tt
+	signoff sim $(CONFIG) reset_leak --corner ff_cold --at temp=125 --out build/reset_leak/ff
 
 # --------------------------------------------------------------------------
 # Gain with and without the cross-coupled pair, outside CI
@@ -65,7 +73,7 @@ alpha: venv
 # --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
-test: pytest signoff
+test: pytest signoff-ota1 signoff
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
@@ -77,6 +85,55 @@ signoff: venv
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# --------------------------------------------------------------------------
+# Drawn ota1 core
+# --------------------------------------------------------------------------
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+OTA1_GDS   := build/layout/ota1.gds
+
+.PHONY: layout layout-png signoff-ota1
+
+layout: $(OTA1_GDS)
+
+# Magic ends with status 0 after a script error, so the GDS is removed first
+# and its absence is the failure.
+$(OTA1_GDS): layout/ota1.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/layout/ota1.log 2>&1
+	@test -s $@ || { grep -v '^Diagnostic' build/layout/ota1.log | tail -20; exit 1; }
+
+layout-png: $(OTA1_GDS)
+	$(PYTHON_EXE) layout/ota1_png.py $(OTA1_GDS) doc/ota1_layout.png
+
+# The modulator's configuration simulates ota1 from its extraction, so every
+# target that runs it needs the GDS.
+signoff run trim-loop crossings reset-leak: layout
+
+signoff-ota1: layout
+	signoff run signoff/ota1.toml
+
+# --------------------------------------------------------------------------
+# Records outside CI
+# --------------------------------------------------------------------------
+# Offset of the running modulator at vin = 0 against the trim code, beside
+# the trip points of ota1_dc, at tt.
+trim-loop: venv
+	mkdir -p build
+	set -o pipefail; $(VENV)/bin/python benches/trim_loop.py | tee build/trim_loop.txt
+
+# Each block's shortest bench at the crossings of benches/crossings.toml.
+CROSSINGS        := ss_cold_lowrc,ff_hot_low
+CROSSING_BENCHES := ota1_dc ota1_loop ota2_loop int1_step modulator
+
+crossings: venv
+	mkdir -p build/crossings
+	set -o pipefail; \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings/runs | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build $(VENV)

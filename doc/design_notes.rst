@@ -178,7 +178,7 @@ is 34.7 dB.
   settling there. In the CI run of that design, however, ``ota1_dc`` at
   ss_cold sample 1 read a 16.5 mV gap and no gain at code 0 and then found
   no sign change at code 1, so the run gave no figure, and the pair went
-  back to 180/3. The fault was in the bench (2.18), not in the pair.
+  back to 180/3. The fault was in the bench (2.25), not in the pair.
 
 The row stays pending with the figure of attempt 1.
 
@@ -242,7 +242,187 @@ nref and the CMFB node are minimum NMOS at about 0.8 V of gate drive at
 ss_cold, and the CT common-mode loop of ota1 is weaker with half of its
 current sources on the reference. The row stays pending.
 
-2.18 Missed stop in the DC benches
+2.18 Trim code of the modulator bench
+-------------------------------------
+
+Every modulator run at trim code 10000 read a weighted mean near -0.0077
+(about -7 mV) at every input and corner, code 01111 read zero and code
+00000 read +0.0077, while ``ota1_dc`` measured trim steps of 0.3 to
+0.6 mV. Runs at codes 10000 and 11111 gave identical bitstreams, and the
+differential input of ota1 in the running loop sat near +8 mV for both.
+The bench set each trim pin from a B-source whose expression held the bit
+as a brace expression (``v(supply)*{floor(code/1) - 2*floor(code/2)}``).
+The simulator expanded those braces to 12.8, 6.4, 3.2 and 1.6 V for code
+10000, so bits 0 to 3 were set and the macro ran at code 11111. Code 01111
+(bit 4 clear) came out right by chance. The circuit was never at fault.
+
+The bits are now ``.param`` values and the B-sources multiply the supply by
+them. The modulator at tt and vin = 0 then reads a weighted error of 0 % FS
+at code 10000, and 0.048 % FS at ss_cold (``modulator``, schematic, before
+the reset was added). ``make trim-loop`` runs the modulator at tt and
+vin = 0 for all 32 codes beside the trip points of ``ota1_dc``. The
+project's own row ``dc_error_zero`` holds the error at vin = 0 to
+0.15 % FS at every corner, where 2 mV of offset would read 0.22 % FS.
+
+2.19 Positive-feedback load that carries weight
+-----------------------------------------------
+
+In the first cut the cross-coupled pair ran at 0.1 uA beside 60 uA current
+sources and raised the gain of ota1 by only 0.8 to 1.4 dB. The loads are
+now built from one unit, an NMOS of 0.5/8 um near 0.2 uA at cmo. Each
+diode is 2 units and each cross-coupled device 3 units, so one unit of net
+negative conductance works against the rest of the node conductance (the
+input pair's output conductance, the current sources and the trim). The
+gain rises with that unit's share, and alpha (cross-coupled gm over the
+whole node conductance) depends on the number of diode units, so the two
+were chosen apart. With 2 and 3 units alpha stays near 0.83 at tt and
+0.89 at ff_cold, the corner where the unit's gm is largest against the
+rest. The unit length of 8 um keeps the gate load on each output under
+0.1 pF, and the cmo replica in ``bias`` is now 16 of the same units, so
+that the loads track it. The overdrive of the unit (about 0.16 V) stays
+above the fold bound of 0.13 V at the x1 peak at ff_cold.
+
+Two other changes came with the loads:
+
+- The switched CMFB holds the output common mode at cmo plus the distance
+  of the CMFB node from the load reference. With the fixed half of the
+  current sources at 36 um that distance was -22 to -36 mV, which starved
+  the units and cost gain. At 30 um it is within 16 mV of zero at every
+  corner.
+- The gain at ss_hot is set by the input pair's output conductance, and
+  the 10 % of extra bias current that the bench's 1 MOhm source adds
+  raises it further. The pair is now 240/4 with the cmi replica at the
+  same density.
+
+Attempts on ``ota1_gain`` at ss_hot, which must hold with 1 dB to spare:
+
+- Attempt 1, 4 diode and 5 cross-coupled units with the 180/3 pair:
+  42.1 dB nominal, 40.9 dB in the least of 8 mismatch samples
+  (``ota1_dc``, schematic).
+- Attempt 2, the same with the 240/4 pair and 2 and 3 units: 43.4 dB
+  nominal, 42.1 dB in the least of 8 samples. Nominal figures at the other
+  corners are 51.3 dB at tt, 48.5 dB at ss_cold and 53.8 dB at ff_cold.
+  ``int1_step`` at ss_hot settles in 130 ns with the larger pair.
+
+The curve of ota1 at ss_hot compresses at the x1 peak (35 dB incremental
+between 0.2 and 0.4 V), because the cross-coupled device whose drain is on
+the low output leaves saturation once the differential swing passes its
+threshold (0.46 V at ss_hot). It stays single-valued.
+
+2.20 Start-up at ss_cold
+------------------------
+
+At ss_cold both output common modes approached their final values by 5 to
+10 % a cycle, and ota1's settled 50 mV above cmo. The CMFB switches that
+pass cmo, the load reference and the CMFB node were 0.6 um LVT NMOS. Those
+nodes sit at 0.75 to 0.9 V with the switch bulk at ground, so body effect
+raises the threshold until the switches barely conduct at ss_cold, and the
+flying capacitors never fully charged. At 3 um the modulator at ss_cold and
+vin = 0 starts in 5.6 us instead of 9.6 us, and ota1's output common mode
+settles within 10 mV of cmo (``modulator``, schematic, before the reset was
+added).
+
+2.21 Trim unit over temperature
+-------------------------------
+
+The trim unit is a copy of the bias current and does not track gm1 over
+temperature. The plan asks for a tracking unit only if the drawn core's
+trimmed offset from -40 to 125 C exceeds 1.0 mV. The ``trim`` bench on
+the extracted core gave at most 0.33 mV over its 20 samples (untrimmed
+sigma 0.36 mV, steps of 0.32 to 0.56 mV), so the unit stays as it is and
+the item is closed.
+
+2.22 Leakage of the reset switches at 125 C
+-------------------------------------------
+
+The reset switches of the first integrator are open in normal operation,
+so whatever they leak lands on the summing nodes and the outputs of ota1.
+``reset_leak`` holds copies of the open switches at the loop's levels from
+the bias block. The summing nodes sit at cmi with 4 mV between them, which
+loads the input short and both ties to cmi, and the outputs sit at cmo with
+the 0.4 V x1 peak between them. A current that differs between the two
+summing nodes shifts the input by that difference over Cs1 fs. A current
+that differs between the two outputs must come from ota1, which moves its
+summing nodes apart by that difference over gm1. gm1 comes from a replica
+input device at 60 uA. The bench lowers gmin to 1e-16 S, because the
+default 1 pS across every junction carried more current than the channels
+did.
+
+The table below lists the currents and the shift of the summing nodes that
+the output difference causes. The summing-node difference is below the
+resolution of the bench, 0.001 pA, which is under 0.25 nV at the input.
+
+=====================  ============  ============  ============  ============
+Corner                 Summing       Summing       Output        Summing-node
+                       nodes,        nodes,        difference    shift
+                       together      difference
+=====================  ============  ============  ============  ============
+ss, 1.62 V, 125 C      71.0 pA       < 0.001 pA    0.014 pA      0.03 nV
+tt, 1.8 V, 125 C       71.0 pA       < 0.001 pA    0.069 pA      0.15 nV
+ff, 1.98 V, 125 C      71.0 pA       < 0.001 pA    0.52 pA       1.2 nV
+=====================  ============  ============  ============  ============
+
+The channels are shut hard. Every NMOS gate sits at ground, at least
+0.6 V below the nodes it joins, and every PMOS gate sits at VDD, so only
+junction leakage is left. That current is common mode, 35 pA on each
+summing node, and the charge that Cs1 brings from cmi every cycle holds
+that common mode. Its difference between the nodes depends on junction
+matching, which the models do not vary. A 10 % mismatch would leave
+3.5 pA, or 0.9 uV at the input.
+The offset from the reset switches is thus under 1 uV, against 2.5 mV for
+the trimmed offset. The runs, which ``make reset-leak`` repeats, were:
+
+.. code-block:: none
+
+   signoff sim signoff/modulator.toml reset_leak --corner ss_hot
+   signoff sim signoff/modulator.toml reset_leak --corner tt --at temp=125
+   signoff sim signoff/modulator.toml reset_leak --corner ff_cold --at temp=125
+
+2.23 Start state through the reset
+----------------------------------
+
+With the RST pin, both integrators and D are held until 10.25 us, so the
+summer's start state can no longer reach the counted decisions through the
+loop (2.11). ``summer_start`` was first rebuilt as one macro run twice in
+one deck, with the summer's top plates set by a parameter that
+``alterparam`` changed between two transients. At tt, 20 of the 128
+counted decisions differed, from decision 75 on, while both sinc2 means
+were 0.22212. Saving x1 and x2 in both runs showed x1 apart by 0.5 uV at
+the release, and then steps of up to 0.1 mV in that difference at clock
+edges after the two runs had taken different time steps. Those are the
+simulator's own step errors at the default relative tolerance of 1e-3.
+With 1e-4 the steps fell to about 1 uV, but the difference still grew in
+x2 and the run took 2.5 times as long. The loop keeps any such difference
+and turns it into other decisions later, whatever the start state.
+
+The bench therefore runs both macros in one transient, where they share
+one time grid and the same step errors. There, x1 of the two macros was
+0.8 uV apart at the release. That came from the common mode of the summing
+nodes, which a short alone leaves floating, and which still held 0.1 mV of
+the power-up difference at the release. Both summing nodes of each
+integrator are now tied to cmi during reset, which brought the difference
+at the release to 0.24 uV. ``summer_start`` at tt then gave no differing
+decision, with both sinc2 means at 0.22212.
+
+2.24 First integrator step from the reset
+-----------------------------------------
+
+The settling row asks for a 0.3 V step from zero. The running loop cannot
+make one, because its first step after the reset is a1 (u - sign u) 0.9 V,
+never more than 0.225 V. ``int1_step`` therefore joins the loop blocks as
+the macro does but takes D and DB from the bench, low and high, at
+u = 1/3. The reset holds x1 at -0.32 mV, and the first integrating phase
+after the release steps it to 293.96 mV. At ss_hot it settles within
+0.1 % of that final value 106.8 ns after ph2 rises, against 200 ns.
+
+The bench also prints the saturation margins of ota1 at the end of the
+step, Vsd less Vsdsat, for the tail and for the worse device of the input
+pair. Each Vsdsat comes from a replica device in the bench, driven to the
+node voltages of its ota1 device, because device probes inside ota1 fail
+on its extracted netlist. At ss_hot the tail keeps 115 mV and the pair
+163 mV, the device whose drain is on x1p.
+
+2.25 Missed stop in the DC benches
 ----------------------------------
 
 The run of 2.13 was repeated at its commit with signoff's start-up file.
@@ -258,7 +438,7 @@ the present circuits and the 240/4 pair, ss_cold samples 1 and 2 give
 ge t``, which stops at the first point at or after t, and the bench quits
 with a message if a hold overruns its stop by a clock period.
 
-2.19 Folds that the hysteresis row cannot see
+2.26 Folds that the hysteresis row cannot see
 ---------------------------------------------
 
 ``ota1_dc`` now takes each code's slopes from settled points 10 uV either
@@ -285,7 +465,7 @@ input are a few tens of us apart. Its difference is then 0.4 to 2.0 mV
 over 8 samples at each corner. The first point at -0.45 V is held
 for 20 us, since 5 us left 7.5 mV of unsettled output at ss_cold.
 
-2.20 Common-mode loop gain by closed-loop injection
+2.27 Common-mode loop gain by closed-loop injection
 ---------------------------------------------------
 
 The CMFB loop of each OTA closes inside the cell, from its output nodes
@@ -324,7 +504,7 @@ The forward-times-sense estimate read 54.6 deg for ota2 at ff_cold, about
 30 deg low. The choice of 0.5 pF for the ota2 CMFB capacitors in 2.16
 rested on that estimate.
 
-2.21 CPU time of ``ota1_dc`` at ff_cold
+2.28 CPU time of ``ota1_dc`` at ff_cold
 ---------------------------------------
 
 One ``ota1_dc`` run takes 32 s of CPU at tt and 34 s at ss_cold, but
