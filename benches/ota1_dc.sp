@@ -78,8 +78,8 @@ eprgate1 prg1   0     inp       0 1
 eprdrn1  prd1   0     outn      0 1
 eprgate2 prg2   0     inn       0 1
 eprdrn2  prd2   0     outp      0 1
-xrepin1  prd1   prg1  prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=180 l=3 as=52.2 ad=52.2 ps=360.6 pd=360.6
-xrepin2  prd2   prg2  prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=180 l=3 as=52.2 ad=52.2 ps=360.6 pd=360.6
+xrepin1  prd1   prg1  prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
+xrepin2  prd2   prg2  prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
 
 .control
 set num_threads=1
