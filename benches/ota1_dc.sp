@@ -97,15 +97,27 @@ save @m.xreptail.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrepin1.msky130_fd_pr__p
 * whenever ngspice lands a few ps short of the breakpoint and counts it as
 * reached, and the transient then runs on to its end, so that every later
 * step reads the same last point.
+*
+* With the clocks held, the differential output settles with one time
+* constant that grows with the gain, about 0.4 us at 43 dB and 2 to 3 us
+* above 50 dB. Each reading therefore also takes the output one, two and
+* three half-cycles before the end of its hold, and extrapolates the
+* settled value from the last three (Aitken) where the steps between them
+* shrink by one ratio, under ratio, within agree. Far from the trip the
+* output moves by less than the solver's tolerance, and three readings
+* alone took that noise for settling.
 let tclk       = 500n
 let t          = 100n
 let refresh    = 2
 let approach   = 1
 let settle     = 4
-let steps      = 7
+let look       = 40
+let ratio      = 0.9
+let agree      = 0.15
+let steps      = 5
 let stepsfirst = 12
 let wide       = 12m
-let narrow     = 0.3m
+let narrow     = 0.15m
 let halfstep   = 10u
 let span       = 0.45
 let hold       = 4
@@ -113,7 +125,7 @@ let railhold   = 40
 let outstep    = 8m
 let outfar     = 30m
 let nearout    = 0.6
-let inmax      = 20m
+let inmax      = 30m
 let inmin      = 10u
 let seglen     = 12
 let gridsize   = 2000
@@ -177,20 +189,53 @@ while code < 32
   let bracketed = 0
   let tries = 0
   while bracketed = 0
-    alter vdiff dc = $&lower
-    let t = t + settle*tclk
-    delete all
-    stop when time ge $&t
-    resume
-    let n = length(time) - 1
-    let outlower = v(outp)[n] - v(outn)[n]
-    alter vdiff dc = $&upper
-    let t = t + settle*tclk
-    delete all
-    stop when time ge $&t
-    resume
-    let n = length(time) - 1
-    let outupper = v(outp)[n] - v(outn)[n]
+    let ends = vector(2)
+    let ends[0] = lower
+    let ends[1] = upper
+    let edges = vector(2)
+    let e = 0
+    while e < 2
+      let point = ends[e]
+      alter vdiff dc = $&point
+      let t = t + settle*tclk
+      delete all
+      stop when time ge $&t
+      resume
+      let n = length(time) - 1
+      let recent = time[n-look,n]
+      let trace = v(outp)[n-look,n] - v(outn)[n-look,n]
+      if recent[0] > t - 3*tclk
+        echo "ota1_dc: too few time points before $&t s"
+        quit 1
+      end
+      let reads = vector(4)
+      let reads[3] = trace[look]
+      let idx = 0
+      while idx < 3
+        let when = t - (3 - idx)*tclk
+        let m = mean(recent le when)*(look + 1) - 1
+        let share = (when - recent[m])/(recent[m+1] - recent[m])
+        let reads[idx] = trace[m] + (trace[m+1] - trace[m])*share
+        let idx = idx + 1
+      end
+      let out = reads[3]
+      let step0 = reads[1] - reads[0]
+      let step1 = reads[2] - reads[1]
+      let step2 = reads[3] - reads[2]
+      if step0*step1 > 0
+        if step1*step2 > 0
+          if abs(step2/step1 - step1/step0) < agree
+            if step2/step1 < ratio
+              let out = reads[3] - step2*step2/(step2 - step1)
+            end
+          end
+        end
+      end
+      let edges[e] = out
+      let e = e + 1
+    end
+    let outlower = edges[0]
+    let outupper = edges[1]
     let bracketed = 1
     if outlower > 0
       let bracketed = 0
@@ -213,57 +258,76 @@ while code < 32
   let bottom = lower
   let top = upper
 
-  * rising bisection
-  let k = 0
-  while k < count
-    let middle = (lower + upper)/2
-    alter vdiff dc = $&lower
-    let t = t + approach*tclk
-    delete all
-    stop when time ge $&t
-    resume
-    alter vdiff dc = $&middle
-    let t = t + settle*tclk
-    delete all
-    stop when time ge $&t
-    resume
-    let n = length(time) - 1
-    let out = v(outp)[n] - v(outn)[n]
-    if out > 0
-      let upper = middle
-    else
-      let lower = middle
+  * Rising then falling bisection, each step approached from its side.
+  * The approach is left out where the last point already lies there.
+  let position = upper
+  let trips = vector(2)
+  let side = 0
+  while side < 2
+    let lower = bottom
+    let upper = top
+    let k = 0
+    while k < count
+      let middle = (lower + upper)/2
+      let origin = lower
+      if side = 1
+        let origin = upper
+      end
+      if origin ne position
+        alter vdiff dc = $&origin
+        let t = t + approach*tclk
+        delete all
+        stop when time ge $&t
+        resume
+      end
+      alter vdiff dc = $&middle
+      let position = middle
+      let t = t + settle*tclk
+      delete all
+      stop when time ge $&t
+      resume
+      let n = length(time) - 1
+      let recent = time[n-look,n]
+      let trace = v(outp)[n-look,n] - v(outn)[n-look,n]
+      if recent[0] > t - 3*tclk
+        echo "ota1_dc: too few time points before $&t s"
+        quit 1
+      end
+      let reads = vector(4)
+      let reads[3] = trace[look]
+      let idx = 0
+      while idx < 3
+        let when = t - (3 - idx)*tclk
+        let m = mean(recent le when)*(look + 1) - 1
+        let share = (when - recent[m])/(recent[m+1] - recent[m])
+        let reads[idx] = trace[m] + (trace[m+1] - trace[m])*share
+        let idx = idx + 1
+      end
+      let out = reads[3]
+      let step0 = reads[1] - reads[0]
+      let step1 = reads[2] - reads[1]
+      let step2 = reads[3] - reads[2]
+      if step0*step1 > 0
+        if step1*step2 > 0
+          if abs(step2/step1 - step1/step0) < agree
+            if step2/step1 < ratio
+              let out = reads[3] - step2*step2/(step2 - step1)
+            end
+          end
+        end
+      end
+      if out > 0
+        let upper = middle
+      else
+        let lower = middle
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    let trips[side] = (lower + upper)/2
+    let side = side + 1
   end
-  let rising = (lower + upper)/2
-
-  * falling bisection
-  let lower = bottom
-  let upper = top
-  let k = 0
-  while k < count
-    let middle = (lower + upper)/2
-    alter vdiff dc = $&upper
-    let t = t + approach*tclk
-    delete all
-    stop when time ge $&t
-    resume
-    alter vdiff dc = $&middle
-    let t = t + settle*tclk
-    delete all
-    stop when time ge $&t
-    resume
-    let n = length(time) - 1
-    let out = v(outp)[n] - v(outn)[n]
-    if out > 0
-      let upper = middle
-    else
-      let lower = middle
-    end
-    let k = k + 1
-  end
-  let falling = (lower + upper)/2
+  let rising = trips[0]
+  let falling = trips[1]
 
   * Slope points at the trip plus and minus halfstep, reached once from
   * below and once from above. Each approach starts outside the gap found
@@ -285,12 +349,47 @@ while code < 32
   while k < 6
     let point = points[k]
     alter vdiff dc = $&point
-    let t = t + settle*tclk
+    let wait = settle
+    if k - 3*floor(k/3) = 0
+      let wait = approach
+    end
+    let t = t + wait*tclk
     delete all
     stop when time ge $&t
     resume
-    let n = length(time) - 1
-    let outs[k] = v(outp)[n] - v(outn)[n]
+    if wait = settle
+      let n = length(time) - 1
+      let recent = time[n-look,n]
+      let trace = v(outp)[n-look,n] - v(outn)[n-look,n]
+      if recent[0] > t - 3*tclk
+        echo "ota1_dc: too few time points before $&t s"
+        quit 1
+      end
+      let reads = vector(4)
+      let reads[3] = trace[look]
+      let idx = 0
+      while idx < 3
+        let when = t - (3 - idx)*tclk
+        let m = mean(recent le when)*(look + 1) - 1
+        let share = (when - recent[m])/(recent[m+1] - recent[m])
+        let reads[idx] = trace[m] + (trace[m+1] - trace[m])*share
+        let idx = idx + 1
+      end
+      let out = reads[3]
+      let step0 = reads[1] - reads[0]
+      let step1 = reads[2] - reads[1]
+      let step2 = reads[3] - reads[2]
+      if step0*step1 > 0
+        if step1*step2 > 0
+          if abs(step2/step1 - step1/step0) < agree
+            if step2/step1 < ratio
+              let out = reads[3] - step2*step2/(step2 - step1)
+            end
+          end
+        end
+      end
+      let outs[k] = out
+    end
     let k = k + 1
   end
   let outa = outs[1]
@@ -389,7 +488,35 @@ while j < 4
     stop when time ge $&t
     resume
     let n = length(time) - 1
-    let out = v(outp)[n] - v(outn)[n]
+    let recent = time[n-look,n]
+    let trace = v(outp)[n-look,n] - v(outn)[n-look,n]
+    if recent[0] > t - 3*tclk
+      echo "ota1_dc: too few time points before $&t s"
+      quit 1
+    end
+    let reads = vector(4)
+    let reads[3] = trace[look]
+    let idx = 0
+    while idx < 3
+      let when = t - (3 - idx)*tclk
+      let m = mean(recent le when)*(look + 1) - 1
+      let share = (when - recent[m])/(recent[m+1] - recent[m])
+      let reads[idx] = trace[m] + (trace[m+1] - trace[m])*share
+      let idx = idx + 1
+    end
+    let out = reads[3]
+    let step0 = reads[1] - reads[0]
+    let step1 = reads[2] - reads[1]
+    let step2 = reads[3] - reads[2]
+    if step0*step1 > 0
+      if step1*step2 > 0
+        if abs(step2/step1 - step1/step0) < agree
+          if step2/step1 < ratio
+            let out = reads[3] - step2*step2/(step2 - step1)
+          end
+        end
+      end
+    end
     if out > target
       let upper = middle
     else
@@ -435,8 +562,9 @@ echo "offset_mid_mv $&offsetmv step_mv $&stepmv"
 * --------------------------------------------------------------------------
 * The code of highest alpha is taken as the code of greatest slope, or the
 * first code with a slope of zero or below. The input rises in segments
-* of seglen steps, each sized from the last slopes so that the output moves
-* by about outstep near the trip, and each segment is then retraced
+* of seglen steps. Each step is sized from the last slopes so that the
+* output moves by about outstep near the trip, and below the trip no
+* coarser than the code's slope allows. Each segment is then retraced
 * downwards over the same inputs before the input returns to its top.
 * While the clocks are held the CMFB node leaks, and at 125 C the output
 * common mode drifts by tens of mV per ms. Retracing segment by segment
@@ -494,9 +622,11 @@ while input < span - 1n
         let estimate = slope*slope/lastslope
       end
     end
-    if abs(input - centre) < band
-      if estimate < steep
-        let estimate = steep
+    if input < centre
+      if input > centre - band
+        if estimate < steep
+          let estimate = steep
+        end
       end
     end
     let target = outstep
@@ -526,7 +656,35 @@ while input < span - 1n
     stop when time ge $&t
     resume
     let n = length(time) - 1
-    let out = v(outp)[n] - v(outn)[n]
+    let recent = time[n-look,n]
+    let trace = v(outp)[n-look,n] - v(outn)[n-look,n]
+    if recent[0] > t - 3*tclk
+      echo "ota1_dc: too few time points before $&t s"
+      quit 1
+    end
+    let reads = vector(4)
+    let reads[3] = trace[look]
+    let idx = 0
+    while idx < 3
+      let when = t - (3 - idx)*tclk
+      let m = mean(recent le when)*(look + 1) - 1
+      let share = (when - recent[m])/(recent[m+1] - recent[m])
+      let reads[idx] = trace[m] + (trace[m+1] - trace[m])*share
+      let idx = idx + 1
+    end
+    let out = reads[3]
+    let step0 = reads[1] - reads[0]
+    let step1 = reads[2] - reads[1]
+    let step2 = reads[3] - reads[2]
+    if step0*step1 > 0
+      if step1*step2 > 0
+        if abs(step2/step1 - step1/step0) < agree
+          if step2/step1 < ratio
+            let out = reads[3] - step2*step2/(step2 - step1)
+          end
+        end
+      end
+    end
     echo "sweep up $&input $&out" >> ota1_dc.txt
     let lastslope = slope
     let slope = abs(out - last)/size
@@ -552,7 +710,35 @@ while input < span - 1n
     stop when time ge $&t
     resume
     let n = length(time) - 1
-    let back = v(outp)[n] - v(outn)[n]
+    let recent = time[n-look,n]
+    let trace = v(outp)[n-look,n] - v(outn)[n-look,n]
+    if recent[0] > t - 3*tclk
+      echo "ota1_dc: too few time points before $&t s"
+      quit 1
+    end
+    let reads = vector(4)
+    let reads[3] = trace[look]
+    let idx = 0
+    while idx < 3
+      let when = t - (3 - idx)*tclk
+      let m = mean(recent le when)*(look + 1) - 1
+      let share = (when - recent[m])/(recent[m+1] - recent[m])
+      let reads[idx] = trace[m] + (trace[m+1] - trace[m])*share
+      let idx = idx + 1
+    end
+    let back = reads[3]
+    let step0 = reads[1] - reads[0]
+    let step1 = reads[2] - reads[1]
+    let step2 = reads[3] - reads[2]
+    if step0*step1 > 0
+      if step1*step2 > 0
+        if abs(step2/step1 - step1/step0) < agree
+          if step2/step1 < ratio
+            let back = reads[3] - step2*step2/(step2 - step1)
+          end
+        end
+      end
+    end
     echo "sweep down $&point $&back" >> ota1_dc.txt
     let k = k - 1
   end
