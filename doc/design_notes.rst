@@ -135,9 +135,9 @@ loop never forgets its state, and the two bitstreams stay different: 47 of
 the 128 counted decisions differ at tt, while the sinc2 means are 0.2221
 and 0.2216 against an ideal 0.2222. A control run with both macros started
 at 0 V gives identical bitstreams, so the difference comes from the start
-state and not from the simulator. The row is listed as a miss. The planned
-fix holds the comparator and the integrators in reset until the supply and
-bias are up, so that every start state leads to the same loop state.
+state and not from the simulator. The fix is the RST pin, which holds the
+comparator and the integrators in reset until the supply and bias are up
+(2.23).
 
 2.12 First integrator settling at ss_hot
 ----------------------------------------
@@ -180,7 +180,7 @@ is 34.7 dB.
   no sign change at code 1, so the run gave no figure, and the pair went
   back to 180/3. The fault was in the bench (2.25), not in the pair.
 
-The row stays pending with the figure of attempt 1.
+The row was met after the load redesign of 2.19.
 
 2.14 CMFB slowed by the current-source gates
 --------------------------------------------
@@ -237,10 +237,8 @@ to 10 % a cycle, much slower than the ratio of the CMFB capacitors
 suggests, and the start-up figure at ss_cold read 11 to 16 us against
 8 us in the full run with the 1 pF capacitors of 2.15, and 8.6 to 9.1 us
 with the design of 2.16 (``modulator`` at ss_cold, three inputs). At tt,
-ss_hot and ff_cold it was 5.1 to 6.6 us. The cause is not found yet. The CMFB switches that pass cmo,
-nref and the CMFB node are minimum NMOS at about 0.8 V of gate drive at
-ss_cold, and the CT common-mode loop of ota1 is weaker with half of its
-current sources on the reference. The row stays pending.
+ss_hot and ff_cold it was 5.1 to 6.6 us. The cause, body effect on the
+CMFB switches, and its fix are in 2.20.
 
 2.18 Trim code of the modulator bench
 -------------------------------------
