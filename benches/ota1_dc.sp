@@ -122,12 +122,12 @@ let halfstep   = 10u
 let span       = 0.45
 let hold       = 4
 let railhold   = 40
-let outstep    = 8m
+let outstep    = 7m
 let outfar     = 30m
 let nearout    = 0.6
 let inmax      = 30m
 let inmin      = 10u
-let seglen     = 12
+let seglen     = 4
 let gridsize   = 2000
 
 let code       = 0
@@ -567,9 +567,9 @@ echo "offset_mid_mv $&offsetmv step_mv $&stepmv"
 * coarser than the code's slope allows. Each segment is then retraced
 * downwards over the same inputs before the input returns to its top.
 * While the clocks are held the CMFB node leaks, and at 125 C the output
-* common mode drifts by tens of mV per ms. Retracing segment by segment
-* keeps the two readings of each input a few tens of us apart, so that the
-* drift cannot pass for two branches. A fold is still caught, because the
+* drifts by up to 0.1 mV per us. Retracing segment by segment keeps the
+* two readings of each input under 20 us apart, so that the drift cannot
+* pass for two branches. A fold is still caught, because the
 * segment that holds its upper turning point is retraced on the other
 * branch.
 let k = 0
@@ -685,7 +685,6 @@ while input < span - 1n
         end
       end
     end
-    echo "sweep up $&input $&out" >> ota1_dc.txt
     let lastslope = slope
     let slope = abs(out - last)/size
     let grid[count] = input
@@ -697,6 +696,9 @@ while input < span - 1n
     let j = j + 1
     if input > span - 1n
       let j = seglen
+    end
+    if j < seglen
+      echo "sweep up $&input $&out" >> ota1_dc.txt
     end
   end
 
@@ -743,12 +745,45 @@ while input < span - 1n
     let k = k - 1
   end
 
-  * return to the top of the segment
+  * Return to the top of the segment from below, and read it there. This
+  * reading stands for the top on the way up, because it lies closest in
+  * time to the falling reading of the same input in the next segment.
   alter vdiff dc = $&input
   let t = t + hold*tclk
   delete all
   stop when time ge $&t
   resume
+  let n = length(time) - 1
+  let recent = time[n-look,n]
+  let trace = v(outp)[n-look,n] - v(outn)[n-look,n]
+  if recent[0] > t - 3*tclk
+    echo "ota1_dc: too few time points before $&t s"
+    quit 1
+  end
+  let reads = vector(4)
+  let reads[3] = trace[look]
+  let idx = 0
+  while idx < 3
+    let when = t - (3 - idx)*tclk
+    let m = mean(recent le when)*(look + 1) - 1
+    let share = (when - recent[m])/(recent[m+1] - recent[m])
+    let reads[idx] = trace[m] + (trace[m+1] - trace[m])*share
+    let idx = idx + 1
+  end
+  let out = reads[3]
+  let step0 = reads[1] - reads[0]
+  let step1 = reads[2] - reads[1]
+  let step2 = reads[3] - reads[2]
+  if step0*step1 > 0
+    if step1*step2 > 0
+      if abs(step2/step1 - step1/step0) < agree
+        if step2/step1 < ratio
+          let out = reads[3] - step2*step2/(step2 - step1)
+        end
+      end
+    end
+  end
+  echo "sweep up $&input $&out" >> ota1_dc.txt
 end
 let n = length(time) - 1
 if time[n] > t + tclk
