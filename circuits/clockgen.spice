@@ -204,7 +204,10 @@ Xseln_drvb_n   selnb     seln_t    vss      vss  sky130_fd_pr__nfet_01v8 w=1    
 
 * Two rising-edge flops with asynchronous set. RST sets both at once, so the
 * integrator reset needs no clock while the supply ramps. The release reaches
-* reset on the second rising CLK edge after RST falls.
+* reset on the second rising CLK edge after RST falls. The feedback inverters
+* and keepers are 1/2 um, because with minimum devices both master latches
+* flipped together once, 7 ns after a rising edge in the middle of a run,
+* and set the integrator reset for a whole cycle.
 
 * own clock and RST buffers, to keep the non-overlap latch timing as it was
 Xsclk_b_p      sclk_b    clk       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1
@@ -223,10 +226,10 @@ Xf1_mnor_pa    f1_ms     f1_m1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    
 Xf1_mnor_pb    f1_m2     rst_t     f1_ms    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ series pair
 Xf1_mnor_na    f1_m2     f1_m1     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
 Xf1_mnor_nb    f1_m2     rst_t     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, set
-Xf1_mfb_p      f1_mf     f1_m2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
-Xf1_mfb_n      f1_mf     f1_m2     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
-Xf1_mkeep_n    f1_m1     sclk      f1_mf    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
-Xf1_mkeep_p    f1_m1     sclk_b    f1_mf    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf1_mfb_p      f1_mf     f1_m2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58   $ minimum, feedback
+Xf1_mfb_n      f1_mf     f1_m2     vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ minimum, feedback
+Xf1_mkeep_n    f1_m1     sclk      f1_mf    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ minimum
+Xf1_mkeep_p    f1_m1     sclk_b    f1_mf    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58   $ minimum
 
 * flop 1, slave transparent while CLK is high
 Xf1_sin_n      f1_s1     sclk      f1_m2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
@@ -235,10 +238,10 @@ Xf1_snand_pa   sync1     f1_s1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 
 Xf1_snand_pb   sync1     rst_b     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1, set
 Xf1_snand_na   sync1     f1_s1     f1_ns    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ doubled for the stack
 Xf1_snand_nb   f1_ns     rst_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ doubled for the stack
-Xf1_sfb_p      f1_sf     sync1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
-Xf1_sfb_n      f1_sf     sync1     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
-Xf1_skeep_n    f1_s1     sclk_b    f1_sf    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
-Xf1_skeep_p    f1_s1     sclk      f1_sf    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf1_sfb_p      f1_sf     sync1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58   $ minimum, feedback
+Xf1_sfb_n      f1_sf     sync1     vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ minimum, feedback
+Xf1_skeep_n    f1_s1     sclk_b    f1_sf    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ minimum
+Xf1_skeep_p    f1_s1     sclk      f1_sf    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58   $ minimum
 
 * Two long-channel stages delay sync1 by about 2 ns into flop 2, far more than
 * the skew between sclk and sclk_b, so that flop 2 never takes the new value
@@ -255,10 +258,10 @@ Xf2_mnor_pa    f2_ms     f2_m1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    
 Xf2_mnor_pb    f2_m2     rst_t     f2_ms    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ series pair
 Xf2_mnor_na    f2_m2     f2_m1     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
 Xf2_mnor_nb    f2_m2     rst_t     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, set
-Xf2_mfb_p      f2_mf     f2_m2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
-Xf2_mfb_n      f2_mf     f2_m2     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
-Xf2_mkeep_n    f2_m1     sclk      f2_mf    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
-Xf2_mkeep_p    f2_m1     sclk_b    f2_mf    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf2_mfb_p      f2_mf     f2_m2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58   $ minimum, feedback
+Xf2_mfb_n      f2_mf     f2_m2     vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ minimum, feedback
+Xf2_mkeep_n    f2_m1     sclk      f2_mf    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ minimum
+Xf2_mkeep_p    f2_m1     sclk_b    f2_mf    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58   $ minimum
 
 * flop 2, slave transparent while CLK is high
 Xf2_sin_n      f2_s1     sclk      f2_m2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
@@ -267,10 +270,10 @@ Xf2_snand_pa   sync2     f2_s1     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 
 Xf2_snand_pb   sync2     rst_b     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1, set
 Xf2_snand_na   sync2     f2_s1     f2_ns    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ doubled for the stack
 Xf2_snand_nb   f2_ns     rst_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ doubled for the stack
-Xf2_sfb_p      f2_sf     sync2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
-Xf2_sfb_n      f2_sf     sync2     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum, feedback
-Xf2_skeep_n    f2_s1     sclk_b    f2_sf    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
-Xf2_skeep_p    f2_s1     sclk      f2_sf    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ minimum
+Xf2_sfb_p      f2_sf     sync2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58   $ minimum, feedback
+Xf2_sfb_n      f2_sf     sync2     vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ minimum, feedback
+Xf2_skeep_n    f2_s1     sclk_b    f2_sf    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58   $ minimum
+Xf2_skeep_p    f2_s1     sclk      f2_sf    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58   $ minimum
 
 * reset drivers, about 1 ns edges into the switch gates of both integrators
 Xrsd_p         rsd       sync2     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26   $ minimum 2:1
