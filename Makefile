@@ -133,7 +133,7 @@ crossings: venv
 	mkdir -p build/crossings
 	set -o pipefail; \
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	  --samples 0 --out build/crossings/runs | tee build/crossings/summary.txt
+	  --samples 0 -j $(or $(JOBS),4) --out build/crossings/runs | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build $(VENV)
