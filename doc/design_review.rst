@@ -144,7 +144,7 @@ runs in CI today and *planned* when it comes with the part that it guards.
        device, with the 240/4 input pair (design notes, 2.19).
      - ``make alpha`` (gain with and without the pair at tt and ss_hot),
        and ``ota1_gain`` at every corner and sample on the extracted core.
-       STATE11
+       In place.
    * - 12
      - Every modulator run at trim code 10000 read about -7 mV, and the
        trim appeared to move the running loop 15 times more than the DC
@@ -155,7 +155,7 @@ runs in CI today and *planned* when it comes with the part that it guards.
        parameters (design notes, 2.18).
      - ``make trim-loop`` (offset against code beside ``ota1_dc``), and the
        project's row ``dc_error_zero`` (0.15 % FS at vin = 0, every
-       corner). STATE12
+       corner). ``make trim-loop`` is outside CI; ``dc_error_zero`` is in place.
    * - 13
      - The common-mode margins were a forward path times a sense path with
        nodes forced, which leaves out the sense capacitors' feed-through.
@@ -169,21 +169,21 @@ runs in CI today and *planned* when it comes with the part that it guards.
        settling row was ambiguous for a step that does not start at zero.
      - serious
      - The RST pin, and the first +0.3 V step from the reset state.
-     - ``summer_start`` at tt, ``int1_step`` at ss_hot. STATE14
+     - ``summer_start`` at tt, ``int1_step`` at ss_hot. In place.
    * - 15
      - A synchronous RST is never sampled while the supply ramps, and a
        release on the sampling edge races.
      - serious
      - RST asserts at once and releases through a two-flop synchronizer on
        CLK, and decision 0 is the first rising edge after the release.
-     - ``summer_start`` and ``modulator`` count from decision 0. STATE15
+     - ``summer_start`` and ``modulator`` count from decision 0. In place.
    * - 16
      - A release before the common modes settle leaves two start states
        different.
      - serious
      - Every loop bench holds RST until 10 us and drops it at a falling
        CLK edge.
-     - ``summer_start``, and ``startup`` at every corner. STATE16
+     - ``summer_start``, and ``startup`` at every corner. In place.
    * - 17
      - With alpha near one a hysteresis under 0.1 mV does not prove alpha
        below one, and the curve can fold at the x1 peak.
