@@ -53,9 +53,8 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - The summer resets its top plates to VCM and each bottom plate to its
        own common mode in ph2.
      - ``summer_start``: two macros at tt whose summer top plates start at
-       0 V and at 1.8 V must give the same counted decisions. In place, and
-       a listed miss: the decisions taken during the supply ramp differ and
-       the loop keeps the difference (design notes, 2.11).
+       0 V and at 1.8 V must give the same counted decisions. In place
+       and met since the RST pin (design notes, 2.11 and 2.23).
    * - 4
      - An input common mode of 0.3 V suits neither PMOS flavour at every
        corner.
@@ -66,7 +65,7 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - ``ota1_dc`` prints the tail and pair margins at the x1 peak at each
        of its corners, and ``int1_step`` at the end of its step, both from
        replicas at the same terminal voltages. In place. The ff, 1.62 V,
-       125 C crossing is planned.
+       125 C crossing is run by ``make crossings`` (design notes, 2.30).
    * - 5
      - The output common mode falls with the square of the swing, so a
        start-up figure on the raw common mode never settles at ss_cold.
@@ -84,8 +83,10 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - Sigma held low by area, an 8 mV half-range, and a trim unit that
        tracks gm1.
      - ``trim`` at 20 samples is in place. The unit is still a copy of the
-       bias current, so the temperature tracking and its forced-code run
-       are planned.
+       bias current, because the extracted core's trimmed offset from -40
+       to 125 C stays at 0.33 mV or less over 20 samples, under the 1.0 mV
+       at which the plan asks for a unit that tracks gm1 (design notes,
+       2.21). The forced-code run with gm1 printed is not built.
    * - 7
      - ``ota1_dc`` as fine staircases needs up to 77 minutes on 8 cores.
      - serious
