@@ -122,7 +122,7 @@ let halfstep   = 10u
 let span       = 0.45
 let hold       = 4
 let railhold   = 40
-let outstep    = 7m
+let outstep    = 5m
 let outfar     = 30m
 let nearout    = 0.6
 let inmax      = 30m
