@@ -327,6 +327,10 @@ Attempts on ``ota1_gain`` at ss_hot, which must hold with 1 dB to spare:
   corners are 51.3 dB at tt, 48.5 dB at ss_cold and 53.8 dB at ff_cold.
   ``int1_step`` at ss_hot settles in 130 ns with the larger pair.
 
+``make alpha`` then gave, on the schematic without mismatch, 52.98 dB
+with the pair and 37.02 dB without it at tt, and 43.39 and 34.86 dB at
+ss_hot, so the pair adds 16.0 dB at tt and 8.5 dB at ss_hot.
+
 The curve of ota1 at ss_hot compresses at the x1 peak (35 dB incremental
 between 0.2 and 0.4 V), because the cross-coupled device whose drain is on
 the low output leaves saturation once the differential swing passes its
@@ -553,3 +557,36 @@ keepers at 1/2 um the same run shows a single release at 11.0 us and no
 later edge. The post script of the modulator bench refuses any run whose
 internal reset falls more than once, so a repeat of this fault fails the
 run instead of passing unseen.
+
+2.30 Crossings
+--------------
+
+``make crossings`` runs each block's shortest bench once, nominal, at two
+crossings of the ranges in ``benches/crossings.toml``: ss_cold_lowrc (ss,
+1.62 V, -40 C, low resistance and capacitance) and ff_hot_low (ff, 1.62 V,
+125 C, high resistance and capacitance). The modulator bench stands for
+the summer, comparator, clock generator and bias. ota1 is the extracted
+core. Every row that the benches feed was met at both crossings. The
+target exits non-zero because ``model_agreement`` has no figure until the
+model is built.
+
+The table below gives the figures of that run.
+
+===========================  ==================  ==================
+Figure                       ss_cold_lowrc       ff_hot_low
+===========================  ==================  ==================
+ota1 gain, least of 32       51.7 dB             42.1 dB
+ota1 hysteresis              0.009 mV            0.009 mV
+ota1 sweep difference        0.51 mV             2.1 mV
+ota1 tail, pair margins      77, 231 mV          122, 53 mV
+int1 settling                93.9 ns             145.0 ns
+ota1 phase margin, dm, cm    82.4, 108.9 deg     82.9, 98.4 deg
+ota2 phase margin, dm, cm    100.3, 87.7 deg     91.8, 88.2 deg
+DC error, 3 inputs           0 to 0.14 % FS      0 % FS
+Power                        0.336 mW            0.374 mW
+Start-up                     5.6 us              5.6 us
+===========================  ==================  ==================
+
+No block stopped working and no row was missed, so no crossing became a
+row of its own. The least margin is the input pair's 53 mV at ff_hot_low,
+where cmi is highest against the output common mode.
