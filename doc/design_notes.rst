@@ -484,13 +484,15 @@ difference of 29 mV. With 3 um the gap was 3 mV and the sweep difference
 
 A first sweep that rose over the whole range and then fell gave 16 to
 18 mV between the two readings of one input at ss_hot, code 0. With the
-clocks held, the CMFB node leaks and the output common mode drifts by about
-26 mV per ms there, and a refresh of 2 cycles every 8 steps did not help,
-because the common mode settles over many cycles. The sweep now rises over
-12 steps, retraces them downwards and returns, so the two readings of one
-input are a few tens of us apart. Its difference is then 0.4 to 2.0 mV
-over 8 samples at each corner. The first point at -0.45 V is held
-for 20 us, since 5 us left 7.5 mV of unsettled output at ss_cold.
+clocks held the CMFB node leaks, and the output drifted by about 26 mV per
+ms there. A refresh of 2 cycles every 8 steps did not help, because the
+common mode settles over many cycles. The sweep now rises over 4 steps,
+retraces them downwards and returns to the top, where it reads the top
+again as its rising reading. The two readings of one input are then under
+20 us apart. With the unit loads of 2.19 the drift at ss_hot is about
+0.1 mV per us, and segments of 12 steps still gave 11 mV. The first point
+at -0.45 V is held for 20 us, since 5 us left 7.5 mV of unsettled output
+at ss_cold.
 
 2.27 Common-mode loop gain by closed-loop injection
 ---------------------------------------------------
@@ -590,3 +592,31 @@ Start-up                     5.6 us              5.6 us
 No block stopped working and no row was missed, so no crossing became a
 row of its own. The least margin is the input pair's 53 mV at ff_hot_low,
 where cmi is highest against the output common mode.
+
+2.31 Settling of the held output with the unit loads
+----------------------------------------------------
+
+With the clocks held, the differential output of ota1 settles with one time
+constant that grows with the gain. It was about 0.4 us on the first cut and
+is 1.8 to 2.1 us with the unit loads of 2.19 at tt, on the extracted core.
+After the 2 us holds of the bench the output still lagged by up to 40 % of
+each step. The readings approached from below then sat low and those from
+above high, so on the extracted core at tt the crossed slope came out
+negative at 6 codes, the gain was set to 0 dB as for a fold, and the sweep
+read 24 mV between its two ways.
+
+Each reading now also takes the output one, two and three half-cycles
+before the end of its hold. Where the three steps between the four shrink
+by one ratio under 0.9, the settled value is extrapolated from the last
+three (Aitken). Near the trip the ratio is 0.76 at tt. Far from the trip
+the output moves by less than the solver's tolerance of about 1 mV, and
+three readings alone had taken that noise for settling and moved single
+points by up to 8 mV. Holds of 1.5 us moved the gain by 0.8 dB, so the
+holds stay at 2 us. The rising, falling and crossed slopes of each code now
+agree within 2 % at tt.
+
+The sweep sizes each step from the last slopes. Aimed at 7 mV of output
+near the trip, one step at ss_hot on the copy without the cross-coupled
+pair (``make alpha``) moved the output by 10.1 mV, and the post script
+refused the run, since it requires a reading at least every 10 mV. The
+aim is now 5 mV.
