@@ -7,7 +7,8 @@ modulator. It digitizes a ±0.9 V differential input at 70 dB SNDR in a
 125 C. The integrator amplifiers are single-stage class-A OTAs whose
 cross-coupled load pair raises the DC gain without cascodes, with
 switched-capacitor common-mode feedback. A 5-bit load-current trim on the
-first OTA cancels its offset.
+first OTA cancels its offset, and an RST pin starts the loop from a known
+state.
 
 ## 1. Block diagram
 
@@ -24,106 +25,115 @@ first OTA cancels its offset.
 
 Each block is one hand-written SPICE subcircuit in `circuits/`. The top
 level `circuits/modulator.spice` joins them with estimated wire loads and is
-included by the testbenches.
+included by the testbenches. ota1, with its CMFB and trim array, is drawn
+by one Magic script (`layout/ota1.tcl`) and simulated from its extracted
+netlist in every bench that holds it. The picture below is made by
+`make layout-png` (`layout/ota1_png.py`).
+
+![ota1 layout](doc/ota1_layout.png)
+
+Each OTA load is a diode and a cross-coupled device built from one
+0.5/8 um unit (2 and 3 units in ota1, 1 and 1 in ota2), beside current
+sources driven by the CMFB. In ota1 one unit of net negative conductance
+cancels about a third of the rest of the output conductance, so the pair
+raises the gain by 16.0 dB at tt and 8.5 dB at ss_hot (`make alpha`, schematic, without mismatch: 52.98 against 37.02 dB, and 43.39 against 34.86 dB).
 
 ## 2. Results
 
-The table below lists every row of the specification with its worst
-figure over the corners and samples that the row names. All figures come
-from one run of `.ci/run` (which calls `make test`) on a clean clone, on the
-schematic netlists with estimated wire loads. The run column names the
-bench and the corners or samples behind the worst figure. Rows that are not
-yet met, or not yet built, are in `signoff/pending`, which CI prints.
+The table below lists every row of the specification and of the project
+with its worst figure over the corners and samples that the row names. All
+figures come from one run of `.ci/run` on a clean clone of commit b0bb3c0,
+with an empty HOME, in which every bench that holds ota1 simulated its
+extracted layout. The margin is the distance of the worst figure from the
+limit. Rows that are not yet built are in `signoff/pending`, which CI
+prints.
 
-| Row | Limit | Worst figure | Run |
-|---|---|---|---|
-| DC error, typical | at most 2 % FS | 0.82 % FS | `modulator`, tt, vin +0.45 V (of -0.45, 0, +0.45 V) |
-| DC error, every corner | at most 2 % FS | 0.91 % FS | `modulator`, ss_hot, vin +0.45 V (4 corners x 3 inputs) |
-| Analog power | at most 0.75 mW | 0.401 mW | `modulator`, tt, vin 0 V |
-| Start-up | at most 8 us | 9.1 us, missed | `modulator`, ss_cold, vin 0 V (5.1 to 6.6 us at the other corners) |
-| ota1 DC gain, least of 32 codes | at least 40 dB | 39.2 dB, missed | `ota1_dc`, ss_hot sample 2 (43.5 dB greatest; 7 of 32 runs under 40 dB, all at ss_hot) |
-| ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.018 mV | `ota1_dc`, ss_cold sample 2 |
-| ota1 single-valued curve (own row) | at most 10 mV | 1.98 mV | `ota1_dc`, ss_hot sample 1 (4 corners x 8 samples, `signoff sim`) |
-| ota1 phase margin, differential | at least 55 deg | 82.6 deg | `ota1_loop`, ff_cold |
-| ota1 phase margin, common mode | at least 45 deg | 89.6 deg | `ota1_loop`, ss_hot (4 corners, `signoff sim`) |
-| ota2 phase margin, differential | at least 55 deg | 90.7 deg | `ota2_loop`, ss_cold |
-| ota2 phase margin, common mode | at least 45 deg | 84.7 deg | `ota2_loop`, ss_hot (4 corners, `signoff sim`) |
-| First integrator settling to 0.1 % | at most 200 ns | 107 ns | `int1_step`, ss_hot |
-| Offset after trim, -40 to 125 C | at most 2.5 mV | 0.34 mV | `trim`, tt sample 5 (20 samples) |
-| Untrimmed offset over half-range, sigma | at most 0.25 | 0.063 | `trim`, tt, 20 samples |
-| Untrimmed offset, sigma (reported) | none | 0.42 mV | `trim`, tt, 20 samples |
-| Trim step at 27 C (reported) | none | 0.28 to 0.56 mV | `trim`, tt, 20 samples |
-| SNDR at -6 dBFS | at least 70 dB | not built | model |
-| Model against transistors | at most 1 % FS | not built | model |
-| Decimator rows | see the limits | not built | decimator |
+| Row | Limit | Worst figure | Margin | Bench, corner and samples | Source |
+|---|---|---|---|---|---|
+| ota1 DC gain, least of 32 codes, drawn core (`ota1.toml`) | at least 40 dB | 43.36 dB | 3.36 dB | `ota1_dc`, ss_hot (43.36 to 56.41 dB over 4 corners) | CI |
+| ota1 DC gain, least of 32 codes | at least 40 dB | 41.88 dB | 1.88 dB | `ota1_dc`, ss_hot sample 3 (tt 51.60, ss_cold 47.56 least; 8 samples each) | CI |
+| ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.0094 mV | 0.091 mV | `ota1_dc`, tt, ss_hot, ss_cold, 8 samples each | CI |
+| ota1 single-valued sweep (own row) | at most 10 mV | 2.96 mV | 7.0 mV | `ota1_dc`, ss_hot sample 3 | CI |
+| ota1 phase margin, differential | at least 55 deg | 80.7 deg | 25.7 deg | `ota1_loop`, ff_cold (4 corners) | sim |
+| ota1 phase margin, common mode | at least 45 deg | 96.3 deg | 51.3 deg | `ota1_loop`, ss_hot (4 corners) | sim |
+| ota2 phase margin, differential | at least 55 deg | 89.9 deg | 34.9 deg | `ota2_loop`, ff_cold (4 corners) | sim |
+| ota2 phase margin, common mode | at least 45 deg | 87.2 deg | 42.2 deg | `ota2_loop`, ss_cold (4 corners) | sim |
+| First integrator within 0.1 % of its final value | at most 200 ns | 139.9 ns | 60 ns | `int1_step`, ss_hot | sim |
+| Offset after trim, -40 to 125 C | at most 2.5 mV | 0.33 mV | 2.17 mV | `trim`, tt, 20 samples | sim |
+| Offset after trim, stretch | at most 1.0 mV | 0.33 mV | 0.67 mV | `trim`, tt, 20 samples | sim |
+| Untrimmed offset over half-range, sigma | at most 0.25 | 0.053 | 0.197 | `trim`, tt, 20 samples | sim |
+| Untrimmed offset, sigma (reported) | none | 0.36 mV | | `trim`, tt, 20 samples | sim |
+| Trim step at 27 C (reported) | none | 0.32 to 0.56 mV | | `trim`, tt, 20 samples | sim |
+| DC error, typical | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, tt, vin +0.45 V (0 at -0.45 and 0 V) | sim |
+| DC error, every corner | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, tt and ss_cold, 3 inputs each | sim |
+| DC error at vin = 0 (own row) | at most 0.15 % FS | 0 % FS | 0.15 % FS | `modulator`, tt and ss_cold | sim |
+| Analog power | at most 0.75 mW | 0.401 mW | 0.349 mW | `modulator`, tt, vin 0 V | sim |
+| Start-up | at most 8 us | 5.6 us | 2.4 us | `modulator`, ss_cold, 3 inputs (5.1 us at tt) | sim |
+| Summer start state (own row) | 0 differing decisions | 0 | | `summer_start`, tt | sim |
+| Drawn core area (reported) | none | 26166 um2 | | `ota1.toml`, bounding box, about 131 x 200 um | CI |
+| SNDR at -6 dBFS | at least 70 dB | not built | | model | |
+| Model against transistors | at most 1 % FS | not built | | model | |
+| Decimator rows | see the limits | not built | | decimator | |
 
-The differential margins come from voltage and current injection at a
-break between each OTA and its load. The CMFB loop closes inside the OTA,
-so the common-mode margins come from current injected with the loop closed,
-in common mode at the outputs and at the CMFB node (design notes, 2.20).
-The two common-mode rows and the single-valued row were measured with
-`signoff sim` of their bench alone at every corner, not in a CI run.
+The Source column says where each figure comes from. CI is the clean-clone
+run of `.ci/run` named above. sim is a `signoff sim` run of that bench
+alone, at every corner the row names, on the same circuits with the
+extracted ota1, made before that CI run: `ota1_loop`, `ota2_loop` and
+`int1_step` on commit 15110ef, `trim` on commit 872cf01, `modulator` at tt
+and ss_cold on commit 503d699, and `summer_start` on commit e77a452, before
+the load redesign reached it. The circuits changed after those commits only
+in the reset synchronizer's latch sizes (7e3e370) and, for `trim`, in the
+clock generator's reset ports. The modulator at ss_hot and ff_cold was not
+run on its own, and CI judges every row of this table again.
 
-The single-valued row is the largest difference between the rising and the
-falling output at one input, in a sweep of ±0.45 V at the code of greatest
-gain. `ota1_dc` also prints the tail and input-pair margins (Vds less
-Vdsat) at the x1 peak of ±0.4 V. The table below gives the least of each
-over the 8 samples of each corner.
+Every figure except the drawn core's area comes from a simulation, and
+every bench that holds ota1 simulates its extracted layout. The
+common-mode margins come from current injected with the loop closed, in
+common mode at the outputs and at the CMFB node (design notes, 2.27).
+`ota1_dc` also prints the tail and input-pair margins (Vds less Vdsat) at
+the x1 peak of ±0.4 V, from replica devices in the bench. Their least
+values over 8 samples in the CI run were 94.9 and 306.8 mV at tt, 103.4
+and 43.1 mV at ss_hot, and 154.1 and 114.8 mV at ss_cold.
 
-| Corner | Tail margin | Pair margin |
-|---|---|---|
-| tt | 96.9 mV | 334.8 mV |
-| ss_hot | 106.3 mV | 88.6 mV |
-| ss_cold | 155.0 mV | 150.6 mV |
-| ff_cold | 81.4 mV | 562.2 mV |
-
-The project's own row `summer_start_state` (identical counted decisions
-for summer top plates started at 0 V and at 1.8 V) read 41 differing
-decisions of 128 in the same run. The planted fault (D and DB exchanged at
-the DAC select) was caught by `dc_error_typical`.
-
-The RST pin came after that run and changed the modulator, `int1_step`
-and `summer_start`. Only the runs below have been made since, each as
-`signoff sim` of one bench at one corner, so the table above still shows
-the earlier figures for those rows.
-
-| Bench | Corner and input | Figures |
-|---|---|---|
-| `modulator` | tt, vin -0.45, 0, +0.45 V | 0, 0, 0.048 % FS; 0.400 to 0.401 mW; start-up 5.1 us |
-| `modulator` | ss_cold, vin 0 V | 0 % FS; start-up 7.6 us |
-| `modulator` | ss_cold, vin +0.45 V | 0 % FS; start-up 8.1 us, missed |
-| `int1_step` | ss_hot | 106.8 ns for a 0.294 V step from zero; tail and pair margins 115 and 163 mV |
-| `summer_start` | tt | no differing decision |
+The planted faults are caught: the layout fault (input pair gates exchanged
+in the layout script) by LVS in the CI run, and the circuit fault (D and DB
+exchanged at the DAC select) by `dc_error_typical`.
 
 ## 3. Sign-off
 
 The project needs the `signoff` tool, which is installed on the project's
-machines and is not part of this repository. `signoff run
-signoff/modulator.toml` runs every bench at every corner and sample that the
-locked limits name and judges each figure. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`, with its reason.
+machines and is not part of this repository. `make test` runs pytest, then
+`signoff run signoff/ota1.toml` (the drawn core: DRC, LVS, extraction and
+`ota1_dc` on the extracted netlist at four corners), then `signoff run
+signoff/modulator.toml` (every modulator row), and prints `signoff/pending`
+last. The last line of each `signoff run` is its verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, with its reason. In the run above the
+drawn core gave `SIGNOFF PASS` and the modulator `SIGNOFF OPEN`, because
+the real-number model, the decimator and the datasheet are not built yet.
 
-The locked limits are in `signoff/modulator.limits.toml`, an equal copy of
-the lock that `signoff run` compares by itself.
+The locked limits are in `signoff/modulator.limits.toml` and
+`signoff/ota1.limits.toml`, equal copies of the lock that `signoff run`
+compares by itself.
 
 ## 4. Use
 
-Two commands do all the set-up on a fresh machine with the SKY130 PDK,
-ngspice and `signoff`:
+The commands below run on a fresh machine with the SKY130 PDK, ngspice,
+Magic, Netgen, KLayout and `signoff`.
 
-```
-make run     # the modulator at tt for the three DC inputs: means, errors, power
-make test    # pytest, then signoff run, then signoff/pending
-```
+| Command | What it does | In CI |
+|---|---|---|
+| `make test` | pytest, the drawn core's sign-off, the modulator's sign-off, the pending list | yes |
+| `make layout` | `build/layout/ota1.gds` from `layout/ota1.tcl` | yes |
+| `make run` | the modulator at tt for the three DC inputs | no |
+| `make alpha` | `ota1_dc` at tt and ss_hot with and without the cross-coupled pair | no |
+| `make trim-loop` | the modulator at tt and vin = 0 for all 32 trim codes, beside `ota1_dc`'s trip points | no |
+| `make crossings` | each block's shortest bench at the crossings in `benches/crossings.toml` | no |
+| `make reset-leak` | leakage of the open reset switches at 125 C | no |
+| `make layout-png` | `doc/ota1_layout.png` | no |
 
-`make run` prints, for each input, the sinc2-weighted bitstream mean
-against its ideal value, the DC error and the power. `make alpha`, which is
-not part of CI, runs `ota1_dc` on the schematic at tt and ss_hot, once on
-the project and once on a copy in `build/alpha` whose cross-coupled pair is
-deleted by `benches/no_cross_pair.patch`, and prints both gains. On the
-present circuits it gives 42.9 and 41.4 dB at tt, and 39.7 and 38.8 dB at
-ss_hot.
+The results of the records outside CI are in `doc/design_notes.rst`
+(sections 2.18 to 2.29).
 
 ## 5. Pins
 
@@ -139,14 +149,14 @@ given.
 | IBIAS | current in | 10 uA drawn out of the pin | current sink with 1 MOhm |
 | CLK | digital in | 2 MHz, 50 % duty | 1 ns edges, 50 ohm |
 | TRIM[4:0] | digital in | static code | 1 kOhm |
-| RST | digital in | high resets both integrators and holds D low | held to 10.25 us, 1 ns edges, 50 ohm |
+| RST | digital in | high resets both integrators and holds D low | high to 10.25 us, 1 ns edges, 50 ohm |
 | D | digital out | bitstream | 20 fF load |
 
 ph1 (sampling) is high while CLK is high. The comparator decides as ph1
 falls, so D changes 1.3 to 3.0 ns after the falling edge of CLK and is
 stable at the next rising edge, where a decimator captures it. These
 delays come from the clock generator and comparator run alone at tt, ss
-(1.62 V, -40 C) and ff (1.98 V, -40 C).
+(1.62 V, -40 C) and ff (1.98 V, -40 C), before the RST pin was added.
 
 RST asserts the integrator reset at once, without a clock, so the reset
 holds through the supply ramp. The release passes two flops clocked on the
@@ -155,39 +165,40 @@ edge that follows the fall of RST. Decision 0 is read at the next rising
 edge. The testbenches drop RST at the falling edge at 10.25 us, which puts
 the release at 11.0 us and decision 0 at 11.5 us. The DC error, the power
 and `summer_start` skip 16 decisions from decision 0 and count the next 128.
-Start-up is still measured from the supply ramp.
+Start-up is measured from the supply ramp.
+
+The trimmed modulator's offset at vin = 0 reads 0 % FS from the reset at
+tt and ss_cold at code 10000 (`modulator`, commit 503d699), inside the
+loop's dead band of about ±0.7 mV at vin = 0. `make trim-loop` shows the
+trim moving the running loop by the same step as `ota1_dc` (design notes,
+2.18).
 
 ## 6. CI time
 
-The table below gives the CPU time of one run of each bench on this
-machine, measured with `time` around `signoff sim` of that bench alone, and
-the number of runs that CI makes. The times of `ota1_dc`, `ota1_loop`,
-`ota2_loop` and `trim` were measured on the present circuits. The others
-were measured one revision earlier, before the last changes to the OTA
-current sources and CMFB capacitors, which do not change the number of
-devices by more than four. `ota1_dc` is slow at ff_cold because the clock
-generator is (design notes, 2.21). The whole of `.ci/run` took 25 minutes on
-8 cores (156 CPU minutes) with the previous `ota1_dc`, and has not been
-timed since.
+The table below gives the runs that CI makes and the time of each, taken
+from the file times of each run folder in the clean-clone run above, where
+every core was busy, so each run's time is close to its CPU time. @CIWALL@
 
-| Bench | CPU time of one run | Runs in CI |
+| Bench | Time of one run | Runs in CI |
 |---|---|---|
-| `ota1_dc` | 32 s (tt), 34 s (ss_cold), 5.4 min (ff_cold) | 4 corners x 8 samples |
-| `int1_step` | 3.3 min (ss_hot) | 1 |
-| `ota1_loop` | 20 s (tt), 45 s (ff_cold) | 4 |
-| `ota2_loop` | 16 s (tt), 34 s (ff_cold) | 4 |
-| `trim` | 1.1 min (tt, one sample) | 20 samples |
-| `modulator` | 3.3 min (tt) | 4 corners x 3 inputs, and 3 more for the planted fault |
-| `summer_start` | 11.4 min (tt, two macros) | 1 |
+@CITABLE@
+
+`ota1_dc` costs far more than the one minute the plan allows, and most of
+CI's time goes to it at ff_cold. The clock generator alone takes about 270
+time points and 28 Newton iterations for each running clock cycle at
+ff_cold, against 16 and 12 at tt (design notes, 2.28), and the settled
+readings that the unit loads need (2.31) take longer holds. Both are
+open for the next revision of the bench.
 
 ## 7. Contents
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit for each block, and the top level |
-| `benches/` | ngspice testbenches and their post scripts |
-| `measure/` | bitstream measurement (sinc2 mean, DC error, power, start-up) |
+| `layout/` | the Magic script of the drawn ota1 and its picture generator |
+| `benches/` | ngspice testbenches, their post scripts and the records outside CI |
+| `measure/` | bitstream, transfer-curve and loop-gain measurement |
 | `trim/` | production trim procedure in Tcl |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, test inputs and planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout picture |
