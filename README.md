@@ -177,11 +177,18 @@ trim moving the running loop by the same step as `ota1_dc` (design notes,
 
 The table below gives the runs that CI makes and the time of each, taken
 from the file times of each run folder in the clean-clone run above, where
-every core was busy, so each run's time is close to its CPU time. @CIWALL@
+every core was busy, so each run's time is close to its CPU time. The drawn core's sign-off took 14 minutes, of which 13.3 went to `ota1_dc` at ff_cold. The rows marked sim were timed with `time` around `signoff sim` of that bench alone.
 
 | Bench | Time of one run | Runs in CI |
 |---|---|---|
-@CITABLE@
+| `ota1_dc` | 1.6 to 2.5 min (tt, ss_hot, ss_cold), 12 to 13 min (ff_cold) | 4 corners x 8 samples, and 4 corners in `ota1.toml` |
+| DRC, LVS and extraction of ota1 | 20 s | 1, and 1 more for the layout fault |
+| `int1_step` | 1.5 min (ss_hot), sim | 1 |
+| `ota1_loop` | 20 s (tt) to 45 s (ff_cold), sim | 4 |
+| `ota2_loop` | 16 s (tt) to 34 s (ff_cold), sim | 4 |
+| `trim` | 1.1 min (tt, one sample), sim | 20 samples |
+| `modulator` | 3.3 to 4.0 min, sim | 4 corners x 3 inputs, and 3 more for the planted fault |
+| `summer_start` | 5 to 9 min (tt, two macros), sim | 1 |
 
 `ota1_dc` costs far more than the one minute the plan allows, and most of
 CI's time goes to it at ff_cold. The clock generator alone takes about 270
