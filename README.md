@@ -54,13 +54,13 @@ prints.
 | ota1 DC gain, least of 32 codes | at least 40 dB | 41.88 dB | 1.88 dB | `ota1_dc`, ss_hot sample 3 (tt 51.60, ss_cold 47.56 least; 8 samples each) | CI |
 | ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.0094 mV | 0.091 mV | `ota1_dc`, tt, ss_hot, ss_cold, 8 samples each | CI |
 | ota1 single-valued sweep (own row) | at most 10 mV | 2.96 mV | 7.0 mV | `ota1_dc`, ss_hot sample 3 | CI |
-| ota1 phase margin, differential | at least 55 deg | 80.7 deg | 25.7 deg | `ota1_loop`, ff_cold (4 corners) | sim |
-| ota1 phase margin, common mode | at least 45 deg | 96.3 deg | 51.3 deg | `ota1_loop`, ss_hot (4 corners) | sim |
-| ota2 phase margin, differential | at least 55 deg | 89.9 deg | 34.9 deg | `ota2_loop`, ff_cold (4 corners) | sim |
-| ota2 phase margin, common mode | at least 45 deg | 87.2 deg | 42.2 deg | `ota2_loop`, ss_cold (4 corners) | sim |
-| First integrator within 0.1 % of its final value | at most 200 ns | 139.9 ns | 60 ns | `int1_step`, ss_hot | sim |
-| Offset after trim, -40 to 125 C | at most 2.5 mV | 0.33 mV | 2.17 mV | `trim`, tt, 20 samples | sim |
-| Offset after trim, stretch | at most 1.0 mV | 0.33 mV | 0.67 mV | `trim`, tt, 20 samples | sim |
+| ota1 phase margin, differential | at least 55 deg | 80.7 deg | 25.7 deg | `ota1_loop`, ff_cold (4 corners) | CI |
+| ota1 phase margin, common mode | at least 45 deg | 96.3 deg | 51.3 deg | `ota1_loop`, ss_hot (4 corners) | CI |
+| ota2 phase margin, differential | at least 55 deg | 89.9 deg | 34.9 deg | `ota2_loop`, ff_cold (4 corners) | CI |
+| ota2 phase margin, common mode | at least 45 deg | 87.2 deg | 42.2 deg | `ota2_loop`, ss_cold (4 corners) | CI |
+| First integrator within 0.1 % of its final value | at most 200 ns | 139.9 ns | 60 ns | `int1_step`, ss_hot (tail and pair margins 117 and 110 mV) | CI |
+| Offset after trim, -40 to 125 C | at most 2.5 mV | 0.33 mV | 2.17 mV | `trim`, tt, 20 samples | CI |
+| Offset after trim, stretch | at most 1.0 mV | 0.33 mV | 0.67 mV | `trim`, tt, 20 samples | CI |
 | Untrimmed offset over half-range, sigma | at most 0.25 | 0.053 | 0.197 | `trim`, tt, 20 samples | sim |
 | Untrimmed offset, sigma (reported) | none | 0.36 mV | | `trim`, tt, 20 samples | sim |
 | Trim step at 27 C (reported) | none | 0.32 to 0.56 mV | | `trim`, tt, 20 samples | sim |
@@ -78,12 +78,12 @@ prints.
 The Source column says where each figure comes from. CI is the clean-clone
 run of `.ci/run` named above. sim is a `signoff sim` run of that bench
 alone, at every corner the row names, on the same circuits with the
-extracted ota1, made before that CI run: `ota1_loop`, `ota2_loop` and
-`int1_step` on commit 15110ef, `trim` on commit 872cf01, `modulator` at tt
+extracted ota1, made before that CI run: `trim` (its two sigma rows) on
+commit 872cf01, `modulator` at tt
 and ss_cold on commit 503d699, and `summer_start` on commit e77a452, before
 the load redesign reached it. The circuits changed after those commits only
-in the reset synchronizer's latch sizes (7e3e370) and, for `trim`, in the
-clock generator's reset ports. The modulator at ss_hot and ff_cold was not
+in the reset synchronizer's latch sizes (7e3e370) and in the clock
+generator's reset ports. The modulator at ss_hot and ff_cold was not
 run on its own, and CI judges every row of this table again.
 
 Every figure except the drawn core's area comes from a simulation, and
