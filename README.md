@@ -183,10 +183,10 @@ every core was busy, so each run's time is close to its CPU time. The drawn core
 |---|---|---|
 | `ota1_dc` | 1.6 to 2.5 min (tt, ss_hot, ss_cold), 12 to 13 min (ff_cold) | 4 corners x 8 samples, and 4 corners in `ota1.toml` |
 | DRC, LVS and extraction of ota1 | 20 s | 1, and 1 more for the layout fault |
-| `int1_step` | 1.5 min (ss_hot), sim | 1 |
-| `ota1_loop` | 20 s (tt) to 45 s (ff_cold), sim | 4 |
-| `ota2_loop` | 16 s (tt) to 34 s (ff_cold), sim | 4 |
-| `trim` | 1.1 min (tt, one sample), sim | 20 samples |
+| `int1_step` | 2.8 min (ss_hot) | 1 |
+| `ota1_loop` | 0.7 min (ss_hot) to 2.0 min (ff_cold) | 4 |
+| `ota2_loop` | 0.4 min (ss_hot) to 1.1 min (ff_cold) | 4 |
+| `trim` | 1.0 to 3.3 min (tt, one sample) | 20 samples |
 | `modulator` | 3.3 to 4.0 min, sim | 4 corners x 3 inputs, and 3 more for the planted fault |
 | `summer_start` | 5 to 9 min (tt, two macros), sim | 1 |
 
