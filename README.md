@@ -64,11 +64,11 @@ prints.
 | Untrimmed offset over half-range, sigma | at most 0.25 | 0.053 | 0.197 | `trim`, tt, 20 samples | sim |
 | Untrimmed offset, sigma (reported) | none | 0.36 mV | | `trim`, tt, 20 samples | sim |
 | Trim step at 27 C (reported) | none | 0.32 to 0.56 mV | | `trim`, tt, 20 samples | sim |
-| DC error, typical | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, tt, vin +0.45 V (0 at -0.45 and 0 V) | sim |
-| DC error, every corner | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, tt and ss_cold, 3 inputs each | sim |
-| DC error at vin = 0 (own row) | at most 0.15 % FS | 0 % FS | 0.15 % FS | `modulator`, tt and ss_cold | sim |
-| Analog power | at most 0.75 mW | 0.401 mW | 0.349 mW | `modulator`, tt, vin 0 V | sim |
-| Start-up | at most 8 us | 5.6 us | 2.4 us | `modulator`, ss_cold, 3 inputs (5.1 us at tt) | sim |
+| DC error, typical | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, tt, vin +0.45 V (0 at -0.45 and 0 V) | CI |
+| DC error, every corner | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, tt and ss_hot at vin +0.45 V (CI: tt, ss_hot and ss_cold -0.45 V; sim: ss_cold) | CI, sim |
+| DC error at vin = 0 (own row) | at most 0.15 % FS | 0 % FS | 0.15 % FS | `modulator`, tt and ss_hot (CI), ss_cold (sim) | CI, sim |
+| Analog power | at most 0.75 mW | 0.401 mW | 0.349 mW | `modulator`, tt, vin 0 V | CI |
+| Start-up | at most 8 us | 6.1 us | 1.9 us | `modulator`, ss_hot, 3 inputs (5.1 us at tt, 5.6 us at ss_cold) | CI, sim |
 | Summer start state (own row) | 0 differing decisions | 0 | | `summer_start`, tt | sim |
 | Drawn core area (reported) | none | 26166 um2 | | `ota1.toml`, bounding box, about 131 x 200 um | CI |
 | SNDR at -6 dBFS | at least 70 dB | not built | | model | |
@@ -76,7 +76,10 @@ prints.
 | Decimator rows | see the limits | not built | | decimator | |
 
 The Source column says where each figure comes from. CI is the clean-clone
-run of `.ci/run` named above. sim is a `signoff sim` run of that bench
+run of `.ci/run` named above. Its modulator sign-off was still running
+when this table was written: 7 of the 12 `modulator` runs (tt, ss_hot and
+ss_cold at -0.45 V) had finished, and the ff_cold runs, `summer_start` and
+the planted circuit fault had not. sim is a `signoff sim` run of that bench
 alone, at every corner the row names, on the same circuits with the
 extracted ota1, made before that CI run: `trim` (its two sigma rows) on
 commit 872cf01, `modulator` at tt
@@ -95,9 +98,10 @@ the x1 peak of ±0.4 V, from replica devices in the bench. Their least
 values over 8 samples in the CI run were 94.9 and 306.8 mV at tt, 103.4
 and 43.1 mV at ss_hot, and 154.1 and 114.8 mV at ss_cold.
 
-The planted faults are caught: the layout fault (input pair gates exchanged
-in the layout script) by LVS in the CI run, and the circuit fault (D and DB
-exchanged at the DAC select) by `dc_error_typical`.
+The layout fault (input pair gates exchanged in the layout script) was
+caught by LVS in the CI run. The circuit fault (D and DB exchanged at the
+DAC select) was caught by `dc_error_typical` in the previous landing's CI
+run, and its rerun in this one had not finished when this was written.
 
 ## 3. Sign-off
 
