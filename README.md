@@ -113,8 +113,9 @@ signoff/modulator.toml` (every modulator row), and prints `signoff/pending`
 last. The last line of each `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason. In the run above the
-drawn core gave `SIGNOFF PASS` and the modulator `SIGNOFF OPEN`, because
-the real-number model, the decimator and the datasheet are not built yet.
+drawn core gave `SIGNOFF PASS`. The modulator can give no better than
+`SIGNOFF OPEN` until the real-number model, the decimator and the datasheet
+are built.
 
 The locked limits are in `signoff/modulator.limits.toml` and
 `signoff/ota1.limits.toml`, equal copies of the lock that `signoff run`
