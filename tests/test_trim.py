@@ -87,3 +87,31 @@ def test_missing_offset_fails():
     run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
     assert run.returncode != 0
     assert "no offset returned for code 0" in run.stderr
+
+
+# ---------------------------------------------------------------------------
+# Decks written by the transistor bench
+# ---------------------------------------------------------------------------
+DECKS = ROOT / "tests" / "trim_decks.tcl"
+GOLDEN = ROOT / "tests" / "cases" / "trim_decks.txt"
+
+
+def test_generated_decks_unchanged():
+    run = subprocess.run(["tclsh", str(DECKS)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    expected = GOLDEN.read_text().split("\n", 1)[1]
+    assert run.stdout == expected
+
+
+def test_step_block_has_one_form():
+    script = (f"source {{{TRIM}}}\n"
+              "puts -nonewline [bench::step {  } middle settle out]\n")
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == ("  alter vdiff dc = $&middle\n"
+                          "  let t = t + settle*tclk\n"
+                          "  delete all\n"
+                          "  stop when time = $&t\n"
+                          "  resume\n"
+                          "  let n = length(time) - 1\n"
+                          "  let out = v(outp)[n] - v(outn)[n]\n")

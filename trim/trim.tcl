@@ -61,6 +61,41 @@ proc trim::binary {code} {
 # --------------------------------------------------------------------------
 # Transistor bench
 # --------------------------------------------------------------------------
+namespace eval bench {}
+
+# ngspice lines of one step: the input goes to a new level, the transient
+# runs on by some clock cycles, and the differential output is read into a
+# vector when a name for it is given.
+proc bench::step {indent input cycles {result ""}} {
+    set lines [list "alter vdiff dc = \$&$input" \
+                   "let t = t + $cycles*tclk" \
+                   "delete all" \
+                   "stop when time = \$&t" \
+                   "resume"]
+    if {$result ne ""} {
+        lappend lines "let n = length(time) - 1" \
+            "let $result = v(outp)\[n\] - v(outn)\[n\]"
+    }
+    set text ""
+    foreach line $lines {
+        append text $indent $line \n
+    }
+    return $text
+}
+
+# A template line "STEP input cycles ?result?" stands for one step.
+proc bench::expand {template} {
+    set text ""
+    foreach line [split $template \n] {
+        if {[regexp {^(\s*)STEP\s+(\S+)\s+(\S+)\s*(\S*)\s*$} $line -> indent input cycles result]} {
+            append text [bench::step $indent $input $cycles $result]
+        } else {
+            append text $line \n
+        }
+    }
+    return [string range $text 0 end-1]
+}
+
 namespace eval bench {
     variable folder  ""
     variable header  ""
@@ -166,7 +201,7 @@ let out = v(outp)[n] - v(outn)[n]
 echo "sign code @CODE@ out $&out"
 .endc}
 
-    variable offset_control {.control
+    variable offset_control [bench::expand {.control
 set num_threads=1
 save v(outp) v(outn) v(high)
 
@@ -260,20 +295,8 @@ while i < total
   let bracketed = 0
   let tries = 0
   while bracketed = 0
-    alter vdiff dc = $&lower
-    let t = t + settle*tclk
-    delete all
-    stop when time = $&t
-    resume
-    let n = length(time) - 1
-    let outlower = v(outp)[n] - v(outn)[n]
-    alter vdiff dc = $&upper
-    let t = t + settle*tclk
-    delete all
-    stop when time = $&t
-    resume
-    let n = length(time) - 1
-    let outupper = v(outp)[n] - v(outn)[n]
+    STEP lower settle outlower
+    STEP upper settle outupper
     let bracketed = 1
     if outlower > 0
       let bracketed = 0
@@ -298,18 +321,8 @@ while i < total
   let k = 0
   while k < count
     let middle = (lower + upper)/2
-    alter vdiff dc = $&lower
-    let t = t + approach*tclk
-    delete all
-    stop when time = $&t
-    resume
-    alter vdiff dc = $&middle
-    let t = t + settle*tclk
-    delete all
-    stop when time = $&t
-    resume
-    let n = length(time) - 1
-    let out = v(outp)[n] - v(outn)[n]
+    STEP lower approach
+    STEP middle settle out
     if out > 0
       let upper = middle
     else
@@ -330,7 +343,7 @@ while i < total
   end
   let i = i + 1
 end
-.endc}
+.endc}]
 }
 
 proc bench::setup {} {
