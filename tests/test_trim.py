@@ -111,7 +111,7 @@ def test_step_block_has_one_form():
     assert run.stdout == ("  alter vdiff dc = $&middle\n"
                           "  let t = t + settle*tclk\n"
                           "  delete all\n"
-                          "  stop when time = $&t\n"
+                          "  stop when time ge $&t\n"
                           "  resume\n"
                           "  let n = length(time) - 1\n"
                           "  let out = v(outp)[n] - v(outn)[n]\n")

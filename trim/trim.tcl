@@ -70,7 +70,7 @@ proc bench::step {indent input cycles {result ""}} {
     set lines [list "alter vdiff dc = \$&$input" \
                    "let t = t + $cycles*tclk" \
                    "delete all" \
-                   "stop when time = \$&t" \
+                   "stop when time ge \$&t" \
                    "resume"]
     if {$result ne ""} {
         lappend lines "let n = length(time) - 1" \
@@ -191,7 +191,7 @@ set num_threads=1
 save v(outp) v(outn)
 
 let running = 100n + @START@*500n
-stop when time = $&running
+stop when time ge $&running
 tran 2n @STOP@ 0 200n
 alter vrun dc = 0
 resume
@@ -227,7 +227,7 @@ let lowest   = 0
 let highest  = 0
 
 let t = t + @START@*tclk
-stop when time = $&t
+stop when time ge $&t
 tran 2n 50m 0 200n
 alter vrun dc = 0
 let vdd_value = v(high)[0]
@@ -284,7 +284,7 @@ while i < total
     alter vrun dc = 1
     let t = t + refresh*tclk
     delete all
-    stop when time = $&t
+    stop when time ge $&t
     resume
     alter vrun dc = 0
   end
