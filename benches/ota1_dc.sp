@@ -81,9 +81,19 @@ eprdrn2  prd2   0     outp      0 1
 xrepin1  prd1   prg1  prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
 xrepin2  prd2   prg2  prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
 
+* --------------------------------------------------------------------------
+* CMFB node tie for the noise step
+* --------------------------------------------------------------------------
+* The CMFB node floats while the clocks are held, so an operating point
+* can't find it. The 1 MH tie holds it at its settled value for the noise
+* step only, and stays open behind 1 TOhm in every transient.
+ltie     xdut.ctrl tie   1e6
+rtie     tie    anchor 1e12
+vanchor  anchor 0      dc 0.85
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(cmi) v(high) v(vdd) v(xdut.tail)
+save v(outp) v(outn) v(cmi) v(high) v(vdd) v(xdut.tail) v(xdut.ctrl)
 save @m.xreptail.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrepin1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrepin2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * --------------------------------------------------------------------------
@@ -130,7 +140,13 @@ let inmin      = 10u
 let seglen     = 4
 let gridsize   = 2000
 
-let code       = 0
+* The model benches run a copy with codes 15 and 16 alone and short = 1,
+* which stops after the curve, the offsets and the noise step.
+let firstcode  = 0
+let lastcode   = 31
+let short      = 0
+
+let code       = firstcode
 let previous   = 0
 let before     = 0
 let triplist   = vector(32)
@@ -149,7 +165,7 @@ let vdd_value = v(high)[0]
 * --------------------------------------------------------------------------
 * Trip points and slopes, every code
 * --------------------------------------------------------------------------
-while code < 32
+while code le lastcode
 
   * trim code
   let k = 0
@@ -165,12 +181,12 @@ while code < 32
   let estimate = previous + (previous - before)
   let width = narrow
   let count = steps
-  if code = 0
+  if code = firstcode
     let estimate = 0
     let width = wide
     let count = stepsfirst
   end
-  if code = 1
+  if code = firstcode + 1
     let estimate = previous
   end
 
@@ -556,6 +572,43 @@ echo "incremental gain from 0.2 to 0.4 V in dB $&edgelow and $&edgehigh"
 let offsetmv = (triplist[15] + triplist[16])/2*1000
 let stepmv = (triplist[16] - triplist[15])*1000
 echo "offset_mid_mv $&offsetmv step_mv $&stepmv"
+
+* --------------------------------------------------------------------------
+* Input-referred noise at the trip of code 10000, short mode
+* --------------------------------------------------------------------------
+* The bench's 1 kOhm input resistors are shorted for the noise step, so
+* that only the macro's own devices are counted.
+if short = 1
+  let centre = triplist[16]
+  alter vdiff dc = $&centre
+  alter vrun dc = 1
+  let t = t + refresh*tclk
+  delete all
+  stop when time ge $&t
+  resume
+  alter vrun dc = 0
+  let t = t + settle*tclk
+  delete all
+  stop when time ge $&t
+  resume
+  let n = length(time) - 1
+  let ctrlheld = v(xdut.ctrl)[n]
+  let outheld = (v(outp)[n] - v(outn)[n])*1000
+  echo "noise point ctrl $&ctrlheld output_mv $&outheld"
+  alter vanchor dc = $&ctrlheld
+  alter rtie = 1e-3
+  alter rinp = 1e-3
+  alter rinn = 1e-3
+  alter @vdiff[acmag] = 1
+  delete all
+  noise v(outp,outn) vdiff dec 10 10 1meg
+  let cin = @m.xrepin1.msky130_fd_pr__pfet_01v8_lvt[cgg]
+  echo "input_capacitance $&cin"
+  setplot noise1
+  wrdata ota1_noise.txt inoise_spectrum
+  echo "short mode done"
+  quit 0
+end
 
 * --------------------------------------------------------------------------
 * Sweep of ±0.45 V both ways at the code of highest alpha

@@ -141,6 +141,9 @@ alter @vbrkn[acmag] = 0.5
 alter @vbrkn[acphase] = 180
 ac dec 20 1k 10g
 let tvdm = -(v(oap) - v(oan))/(v(x1p) - v(x1n))
+let amplifier = -(v(oap) - v(oan))/(v(a1p) - v(a1n))
+let amplifierdb = 20*log10(abs(amplifier[0]))
+echo "ota gain at 1 kHz in dB $&amplifierdb"
 set acvolt = $curplot
 alter @vbrkp[acmag] = 0
 alter @vbrkn[acmag] = 0

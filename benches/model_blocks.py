@@ -1,0 +1,257 @@
+# ---------------------------------------------------------------------------
+# model_blocks.py  Block runs that set the model's parameters
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+import sys  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+
+from measure.capacitors import CapacitorError, loop_capacitors  # noqa: E402
+from measure.noise import NoiseError, band_rms, read_spectrum, white_density  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+
+TOP_LEVEL      = "modulator"
+NOISE_FILE     = "ota1_noise.txt"
+SHORT_CODES    = (15, 16)
+CURVE_POINTS   = 4
+
+# the second integrator, references and comparator, input-referred in the
+# band, as budgeted; no bench measures it
+NOISE_OTHER_V  = 10e-6
+
+ERROR_PATTERN = re.compile(
+    r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small"
+    r"|no such command|is not a valid|undefined parameter|unable to open"
+    r"|^\s*\w+: too few time points|^\s*\w+: no sign change|passed a stop")
+
+
+class BlockError(RuntimeError):
+    """A block run that failed or printed no figure."""
+
+
+@dataclass
+class Environment:
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    temp: float
+    vdd: float
+    extra: dict = field(default_factory=dict)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+             "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockError(f"{', '.join(missing)} not set")
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BlockError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number") from None
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return Environment(folder, Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                       Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                       os.environ["SIGNOFF_CORNER"], temp, vdd)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def deck_text(source, env, replacements=(), params=None):
+    """A bench deck with the run's header and netlist in place of its own
+    includes of the leaf cells. Each replacement must match one line."""
+    lines = (ROOT / source).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    out = [title, f'.include "{env.header}"', f'.include "{env.netlist}"']
+    for name, value in (params or {}).items():
+        out.append(f".param {name} = {value}")
+    for line in body:
+        match = re.match(r"\s*\.include\s+circuits/(\w+)\.spice\s*$", line, re.I)
+        if match:
+            if match.group(1) == TOP_LEVEL:
+                out.append(f'.include "{ROOT / "circuits" / (TOP_LEVEL + ".spice")}"')
+            continue
+        out.append(line)
+    text = "\n".join(out) + "\n"
+    for old, new in replacements:
+        count = text.count(old + "\n")
+        if count != 1:
+            raise BlockError(f"{source}: '{old}' found {count} times, not once")
+        text = text.replace(old + "\n", new + "\n")
+    return text
+
+
+def simulate(env, name, text):
+    """Runs one deck in the run folder and returns its log."""
+    deck = env.folder / f"{name}.sp"
+    log = env.folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=env.folder,
+                                stdout=output, stderr=subprocess.STDOUT)
+    printed = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BlockError(f"ngspice stopped with status {result.returncode} on {name}, see {log}")
+    match = ERROR_PATTERN.search(printed)
+    if match:
+        raise BlockError(f"ngspice reported '{match.group(0).strip()}' on {name}, see {log}")
+    temperatures = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", printed)
+    if not temperatures:
+        raise BlockError(f"no analysis ran in {name}, see {log}")
+    for value in temperatures:
+        if abs(float(value) - env.temp) > 0.01:
+            raise BlockError(f"{name} ran at {value} C, not {env.temp} C")
+    return printed
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BlockError(f"no number for {what}: {text!r}") from None
+    if not math.isfinite(value):
+        raise BlockError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def figure(log, pattern, what):
+    matches = re.findall(pattern, log, re.M)
+    if len(matches) != 1:
+        raise BlockError(f"{what}: {len(matches)} readings, not 1")
+    return number(matches[0], what)
+
+
+# ---------------------------------------------------------------------------
+# ota1: curve, offsets and noise at code 10000
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Ota1:
+    curve: list
+    offset_mid: float
+    trim_slope: float
+    input_capacitance: float
+    noise_inband: float
+    noise_white: float
+
+
+def ota1_short(env):
+    first, last = SHORT_CODES
+    text = deck_text("benches/ota1_dc.sp", env, (
+        ("let firstcode  = 0", f"let firstcode  = {first}"),
+        ("let lastcode   = 31", f"let lastcode   = {last}"),
+        ("let short      = 0", "let short      = 1"),
+    ))
+    log = simulate(env, "ota1_short", text)
+    if "short mode done" not in log:
+        raise BlockError("the short ota1_dc run stopped before its end")
+    return read_ota1(log, env.folder / NOISE_FILE)
+
+
+def read_ota1(log, noise_path):
+    trips = {}
+    for code in SHORT_CODES:
+        trips[code] = figure(log, rf"^code {code} trip_mv (\S+)", f"trip of code {code}") / 1e3
+    curve = [(0.0, 0.0)]
+    for target, inputmv in re.findall(r"^curve x1_v (\S+) input_mv (\S+)", log, re.M):
+        curve.append((number(inputmv, "curve input") / 1e3, number(target, "curve output")))
+    if len(curve) != CURVE_POINTS + 1:
+        raise BlockError(f"{len(curve) - 1} curve points, not {CURVE_POINTS}")
+    curve.sort()
+    outputs = [point[1] for point in curve]
+    if any(b <= a for a, b in zip(outputs, outputs[1:])):
+        raise BlockError(f"the curve is not monotonic: {curve}")
+    capacitance = figure(log, r"^input_capacitance (\S+)", "input capacitance")
+    if capacitance <= 0:
+        raise BlockError(f"input capacitance {capacitance} is not positive")
+    try:
+        frequency, density = read_spectrum(noise_path)
+        inband = band_rms(frequency, density)
+        white = white_density(frequency, density)
+    except NoiseError as error:
+        raise BlockError(f"ota1 noise: {error}") from None
+    return Ota1(curve=curve,
+                offset_mid=-(trips[15] + trips[16]) / 2,
+                trim_slope=-(trips[16] - trips[15]),
+                input_capacitance=capacitance,
+                noise_inband=inband,
+                noise_white=white)
+
+
+# ---------------------------------------------------------------------------
+# Loop benches
+# ---------------------------------------------------------------------------
+
+def loop_figures(env, source, name):
+    log = simulate(env, name, deck_text(source, env))
+    gain_db = figure(log, r"^ota gain at 1 kHz in dB (\S+)", f"{name} OTA gain")
+    unity = figure(log, r"^dm loop gain at 1 kHz in dB \S+, unity at (\S+) Hz", f"{name} unity")
+    if unity <= 0:
+        raise BlockError(f"{name}: unity frequency {unity} is not positive")
+    return 10 ** (gain_db / 20), unity
+
+
+def ota2_gain(env):
+    gain, _ = loop_figures(env, "benches/ota2_loop.sp", "ota2_loop")
+    return gain
+
+
+def ota1_unity(env):
+    _, unity = loop_figures(env, "benches/ota1_loop.sp", "ota1_loop")
+    return unity
+
+
+# ---------------------------------------------------------------------------
+# Parameter file
+# ---------------------------------------------------------------------------
+
+def model_parameters(env, ota1, ota2_gain_value, unity=None, seed=1):
+    """Keys and values of the model's parameter file."""
+    try:
+        caps = loop_capacitors(env.netlist, env.header)
+    except CapacitorError as error:
+        raise BlockError(f"capacitors: {error}") from None
+    values = {
+        "cs1": caps["cs1"], "ci1": caps["ci1"], "cg": caps["cg"],
+        "cs2": caps["cs2"], "ci2": caps["ci2"],
+        "cp1": caps["cwire1"] + ota1.input_capacitance,
+        "cu": caps["cu"], "c1": caps["c1"], "c2": caps["c2"],
+        "vref": 0.9, "temp": env.temp,
+        "ota2_gain": ota2_gain_value,
+        "offset_mid": ota1.offset_mid, "trim_slope": ota1.trim_slope,
+        "noise_inband": ota1.noise_inband, "noise_white": ota1.noise_white,
+        "noise_other": NOISE_OTHER_V, "seed": seed,
+    }
+    if unity is not None:
+        values["unity1"] = unity
+    return values
+
+
+def write_parameters(path, values, curve, source):
+    lines = [f"# model parameters at {source}"]
+    for key, value in values.items():
+        if isinstance(value, int):
+            lines.append(f"{key:<14s} {value}")
+        else:
+            lines.append(f"{key:<14s} {value:.6e}")
+    for inputv, outputv in curve:
+        lines.append(f"curve {inputv:.6e} {outputv:.6e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)

@@ -1,0 +1,89 @@
+# ---------------------------------------------------------------------------
+# test_model_blocks.py  Readings of the short ota1_dc run
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model_blocks import BlockError, deck_text, read_ota1  # noqa: E402
+
+# lines printed by ota1_dc in short mode at tt (command bench model_sndr)
+LOG = (ROOT / "tests" / "cases" / "ota1_short.log").read_text()
+
+
+def noise_file(tmp_path, white=1.5e-16):
+    path = tmp_path / "ota1_noise.txt"
+    frequency = np.logspace(1, 6, 51)
+    path.write_text("".join(f" {f:.6e} {np.sqrt(white):.6e}\n" for f in frequency))
+    return path
+
+
+def test_offsets_and_trim_slope(tmp_path):
+    ota1 = read_ota1(LOG, noise_file(tmp_path))
+    # offset is minus the trip point
+    assert ota1.offset_mid == pytest.approx(-(-0.219727 + 0.216211) / 2e3)
+    assert ota1.trim_slope == pytest.approx(-(0.216211 + 0.219727) / 1e3)
+    assert ota1.offset_mid + ota1.trim_slope * (16 - 15.5) == pytest.approx(-0.216211e-3)
+    assert ota1.offset_mid + ota1.trim_slope * (15 - 15.5) == pytest.approx(0.219727e-3)
+
+
+def test_curve_through_origin_in_order(tmp_path):
+    ota1 = read_ota1(LOG, noise_file(tmp_path))
+    assert ota1.curve[0] == pytest.approx((-1.04736e-3, -0.4))
+    assert ota1.curve[2] == (0.0, 0.0)
+    assert ota1.curve[-1] == pytest.approx((1.08643e-3, 0.4))
+    assert ota1.input_capacitance == pytest.approx(4.44024e-12)
+    assert ota1.noise_white == pytest.approx(1.5e-16)
+
+
+def test_swapped_curve_points_fail(tmp_path):
+    log = LOG.replace("input_mv 1.08643", "input_mv 0.3")
+    with pytest.raises(BlockError, match="not monotonic"):
+        read_ota1(log, noise_file(tmp_path))
+
+
+@pytest.mark.parametrize("line", [
+    "code 16 trip_mv 0.216211 gap_uv 0 slopes 441.946 439.674 443.991\n",
+    "curve x1_v 0.4 input_mv 1.08643\n",
+    "input_capacitance 4.44024E-12\n",
+])
+def test_missing_reading_fails(tmp_path, line):
+    with pytest.raises(BlockError):
+        read_ota1(LOG.replace(line, ""), noise_file(tmp_path))
+
+
+def test_garbled_reading_fails(tmp_path):
+    with pytest.raises(BlockError):
+        read_ota1(LOG.replace("trip_mv 0.216211", "trip_mv 0.21x"), noise_file(tmp_path))
+    with pytest.raises(BlockError):
+        read_ota1(LOG.replace("trip_mv 0.216211", "trip_mv nan"), noise_file(tmp_path))
+
+
+def test_missing_noise_fails(tmp_path):
+    with pytest.raises(BlockError, match="ota1 noise"):
+        read_ota1(LOG, tmp_path / "none.txt")
+
+
+class Env:
+    header = Path("/run/header.spice")
+    netlist = Path("/run/cells.spice")
+
+
+def test_deck_takes_run_includes():
+    text = deck_text("benches/ota1_dc.sp", Env, (("let short      = 0", "let short      = 1"),))
+    lines = text.splitlines()
+    assert lines[1] == '.include "/run/header.spice"'
+    assert lines[2] == '.include "/run/cells.spice"'
+    assert "circuits/bias.spice" not in text
+    assert "let short      = 1" in text
+
+
+def test_deck_replacement_must_match():
+    with pytest.raises(BlockError, match="found 0 times"):
+        deck_text("benches/ota1_dc.sp", Env, (("let short = 7", "x"),))
