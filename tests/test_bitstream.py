@@ -32,7 +32,6 @@ from measure.bitstream import (  # noqa: E402
 )
 
 CASES = ROOT / "tests" / "cases"
-POST  = ROOT / "benches" / "modulator_post.py"
 
 # ---------------------------------------------------------------------------
 # Synthetic run
@@ -470,64 +469,73 @@ def test_non_finite_value(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Post script
+# Report of the modulator bench
 # ---------------------------------------------------------------------------
 
-def run_post(folder, vin="-0.45", cwd=ROOT):
+sys.path.insert(0, str(ROOT / "benches"))
+import modulator as bench  # noqa: E402
+
+
+def figures_of(lines):
+    return [tuple(line.split(" = ")) for line in lines if " = " in line]
+
+
+def test_report_prints_figures(tmp_path):
+    make_run(tmp_path, cm1=[0.100] * 10, cm2=[-0.100] * 6)
+    figures = measure_run(tmp_path / "modulator.txt", -0.45)
+    assert bench.warnings(figures) == []
+    pairs = figures_of(bench.report(figures, -0.45, WINDOW_MEAN + 0.004))
+    assert [name for name, _ in pairs] == ["error_pct", "power_mw", "startup_us",
+                                           "model_difference_pct"]
+    values = dict(pairs)
+    assert float(values["error_pct"]) == pytest.approx(100 * (WINDOW_MEAN + 0.5), rel=1e-5)
+    assert float(values["power_mw"]) == pytest.approx(expected_power_mw(), rel=1e-5)
+    assert float(values["startup_us"]) == pytest.approx(1e6 * startup_cycle_end(13), rel=1e-5)
+    assert float(values["model_difference_pct"]) == pytest.approx(0.4, rel=1e-4)
+
+
+@pytest.mark.parametrize("model_mean, difference", [(-0.2, 0.2), (0.2, 0.2)])
+def test_model_difference_either_side(tmp_path, model_mean, difference):
+    make_run(tmp_path, cm1=[0.100] * 10, cm2=[-0.100] * 6)
+    figures = measure_run(tmp_path / "modulator.txt", 0.0)
+    values = dict(figures_of(bench.report(figures, 0.0, figures.mean + model_mean)))
+    assert float(values["model_difference_pct"]) == pytest.approx(100 * difference, rel=1e-6)
+
+
+def test_report_unsettled_is_warned(tmp_path):
+    make_run(tmp_path, cm2=[0.003 * j for j in range(EDGES)])
+    figures = measure_run(tmp_path / "modulator.txt", 0.45)
+    assert any("cm2 common mode did not settle" in line for line in bench.warnings(figures))
+    values = dict(figures_of(bench.report(figures, 0.45, 0.5)))
+    assert float(values["startup_us"]) == pytest.approx(1e6 * (RUN_END - T90), rel=1e-5)
+
+
+def test_bad_file_fails(tmp_path):
+    (tmp_path / "modulator.txt").write_text((CASES / "garbled.txt").read_text())
+    with pytest.raises(WaveformError, match="non-numeric"):
+        measure_run(tmp_path / "modulator.txt", 0.0)
+    with pytest.raises(WaveformError, match="file not found"):
+        measure_run(tmp_path / "none.txt", 0.0)
+
+
+@pytest.mark.parametrize("text, problem", [
+    (None,   "SIGNOFF_VIN is not set"),
+    ("half", "not a number"),
+    ("nan",  "not a number"),
+])
+def test_setting_fails(monkeypatch, text, problem):
+    monkeypatch.delenv("SIGNOFF_VIN", raising=False)
+    if text is not None:
+        monkeypatch.setenv("SIGNOFF_VIN", text)
+    with pytest.raises(bench.blocks.BlockError, match=problem):
+        bench.setting("SIGNOFF_VIN")
+
+
+def test_command_without_environment_fails():
     env = {key: value for key, value in os.environ.items()
            if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    if vin is not None:
-        env["SIGNOFF_VIN"] = vin
-    return subprocess.run([sys.executable, str(POST)], cwd=cwd, env=env,
-                          capture_output=True, text=True, timeout=120)
-
-
-def figures_of(stdout):
-    return [tuple(line.split(" = ")) for line in stdout.splitlines() if " = " in line]
-
-
-def test_post_prints_figures(tmp_path):
-    make_run(tmp_path, cm1=[0.100] * 10, cm2=[-0.100] * 6)
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    pairs = figures_of(result.stdout)
-    assert [name for name, _ in pairs] == ["error_pct", "power_mw", "startup_us"]
-    figures = dict(pairs)
-    assert float(figures["error_pct"]) == pytest.approx(100 * (WINDOW_MEAN + 0.5), rel=1e-5)
-    assert float(figures["power_mw"]) == pytest.approx(expected_power_mw(), rel=1e-5)
-    assert float(figures["startup_us"]) == pytest.approx(1e6 * startup_cycle_end(13), rel=1e-5)
-
-
-def test_post_unsettled_is_reported(tmp_path):
-    make_run(tmp_path, cm2=[0.003 * j for j in range(EDGES)])
-    result = run_post(tmp_path, vin="0.45")
-    assert result.returncode == 0, result.stderr
-    assert "cm2 common mode did not settle" in result.stderr
-    figures = dict(figures_of(result.stdout))
-    assert float(figures["startup_us"]) == pytest.approx(1e6 * (RUN_END - T90), rel=1e-5)
-
-
-def test_post_bad_file_fails(tmp_path):
-    (tmp_path / "modulator.txt").write_text((CASES / "garbled.txt").read_text())
-    result = run_post(tmp_path, cwd=tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "modulator.py")],
+                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
-    assert str(tmp_path / "modulator.txt") in result.stderr
-    assert "non-numeric" in result.stderr
-    assert " = " not in result.stdout
-
-
-@pytest.mark.parametrize("folder_set, vin, problem", [
-    (False, "-0.45", "SIGNOFF_DIR"),
-    (True,  None,    "SIGNOFF_VIN"),
-    (True,  "half",  "SIGNOFF_VIN"),
-    (True,  "nan",   "SIGNOFF_VIN"),
-    (True,  "0.0",   "file not found"),
-])
-def test_post_environment_fails(tmp_path, folder_set, vin, problem):
-    result = run_post(tmp_path if folder_set else None, vin=vin)
-    assert result.returncode != 0
-    assert problem in result.stderr
+    assert "SIGNOFF_DIR" in result.stderr
     assert " = " not in result.stdout

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# modulator.py  Modulator on transistors against the model
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_blocks as blocks  # noqa: E402
+from measure.bitstream import (COUNT, SETTLE_TOLERANCE, SKIP, WaveformError,  # noqa: E402
+                               dc_error_pct, measure_run, weighted_mean)
+from model.run import ModelError, run_model  # noqa: E402
+
+WAVEFORM_FILE = "modulator.txt"
+DEFAULT_CODE  = 16
+
+
+def fail(message):
+    print(f"modulator: {message}", file=sys.stderr)
+    return 1
+
+
+def setting(name, default=None):
+    text = os.environ.get(name)
+    if text is None or not text.strip():
+        if default is None:
+            raise blocks.BlockError(f"{name} is not set")
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise blocks.BlockError(f"{name} is not a number: {text!r}")
+    return value
+
+
+def warnings(figures):
+    return [f"{name} common mode did not settle within {1e3 * SETTLE_TOLERANCE:g} mV, "
+            f"start-up reported as the run length from t90"
+            for name, result in figures.settling.items() if not result.settled]
+
+
+def report(figures, vin, model_mean):
+    """Lines of the report, the figures last."""
+    start, stop = figures.window_s
+    lines = [f"internal reset released at {1e6 * figures.release_s:.4f} us",
+             f"mean {figures.mean:.4f} ideal {figures.ideal:.4f} "
+             f"over {figures.decisions} decisions",
+             f"model mean {model_mean:.4f}, error {dc_error_pct(model_mean, vin):.4f} % FS",
+             f"power window {1e6 * start:.3f} us to {1e6 * stop:.3f} us"]
+    for name, result in figures.settling.items():
+        state = "settles" if result.settled else "not settled by the run end,"
+        lines.append(f"{name} {state} {1e6 * result.seconds:.3f} us after t90")
+    lines += [f"error_pct = {figures.error_pct:.6g}",
+              f"power_mw = {figures.power_mw:.6g}",
+              f"startup_us = {figures.startup_us:.6g}",
+              f"model_difference_pct = {100 * abs(model_mean - figures.mean):.6g}"]
+    return lines
+
+
+def main():
+    try:
+        env = blocks.environment()
+        vin = setting("SIGNOFF_VIN")
+        code = setting("SIGNOFF_CODE", DEFAULT_CODE)
+        if code != int(code) or not 0 <= code <= 31:
+            raise blocks.BlockError(f"trim code {code} is not 0 to 31")
+        code = int(code)
+
+        # transistors
+        text = blocks.deck_text("benches/modulator.sp", env,
+                                ((".param code = 16", f".param code = {code}"),),
+                                params={"vin": vin})
+        blocks.simulate(env, "modulator", text)
+        figures = measure_run(env.folder / WAVEFORM_FILE, vin)
+
+        # block runs at the same corner
+        ota1 = blocks.ota1_short(env)
+        gain2 = blocks.ota2_gain(env)
+        values = blocks.model_parameters(env, ota1, gain2)
+        params = blocks.write_parameters(env.folder / "model_params.txt", values, ota1.curve,
+                                         f"{env.corner}, vin {vin:g} V, code {code}")
+
+        # model from the same reset
+        bits = run_model(env.folder / "model", params, dc=vin, trim=code,
+                         settle=0, bits=SKIP + COUNT, name="bits")
+        model_mean = weighted_mean(bits)
+    except (blocks.BlockError, WaveformError, ModelError) as error:
+        return fail(str(error))
+
+    for line in warnings(figures):
+        print(f"modulator: {line}", file=sys.stderr)
+    print(f"ota1 offset at code {code} "
+          f"{1e3 * (ota1.offset_mid + ota1.trim_slope * (code - 15.5)):.4f} mV, "
+          f"ota2 gain {20 * math.log10(gain2):.2f} dB")
+    print("\n".join(report(figures, vin, model_mean)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
