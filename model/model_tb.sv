@@ -21,6 +21,7 @@ module model_tb;
     int    bits         = 65536;
     int    code         = 16;
     string out_path     = "bits.txt";
+    string noise_path   = "";
 
     // -----------------------------------------------------------------------
     // Device under test
@@ -50,6 +51,7 @@ module model_tb;
     // -----------------------------------------------------------------------
     initial begin
         int file;
+        int noise_file;
         int rising;
         int kept;
 
@@ -62,6 +64,7 @@ module model_tb;
         void'($value$plusargs("bits=%d", bits));
         void'($value$plusargs("trim=%d", code));
         void'($value$plusargs("out=%s", out_path));
+        void'($value$plusargs("noise_out=%s", noise_path));
         if (reset_cycles < 1 || settle < 0 || bits < 1 || points < 1 || code < 0 || code > 31)
             $fatal(1, "model_tb: bad settings");
         trim   = code[4:0];
@@ -72,6 +75,12 @@ module model_tb;
         file = $fopen(out_path, "w");
         if (file == 0)
             $fatal(1, "model_tb: %s cannot be written", out_path);
+        noise_file = 0;
+        if (noise_path.len() > 0) begin
+            noise_file = $fopen(noise_path, "w");
+            if (noise_file == 0)
+                $fatal(1, "model_tb: %s cannot be written", noise_path);
+        end
 
         // RST held, dropped at a falling edge
         repeat (reset_cycles) @(negedge clk);
@@ -86,9 +95,13 @@ module model_tb;
             if (rising >= 3) begin
                 if (rising - 3 >= settle) begin
                     $fdisplay(file, "%b", d);
+                    if (noise_file != 0)
+                        $fdisplay(noise_file, "%.9e", dut.drawn);
                     kept++;
                     if (kept == bits) begin
                         $fclose(file);
+                        if (noise_file != 0)
+                            $fclose(noise_file);
                         $display("model_tb: %0d bits written to %s", kept, out_path);
                         $finish;
                     end

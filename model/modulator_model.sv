@@ -66,6 +66,7 @@ module modulator_model (
     real    x2 = 0.0;      // second integrator output, V differential
     real    e1 = 0.0;      // ota1 differential input
     real    y  = 0.0;      // summer output seen by the comparator
+    real    drawn = 0.0;   // input-referred noise of the last sample, V
     logic   decision = 1'b0;
     logic   sync1 = 1'b1;
     logic   sync2 = 1'b1;
@@ -489,9 +490,8 @@ module modulator_model (
             decision <= #(DECIDE_NS) (y >= 0.0);
 
             // first integrator, summing-node charge balance
-            sampled = u + offset_at(trim);
-            if (noise)
-                sampled += sigma_total * gaussian();
+            drawn   = noise ? sigma_total * gaussian() : 0.0;
+            sampled = u + offset_at(trim) + drawn;
             charge  = ci1 * x1 + cs1 * (sampled - (y >= 0.0 ? vref : -vref)) - cg * x2
                     + (ci1 + cp1) * e1;
             target  = solve_x1(charge);
