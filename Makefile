@@ -7,7 +7,7 @@ PYTHON  ?= python3
 VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
-.PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop crossings
+.PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop crossings sweep
 
 all: test
 
@@ -26,7 +26,7 @@ $(VENV)/.done: requirements.txt
 # --------------------------------------------------------------------------
 run: venv
 	signoff sim $(CONFIG) modulator --corner tt --out build/run
-	@for log in build/run/spec/modulator/tt_vin_*/post.log; do \
+	@for log in build/run/spec/modulator/tt_vin_*/command.log; do \
 	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^mean' $$log)"; \
 	done
 
@@ -111,7 +111,7 @@ layout-png: $(OTA1_GDS)
 
 # The modulator's configuration simulates ota1 from its extraction, so every
 # target that runs it needs the GDS.
-signoff run trim-loop crossings reset-leak: layout
+signoff run trim-loop crossings reset-leak sweep: layout
 
 signoff-ota1: layout
 	signoff run signoff/ota1.toml
@@ -134,6 +134,14 @@ crossings: venv
 	set -o pipefail; \
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 -j $(or $(JOBS),4) --out build/crossings/runs | tee build/crossings/summary.txt
+
+# Model SNDR against amplitude and DC transfer error, at tt and the corner
+# of least SNDR, from model_sndr's block runs.
+SWEEP_CORNERS := tt ss_hot
+
+sweep: venv
+	mkdir -p build/sweep
+	$(VENV)/bin/python benches/sweep.py $(SWEEP_CORNERS) --jobs $(or $(JOBS),2)
 
 clean:
 	rm -rf build $(VENV)

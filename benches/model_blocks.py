@@ -112,7 +112,7 @@ def simulate(env, name, text):
     match = ERROR_PATTERN.search(printed)
     if match:
         raise BlockError(f"ngspice reported '{match.group(0).strip()}' on {name}, see {log}")
-    temperatures = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", printed)
+    temperatures = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+) and TNOM", printed)
     if not temperatures:
         raise BlockError(f"no analysis ran in {name}, see {log}")
     for value in temperatures:
@@ -236,10 +236,13 @@ def model_parameters(env, ota1, ota2_gain_value, unity=None, seed=1):
         "vref": 0.9, "temp": env.temp,
         "ota2_gain": ota2_gain_value,
         "offset_mid": ota1.offset_mid, "trim_slope": ota1.trim_slope,
-        "noise_inband": ota1.noise_inband, "noise_white": ota1.noise_white,
+        "noise_inband": ota1.noise_inband,
         "noise_other": NOISE_OTHER_V, "seed": seed,
     }
+
+    # the sampled white-noise term needs the loop's unity frequency
     if unity is not None:
+        values["noise_white"] = ota1.noise_white
         values["unity1"] = unity
     return values
 

@@ -36,9 +36,9 @@ def simulate(bench, *options):
 def loop_offsets():
     offsets = {}
     for folder in sorted((OUT / "modulator" / "spec" / "modulator").iterdir()):
-        deck = (folder / "run.sp").read_text()
+        deck = (folder / "modulator.sp").read_text()
         code = CODE.search(deck)
-        mean = MEAN.search((folder / "post.log").read_text())
+        mean = MEAN.search((folder / "command.log").read_text())
         if not code or not mean:
             sys.exit(f"trim_loop: no code or mean in {folder}")
         offsets[int(code.group(1))] = 1e3 * FULL_SCALE_V * float(mean.group(1))
