@@ -117,6 +117,18 @@ signoff-ota1: layout
 	signoff run signoff/ota1.toml
 
 # --------------------------------------------------------------------------
+# Decimator through ORFS at the slow and fast corners
+# --------------------------------------------------------------------------
+.PHONY: decimator-flow
+
+# The flow is incremental within its work folder, so the folder is removed
+# first to avoid a routed database older than the RTL.
+decimator-flow: venv
+	rm -rf build/decimator_flow
+	tclsh flow/run.tcl build/decimator_flow
+	$(VENV)/bin/python benches/decimator_flow_post.py build/decimator_flow
+
+# --------------------------------------------------------------------------
 # Records outside CI
 # --------------------------------------------------------------------------
 # Offset of the running modulator at vin = 0 against the trim code, beside
