@@ -69,6 +69,7 @@ module sinc3_decimator_tb;
   int     bits   [SAMPLES];
   longint kernel [TAPS];
   longint pair   [2 * RATIO - 1];
+  longint kernel_sum = 0;
 
   initial begin
     for (int k = 0; k < 2 * RATIO - 1; k++) begin
@@ -81,6 +82,9 @@ module sinc3_decimator_tb;
       for (int j = 0; j < RATIO; j++)
         if (k - j >= 0 && k - j < 2 * RATIO - 1) kernel[k] += pair[k - j];
     end
+    for (int k = 0; k < TAPS; k++) kernel_sum += kernel[k];
+    if (kernel_sum != RATIO ** 3 || kernel[0] != 1 || kernel[TAPS - 1] != 1)
+      $fatal(1, "sinc3 kernel sums to %0d, not %0d", kernel_sum, RATIO ** 3);
   end
 
   function automatic longint expected_word(input int index);
