@@ -27,5 +27,5 @@ export FAST_LIB_FILES  = $(CELL_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # --------------------------------------------------------------------------
 export CORE_UTILIZATION  = 40
 export PLACE_DENSITY     = 0.60
-export HOLD_SLACK_MARGIN = 0.10
+export HOLD_SLACK_MARGIN = 0.25
 export OR_SEED           = 1
