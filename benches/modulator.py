@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model_blocks as blocks  # noqa: E402
 from measure.bitstream import (COUNT, SETTLE_TOLERANCE, SKIP, WaveformError,  # noqa: E402
-                               dc_error_pct, measure_run, weighted_mean)
+                               cycle_means, dc_error_pct, measure_run, read_waveforms,
+                               startup_edges, supply_points, weighted_mean)
 from model.run import ModelError, run_model  # noqa: E402
 
 WAVEFORM_FILE = "modulator.txt"
@@ -45,6 +46,15 @@ def warnings(figures):
     return [f"{name} common mode did not settle within {1e3 * SETTLE_TOLERANCE:g} mV, "
             f"start-up reported as the run length from t90"
             for name, result in figures.settling.items() if not result.settled]
+
+
+def cycle_common_modes(path):
+    """Each OTA's output common mode averaged over every clock cycle after
+    the supply reaches 90 %."""
+    waves = read_waveforms(path)
+    supply = supply_points(waves["time"], waves["supply"])
+    edges = startup_edges(waves["time"], waves["clk"], supply.vdd, supply.t90)
+    return {name: cycle_means(waves["time"], waves[name], edges) for name in ("cm1", "cm2")}
 
 
 def report(figures, vin, model_mean):
@@ -80,6 +90,7 @@ def main():
                                 params={"vin": vin})
         blocks.simulate(env, "modulator", text)
         figures = measure_run(env.folder / WAVEFORM_FILE, vin)
+        common_modes = cycle_common_modes(env.folder / WAVEFORM_FILE)
 
         # block runs at the same corner
         ota1 = blocks.ota1_short(env)
@@ -100,6 +111,8 @@ def main():
     print(f"ota1 offset at code {code} "
           f"{1e3 * (ota1.offset_mid + ota1.trim_slope * (code - 15.5)):.4f} mV, "
           f"ota2 gain {20 * math.log10(gain2):.2f} dB")
+    for name, means in common_modes.items():
+        print(f"{name} per cycle from t90 (mV): " + " ".join(f"{1e3 * value:.1f}" for value in means))
     print("\n".join(report(figures, vin, model_mean)))
     return 0
 

@@ -539,3 +539,11 @@ def test_command_without_environment_fails():
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_cycle_common_modes_follow_the_run(tmp_path):
+    make_run(tmp_path, cm1=[0.100] * 10, cm2=[-0.100] * 6)
+    means = bench.cycle_common_modes(tmp_path / "modulator.txt")
+    assert set(means) == {"cm1", "cm2"}
+    assert len(means["cm1"]) == len(means["cm2"]) > 100
+    assert means["cm1"][-1] == pytest.approx(CM_LEVEL, abs=1e-3)
