@@ -4,6 +4,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -224,3 +225,26 @@ def loop_capacitors(netlist, header):
     cell, node = SUMMING_WIRE
     result["cwire1"] = between(circuits[cell], node, "vss", area_cap, width_bias)
     return result
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 2:
+        print("usage: python -m measure.capacitors NETLIST HEADER", file=sys.stderr)
+        return 2
+    try:
+        caps = loop_capacitors(*arguments)
+    except CapacitorError as error:
+        print(f"capacitors: {error}", file=sys.stderr)
+        return 1
+    for name, value in caps.items():
+        print(f"{name} {value:.9e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,6 +2,7 @@
 # test_capacitors.py  Loop capacitors read from a netlist
 # ---------------------------------------------------------------------------
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -107,3 +108,38 @@ def test_spice_numbers():
     assert spice_number("3m") == pytest.approx(3e-3)
     with pytest.raises(CapacitorError):
         spice_number("nan")
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def command(*arguments):
+    return subprocess.run([sys.executable, "-m", "measure.capacitors", *map(str, arguments)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_command_prints_name_value_lines(tmp_path):
+    run = command(NETLIST, header(tmp_path))
+    assert run.returncode == 0, run.stderr
+    printed = {}
+    for line in run.stdout.splitlines():
+        name, value = line.split()
+        printed[name] = float(value)
+    assert set(printed) == {"cs1", "ci1", "cg", "cs2", "ci2", "cu", "c1", "c2", "cwire1"}
+    assert printed["cs1"] == pytest.approx(2 * mim(22.21), rel=1e-8)
+    assert printed["ci1"] == pytest.approx(8 * mim(22.21), rel=1e-8)
+    assert printed["cs2"] == pytest.approx(mim(11.03), rel=1e-8)
+
+
+def test_command_fails_on_a_missing_netlist(tmp_path):
+    run = command(tmp_path / "none.spice", header(tmp_path))
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "capacitors:" in run.stderr
+
+
+def test_command_needs_two_arguments():
+    run = command(NETLIST)
+    assert run.returncode == 2
+    assert "usage" in run.stderr
