@@ -443,7 +443,7 @@ proc bench::sign {code} {
 # Input offsets in mV of several codes, in one run. The first code's
 # estimate is an offset in mV; by default it is half a step above zero,
 # where the search leaves its last code.
-proc bench::offsets {temp codes {estimate ""}} {
+proc bench::offsets {temp codes {estimate ""} {name ""}} {
     variable slope
     variable first_width
     variable width
@@ -468,7 +468,9 @@ proc bench::offsets {temp codes {estimate ""}} {
     set control [string map [list @START@ $start @REFRESH@ $refresh @STEPS@ $steps @SLOPE@ $slope @ESTIMATE@ $trip \
                                  @FIRSTWIDTH@ $first_width @WIDTH@ $width @TOTAL@ [llength $codes] \
                                  @CODES@ [join $elements \n]] $offset_control]
-    set name offset_[string map {- m} $temp]
+    if {$name eq ""} {
+        set name offset_[string map {- m} $temp]
+    }
     set text [bench::deck "* trim $name: ota1 input offset by bisection" $temp [lindex $codes 0] $trip $control]
     set output [bench::simulate $name $text $temp]
 
@@ -482,6 +484,219 @@ proc bench::offsets {temp codes {estimate ""}} {
         puts [format "offset at code %s, %s C: %+.4f mV" [trim::binary $code] $temp [expr {-$volts * 1e3}]]
     }
     return $offsets
+}
+
+# --------------------------------------------------------------------------
+# Model bench
+# --------------------------------------------------------------------------
+namespace eval model {
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable folder  ""
+    variable params  ""
+    variable image   ""
+    variable readings [dict create]
+
+    # decisions
+    variable reset_cycles 20
+    variable settle       256
+    variable window       8192
+
+    # volts
+    variable full_scale   0.9
+    variable pedestal     1e-3
+
+    # The capacitors set the loop coefficients, so the model needs all of
+    # them. noise 1 draws kT/C on cs1 alone, from a fixed seed.
+    variable capacitors {cs1 ci1 cg cs2 ci2 cu c1 c2}
+    variable required   {cs1 ci1 cg cs2 ci2 cu c1 c2 offset_mid trim_slope temp noise seed}
+    variable temp       27
+    variable noise      1
+    variable seed       1
+}
+
+# Loop capacitors of the run's netlist, read by measure/capacitors.py
+proc model::capacitors {netlist header} {
+    variable root
+    variable capacitors
+    set python [file join $root .venv bin python]
+    if {![file executable $python]} {
+        error "$python is missing, make venv builds it"
+    }
+    set here [pwd]
+    cd $root
+    set failed [catch {exec $python -m measure.capacitors $netlist $header 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "capacitors could not be read: $output"
+    }
+    set values [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {[llength $line] != 2} {
+            error "capacitors: unparsed line '$line'"
+        }
+        lassign $line name value
+        dict set values $name [bench::number $value "capacitor $name"]
+    }
+    foreach name $capacitors {
+        if {![dict exists $values $name]} {
+            error "capacitors: no $name read from $netlist"
+        }
+    }
+    return $values
+}
+
+# Model offsets from the transistor offsets in mV: the mean of codes 15
+# and 16 at mid-scale, and the slope across the whole range.
+proc model::values {offsets caps} {
+    variable capacitors
+    variable temp
+    variable noise
+    variable seed
+    foreach code {0 15 16 31} {
+        if {![dict exists $offsets $code]} {
+            error "no transistor offset at code $code for the model"
+        }
+    }
+    set values [dict create]
+    foreach name $capacitors {
+        dict set values $name [dict get $caps $name]
+    }
+    dict set values offset_mid [expr {([dict get $offsets 15] + [dict get $offsets 16]) / 2e3}]
+    dict set values trim_slope [expr {([dict get $offsets 31] - [dict get $offsets 0]) / 31e3}]
+    dict set values temp  $temp
+    dict set values noise $noise
+    dict set values seed  $seed
+    return $values
+}
+
+proc model::write_params {path values} {
+    variable required
+    foreach name $required {
+        if {![dict exists $values $name]} {
+            error "model params: $name is missing"
+        }
+    }
+    set text ""
+    dict for {name value} $values {
+        bench::number $value "model params value $name"
+        append text [format "%-12s %s\n" $name $value]
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Compiles the model once into the folder.
+proc model::setup {directory path} {
+    variable root
+    variable folder
+    variable params
+    variable image
+    variable readings
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on the PATH"
+        }
+    }
+    set folder   [file normalize $directory]
+    set params   [file normalize $path]
+    set readings [dict create]
+    file mkdir $folder
+    set image [file join $folder model_tb.vvp]
+    file delete $image
+    set sources [list [file join $root model modulator_model.sv] [file join $root model model_tb.sv]]
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} output] || ![file exists $image]} {
+        error "iverilog failed: $output"
+    }
+}
+
+# Bits of one run as 0 and 1, exactly as many as the window
+proc model::read_bits {path count} {
+    if {![file exists $path]} {
+        error "model: no bits were written to $path"
+    }
+    set channel [open $path r]
+    set bits [split [string trim [read $channel]]]
+    close $channel
+    set bits [lsearch -all -inline -not -exact $bits ""]
+    if {[llength $bits] < $count} {
+        error "model: [llength $bits] bits written to $path, $count were asked for"
+    }
+    set bits [lrange $bits 0 [expr {$count - 1}]]
+    foreach bit $bits {
+        if {$bit ne "0" && $bit ne "1"} {
+            error "model: decision '$bit' in $path is not 0 or 1"
+        }
+    }
+    return $bits
+}
+
+# Bitstream mean with the triangular (sinc2) weights of measure/bitstream.py
+proc model::weighted_mean {bits} {
+    set count [llength $bits]
+    set total  0.0
+    set weight 0.0
+    set k 0
+    foreach bit $bits {
+        set w [expr {min($k + 1, $count - $k)}]
+        set total  [expr {$total + $w * (2 * $bit - 1)}]
+        set weight [expr {$weight + $w}]
+        incr k
+    }
+    return [expr {$total / $weight}]
+}
+
+# Input offset in mV at one code: the bitstream mean with the input
+# shorted and the pedestal on it, less the pedestal. Each code runs once.
+proc model::offset {code} {
+    variable folder
+    variable params
+    variable image
+    variable readings
+    variable reset_cycles
+    variable settle
+    variable window
+    variable full_scale
+    variable pedestal
+    if {[dict exists $readings $code]} {
+        return [dict get $readings $code]
+    }
+
+    set name [file join $folder model_[trim::binary $code]]
+    file delete $name.txt
+    set command [list vvp -n $image +model_params=$params +dc=$pedestal \
+                     +reset_cycles=$reset_cycles +settle=$settle +bits=$window \
+                     +trim=$code +out=$name.txt]
+    set failed [catch {exec {*}$command >& $name.log}]
+    set channel [open $name.log r]
+    set output [read $channel]
+    close $channel
+    if {$failed || ![string match "*bits written*" $output]} {
+        error "model run at code $code failed, see $name.log"
+    }
+
+    set mean [model::weighted_mean [model::read_bits $name.txt $window]]
+    set offset [expr {($full_scale * $mean - $pedestal) * 1e3}]
+    dict set readings $code $offset
+    return $offset
+}
+
+proc model::sign {code} {
+    set offset [model::offset $code]
+    set sign [expr {$offset > 0 ? 1 : -1}]
+    puts [format "model sign at code %s: %s (%+.4f mV)" [trim::binary $code] \
+              [expr {$sign > 0 ? "trip below zero, bit kept" : "trip above zero"}] $offset]
+    return $sign
+}
+
+proc model::offsets {codes} {
+    set result [dict create]
+    foreach code $codes {
+        dict set result $code [model::offset $code]
+        puts [format "model offset at code %s: %+.4f mV" [trim::binary $code] [dict get $result $code]]
+    }
+    return $result
 }
 
 # --------------------------------------------------------------------------
@@ -520,10 +735,29 @@ proc main {} {
     }
     set step      [expr {abs([dict get $offsets 16] - [dict get $offsets 15])}]
 
+    # model mode on the same sample
+    set caps   [model::capacitors $bench::netlist $bench::header]
+    set params [model::write_params [file join $bench::folder model_params.txt] \
+                    [model::values $offsets $caps]]
+    model::setup [file join $bench::folder model] $params
+    set found      [trim::search model::sign model::offsets]
+    set model_code [dict get $found code]
+    puts [format "model code chosen %s (%d), search ended at %s" [trim::binary $model_code] $model_code \
+              [trim::binary [dict get $found searched]]]
+
+    # transistor offset at the model's code
+    if {![dict exists $offsets $model_code]} {
+        set estimate [expr {$before + ([dict get $offsets 31] - [dict get $offsets 0]) / 31.0 * ($model_code - 15.5)}]
+        set offsets [dict merge $offsets [bench::offsets 27 [list $model_code] $estimate offset_model_code]]
+    }
+
     puts [format "offset_before_mv = %.4f" $before]
     puts [format "offset_after_mv = %.4f"  $largest]
     puts [format "offset_share = %.4f"     [expr {$before / $halfrange}]]
     puts [format "step_mv = %.4f"          $step]
+    puts [format "model_code = %d"         $model_code]
+    puts [format "model_code_difference = %d" [expr {abs($model_code - $code)}]]
+    puts [format "model_offset_mv = %.4f"  [dict get $offsets $model_code]]
 }
 
 # run only as a script, so that a model bench can source the search
