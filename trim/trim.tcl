@@ -496,12 +496,16 @@ namespace eval model {
     variable image   ""
     variable readings [dict create]
 
-    # decisions
+    # The first 256 decisions after the release are dropped while the
+    # integrators settle. A window of 8192 reads offsets within about
+    # 0.03 mV, where 128 decisions can't resolve 0.1 mV.
     variable reset_cycles 20
     variable settle       256
     variable window       8192
 
-    # volts
+    # The resonator leaves a DC dead band around a zero input, in which the
+    # mean reads a fraction of the offset. The pedestal moves the shorted
+    # input out of it and is taken off the reading again.
     variable full_scale   0.9
     variable pedestal     1e-3
 
