@@ -37,15 +37,16 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - serious
      - g = 0.0016 (zeros at 9.0 kHz), Cg = 12.8 fF per side in
        ``sc_integrator1``.
-     - Model test sweeping g by 25 % either way over bins 29 to 39, and
-       ``model_sndr`` at ss_hot and ss_cold. Planned with the model.
+     - ``tests/test_model.py`` sweeps g by 25 % either way over bins 29 to
+       39 with ideal blocks (least SQNR 72.08 dB at g = 0.0012), and
+       ``model_sndr`` runs at every corner. In place.
    * - 2
      - Counting bins 0 to 3 in the noise lets a 0.26 mV trimmed offset pull
        the SNDR from 70.6 dB to 60.0 dB.
      - serious
      - Noise is summed from bin 4 to the band edge.
-     - Test of the spectrum code with a -6 dBFS coherent sine plus 0.3 mV
-       of DC. Planned with the model.
+     - ``tests/test_spectrum.py``: a -6 dBFS coherent sine plus 0.3 mV of
+       DC gives the SNDR of the sine alone. In place.
    * - 3
      - A summer without reset levels keeps its power-up charge, and leakage
        walks the comparator input toward a rail.
@@ -73,8 +74,8 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - The start-up figure uses the 4-cycle running mean of each output
        common mode.
      - ``modulator`` at every corner and input in CI, start-up from
-       ``measure/bitstream.py``. In place. The per-cycle print at ss_cold
-       is planned.
+       ``measure/bitstream.py``, and each OTA's output common mode printed
+       for every cycle of the run. In place.
    * - 6
      - A half-range of exactly four sigma passes the 20-sample row only half
        the time, and a wider range drifts out of the 2.5 mV row because a
@@ -100,8 +101,8 @@ runs in CI today and *planned* when it comes with the part that it guards.
        closed-loop bandwidth.
      - minor
      - Cs1 = 2 pF, and the sampled term is in the budget and in the model.
-     - Model test against kT/C plus the sampled OTA term. Planned with the
-       model.
+     - ``tests/test_model.py`` compares the model's drawn noise at 125 C
+       with kT/C plus the sampled OTA term worked by hand. In place.
    * - 9
      - The offset before trim was taken at code 10000, which already
        corrects one unit.
@@ -113,7 +114,10 @@ runs in CI today and *planned* when it comes with the part that it guards.
        so the last decision of a model trim is arbitrary.
      - minor
      - The model search adds a known pedestal of about 1 mV and removes it.
-     - Model test with 0.1 to 0.4 mV inputs. Planned with the model.
+     - ``tests/test_model.py`` with 0.1 to 0.4 mV inputs with and without
+       the pedestal, and ``trim`` comparing the model's code with the
+       transistor code on every sample (row ``trim_model_agreement``). In
+       place.
    * - R1
      - x1 swings to 0.4 V, where the incremental gain of ota1 can be far
        below its gain at zero output, while the model uses one constant
@@ -125,7 +129,9 @@ runs in CI today and *planned* when it comes with the part that it guards.
        (standard NMOS, 0.45 V or more at every corner). The model's first
        integrator is to use the settled input-output curve of ota1 over
        ±0.4 V at each corner.
-     - Curve from ``ota1_dc`` feeding the model. Planned with the model.
+     - ``model_sndr`` and ``modulator`` run ``ota1_dc`` in its short mode
+       at their corner and hand its curve over ±0.4 V to the model. In
+       place.
    * - R2
      - D was specified as valid while ph2 is high, and ph2 is no pin. If ph2
        followed CLK high, D would change a few ns after the rising CLK
@@ -134,8 +140,9 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - ph1 is CLK high, so D changes after CLK falls and is captured on the
        next rising edge. The D delay from CLK is in the pin table of the
        README.
-     - ``modulator`` samples D 1 ns before each rising CLK edge. In place.
-       The decimator's input delay comes with the decimator.
+     - ``modulator`` samples D 1 ns before each rising CLK edge, and the
+       decimator's flow constrains D from the falling CLK edge (1.3 to
+       3.0 ns). In place.
    * - 11
      - The cross-coupled pair carried 0.1 uA beside 60 uA current sources
        and raised the gain of ota1 by only 0.8 to 1.4 dB, and
@@ -200,11 +207,12 @@ runs in CI today and *planned* when it comes with the part that it guards.
        neither needed nor possible with noise in the model.
      - serious
      - Agreement on weighted means, and the trim bench mended (finding 12).
-     - ``modulator`` with ``model_difference_pct``. Planned with the model.
+     - ``modulator`` with ``model_difference_pct`` at every corner and
+       input. In place.
    * - 19
      - A separate model agreement bench would simulate the transistor loop
        a second time and take CI past 30 minutes.
      - serious
      - The modulator bench runs the transistors, the short block benches
        and the model once per corner and input.
-     - The README's CI time table. Planned with the model.
+     - The README's CI time table. In place.
