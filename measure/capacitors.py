@@ -58,8 +58,9 @@ def spice_number(token):
     return value
 
 
-def logical_lines(path, seen=None):
-    """Lines of a SPICE file with continuations joined and includes followed."""
+def logical_lines(path, follow=True, seen=None):
+    """Lines of a SPICE file with continuations joined, and with its
+    includes followed unless follow is false."""
     path = Path(path)
     seen = set() if seen is None else seen
     if path.resolve() in seen:
@@ -80,13 +81,15 @@ def logical_lines(path, seen=None):
             lines[-1] += " " + line[1:].strip()
             continue
         lines.append(line)
+    if not follow:
+        return lines
     out = []
     for line in lines:
         words = line.split()
         if words[0].lower() == ".include":
             target = words[1].strip("'\"")
             included = Path(target) if Path(target).is_absolute() else path.parent / target
-            out.extend(logical_lines(included, seen))
+            out.extend(logical_lines(included, True, seen))
         else:
             out.append(line)
     return out
@@ -116,7 +119,7 @@ def subcircuits(lines):
 def kit_mim_parameters(header):
     """Area capacitance (F/um^2) and width bias (m) of the MIM capacitor
     from the kit parameter file that the simulation header includes."""
-    lines = logical_lines_shallow(header)
+    lines = logical_lines(header, follow=False)
     factor = 1.0
     cap_file = None
     for line in lines:
@@ -130,7 +133,7 @@ def kit_mim_parameters(header):
     if cap_file is None:
         raise CapacitorError(f"{header}: no kit capacitor parameters included")
     values = {}
-    for line in logical_lines_shallow(cap_file):
+    for line in logical_lines(cap_file, follow=False):
         match = re.match(r"\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{([^}]*)\}", line, re.I)
         if match:
             values[match.group(1).lower()] = corner_value(match.group(2), factor)
@@ -138,24 +141,6 @@ def kit_mim_parameters(header):
     if missing:
         raise CapacitorError(f"{cap_file}: no {', '.join(sorted(missing))}")
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"]
-
-
-def logical_lines_shallow(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CapacitorError(f"{path}: {error.strerror or error}") from None
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def corner_value(expression, factor):
