@@ -7,7 +7,7 @@ PYTHON  ?= python3
 VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
-.PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop crossings sweep
+.PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop crossings sweep plots
 
 all: test
 
@@ -154,6 +154,14 @@ SWEEP_CORNERS := tt ss_hot
 sweep: venv
 	mkdir -p build/sweep
 	$(VENV)/bin/python benches/sweep.py $(SWEEP_CORNERS) --jobs $(or $(JOBS),2)
+
+# Datasheet curves, from the sweep and an ota1_dc run at tt
+plots: sweep
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	signoff sim $(CONFIG) ota1_dc --corner tt --samples 0 --out build/plots/ota1_dc
+	$(VENV)/bin/python doc/plots.py --sweep build/sweep/sweep.txt \
+	  --params build/sweep/runs/spec/model_sndr/tt/model_params.txt \
+	  --ota1 build/plots/ota1_dc/spec/ota1_dc/tt/ota1_dc.txt
 
 clean:
 	rm -rf build $(VENV)

@@ -136,6 +136,9 @@ Magic, Netgen, KLayout and `signoff`.
 | `make crossings` | each block's shortest bench at the crossings in `benches/crossings.toml` | no |
 | `make reset-leak` | leakage of the open reset switches at 125 C | no |
 | `make layout-png` | `doc/ota1_layout.png` | no |
+| `make sweep` | model SNDR against amplitude (-80 to 0 dBFS) and DC transfer error (-0.9 to +0.9 V) at tt and ss_hot, from `model_sndr`'s block runs | no |
+| `make plots` | the datasheet's curves (`doc/plots.py`), after `make sweep` and an `ota1_dc` run at tt | no |
+| `make decimator-flow` | the decimator through the OpenROAD flow, as `decimator_flow` runs it | no |
 
 The results of the records outside CI are in `doc/design_notes.rst`
 (sections 2.18 to 2.29).
@@ -208,9 +211,12 @@ open for the next revision of the bench.
 |---|---|
 | `circuits/` | one SPICE subcircuit for each block, and the top level |
 | `layout/` | the Magic script of the drawn ota1 and its picture generator |
-| `benches/` | ngspice testbenches, their post scripts and the records outside CI |
-| `measure/` | bitstream, transfer-curve and loop-gain measurement |
-| `trim/` | production trim procedure in Tcl |
+| `benches/` | ngspice testbenches, the command benches, their post scripts and the records outside CI |
+| `measure/` | bitstream, transfer-curve, loop-gain, noise, capacitor, spectrum and flow-report measurement |
+| `model/` | real-number SystemVerilog model of the modulator, its testbench and its Python runner |
+| `rtl/`, `tb/` | sinc3 decimator and its self-checking testbench |
+| `flow/` | OpenROAD flow script, configuration and SDC of the decimator |
+| `trim/` | production trim procedure in Tcl, on transistors and on the model |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, test inputs and planted faults |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet, design review, design notes, the datasheet's curves and their generator |
