@@ -1,0 +1,243 @@
+==========================================================================
+arete-sense: second-order delta-sigma modulator for power telemetry
+==========================================================================
+
+1. Description
+==============
+
+arete-sense is a hard macro on SKY130 that digitizes on-die supply and
+thermal-diode voltages for power-management telemetry. It is a
+second-order, single-bit, feed-forward switched-capacitor delta-sigma
+modulator clocked at 2 MHz, with an oversampling ratio of 64 over a
+15.625 kHz band and a full scale of ±0.9 V differential. It runs from
+1.62 to 1.98 V and from -40 to 125 C.
+
+The two integrator amplifiers are single-stage, fully differential class-A
+OTAs with PMOS input pairs. Each NMOS load is a diode-connected device in
+parallel with one side of a cross-coupled pair, so the pair's negative
+conductance cancels part of the output conductance and raises the DC gain
+without cascodes. A switched-capacitor common-mode feedback drives the
+load current sources. A 5-bit current trim on the first OTA's loads,
+set from pins, cancels its offset, and an RST pin starts the loop from a
+known state. The bitstream leaves on one pin and is decimated outside the
+macro by the sinc3 filter delivered with it.
+
+.. code-block:: text
+
+     INP,INN --1k--+--> [sc_integrator1 + ota1] --x1--> [sc_integrator2 + ota2] --x2--+
+                   |          ^  DAC (VREFP/VREFN)  ^ resonator   |                  |
+                   |          |                     +-------------+                  |
+                   +--------------------------------------> [summer] <--------------+
+                              |                               |
+                              +------------ D <-- [comparator]<+
+     CLK, RST --> [clockgen] --> ph1, ph1d, ph2, ph2d, strobe, DAC select, integrator reset
+     IBIAS --> [bias] --> OTA currents, cmi, cmo
+
+The loop uses two delaying integrators with a1 = 1/4, a2 = 1/2, summer
+weights 1 : 8 : 8 and a resonator coefficient g = 0.0016, which places the
+noise-transfer zeros at 9.0 kHz. The signal transfer is one, so a DC input
+vin gives a bitstream mean of vin / 0.9 V.
+
+2. Pins
+=======
+
+Every pin below is driven in the testbenches through the source given.
+
+=========  =========  ==========================================  ===============================
+Pin        Direction  Level                                       Bench source
+=========  =========  ==========================================  ===============================
+VDD, VSS   supply     1.62 to 1.98 V                              1 us ramp, 10 ohm
+INP, INN   analog in  VCM ± 0.45 V                                1 kOhm each
+VREFP      reference  1.35 V                                      50 ohm
+VREFN      reference  0.45 V                                      50 ohm
+VCM        reference  0.9 V                                       50 ohm
+IBIAS      current    10 uA drawn out of the pin                  current sink with 1 MOhm
+CLK        input      2 MHz, 50 % duty                            1 ns edges, 50 ohm
+TRIM[4:0]  input      static code, 10000 at mid-scale              1 kOhm each
+RST        input      high resets the integrators and holds D low  1 ns edges, 50 ohm
+D          output     bitstream, 1 for a positive decision         20 fF load
+=========  =========  ==========================================  ===============================
+
+The first integrator samples while CLK is high (ph1), the comparator
+decides as ph1 falls, and D changes 1.3 to 3.0 ns after the falling edge
+of CLK. D is stable at the next rising edge of CLK, where the decimator
+captures it. RST asserts the integrator reset at once, without a clock, so
+the reset holds through the supply ramp. Its release passes a two-flop
+synchronizer clocked on the rising edge of CLK, so the internal reset falls
+just after the second rising edge that follows the fall of RST, and
+decision 0 is captured at the third. The decimator takes the same RST and
+the same synchronizer, so its input sample 0 is decision 0.
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions below. Each row of section 4
+holds at the four corners listed here unless its row names fewer.
+
+============  =======  ======  ====  =================
+Corner        Process  VDD     Temp  Resistors, MIM
+============  =======  ======  ====  =================
+tt            tt       1.80 V  27 C  typical
+ss_hot        ss       1.62 V  125 C high
+ss_cold       ss       1.62 V  -40 C high
+ff_cold       ff       1.98 V  -40 C low
+============  =======  ======  ====  =================
+
+The reference inputs set the full scale: VREFP less VREFN is 0.9 V, and
+the differential input range is ±0.9 V. The input common mode is VCM.
+
+4. Performance
+==============
+
+The table below gives every row of the specification and of the project
+with its worst figure over the corners and samples that the row names.
+The source says whether a figure comes from the real-number model, from
+the schematic or from the extracted layout of ota1. Every transistor bench
+that holds ota1 simulates its extraction, and the other blocks are
+schematics with estimated wire loads. The run column names the run that
+made the figure (section 9).
+
+.. include:: datasheet_results.rst
+
+5. Offset trim
+==============
+
+The trim steers five binary-weighted currents, built from equal 1 um
+units, each to one output node of ota1 or the other, so the total load
+current does not depend on the code. Code c corrects (2c - 31) units. The
+offset before trim is the mean of the offsets at codes 01111 and 10000.
+
+======================================  =================================  ======================
+Parameter                               Value                              Run
+======================================  =================================  ======================
+Trim step at 27 C                       0.32 to 0.56 mV, input-referred    ``trim``, 20 samples
+Range at tt, codes 00000 to 11111       -6.82 to +6.82 mV trip point       design notes 2.18
+Untrimmed offset, sigma                 0.36 mV                            ``trim``, 20 samples
+Trimmed offset, -40 to 125 C            0.33 mV largest                    ``trim``, 20 samples
+======================================  =================================  ======================
+
+The production procedure is ``trim/trim.tcl``. It shorts the input and
+searches the code MSB first at 27 C, then chooses between the last code
+and the next by the smaller offset. On transistors the sign of each trial
+comes from ota1's output with the input shorted, and the offsets from
+settled input bisection. On the model the sign comes from the bitstream
+mean over 8192 decisions. The resonator leaves a dead band of a few tenths
+of a millivolt at DC, where the mean reads zero, so the model search adds
+a pedestal of 1 mV to the shorted input and removes it from each reading.
+Both searches run on every mismatch sample of the ``trim`` bench and find
+the same code.
+
+6. Integrator amplifier
+=======================
+
+ota1's loads are built from one 0.5/8 um NMOS unit: two diode units and
+three cross-coupled units on each side, beside current sources driven by
+the CMFB. One unit of net negative conductance cancels about a third of
+the rest of the output conductance. ``make alpha`` runs ``ota1_dc`` on the
+nominal schematic with and without the cross-coupled pair.
+
+======  ===============  =================  ==============
+Corner  Gain with pair   Gain without pair  Pair adds
+======  ===============  =================  ==============
+tt      52.98 dB         37.02 dB           16.0 dB
+ss_hot  43.39 dB         34.86 dB           8.5 dB
+======  ===============  =================  ==============
+
+The positive-feedback ratio stays below one at every corner, sample and
+code: ``ota1_dc`` takes each code's slope from 10 uV steps approached from
+both sides and fails on a negative slope, and sweeps ±0.45 V both ways at
+the code of greatest gain, which must give one output for each input.
+
+7. Layout
+=========
+
+The drawn core is ota1 with its CMFB and trim array, made by
+``layout/ota1.tcl`` from Magic's device generators. The input pair is
+common-centroid (ABBA across two rows with dummies), and the diode and
+cross-coupled load units are interleaved so that the positive-feedback
+ratio holds under gradients. Guard rings tie the wells and substrate
+inside the block.
+
+=====================  =========================================
+Parameter              Value
+=====================  =========================================
+Area, bounding box     26166 um2 (about 131 x 200 um)
+DRC, LVS               clean, in ``signoff/ota1.toml``
+Extraction             capacitance only, used by every ota1 bench
+=====================  =========================================
+
+.. image:: ota1_layout.png
+   :width: 60 %
+
+8. Decimator
+============
+
+``rtl/sinc3_decimator.sv`` is a sinc3 decimate-by-64 filter with 19-bit
+registers: three integrators at the clock rate and three combs at the
+output rate. It captures D on the rising edge of CLK and gives one word
+every 64 decisions with a one-cycle valid strobe. The word is offset
+binary, from 0 to 262144, and the signed value is 2 x word - 262144 in
+units of 1/262144 of full scale.
+
+The table below gives the decimator's figures, from its own testbench in
+Icarus around the model's bitstream and from the OpenROAD flow on
+sky130hd.
+
+==================================================  ===============  =========
+Parameter                                           Value            Limit
+==================================================  ===============  =========
+Words compared with a direct convolution            300              256 least
+Failed comparisons                                  0                0
+Output bits unknown after reset                     0                0
+Setup slack, ss 1.60 V 100 C, 5 % derate            227.19 ns        0 least
+Hold slack, ff 1.95 V -40 C, 5 % derate             0.248 ns         0 least
+Detailed-route violations                           0                0
+==================================================  ===============  =========
+
+The slow Liberty corner of the standard cells reaches 100 C, not 125 C,
+and no cold slow corner was timed.
+
+9. Typical curves
+=================
+
+The curves below come from the real-number model with the block
+parameters that ``model_sndr`` measured at each corner (``make sweep``),
+and from ``ota1_dc`` on the extracted ota1 at tt. ``doc/plots.py`` draws
+them.
+
+.. image:: spectrum.png
+   :width: 70 %
+
+Spectrum of the model at -6 dBFS and bin 33 (1007 Hz), tt, 2^16 bits with
+a 4-term Blackman-Harris window.
+
+.. image:: sndr_amplitude.png
+   :width: 70 %
+
+SNDR against input amplitude, model at tt and ss_hot.
+
+.. image:: dc_error.png
+   :width: 70 %
+
+DC transfer error against the input, model at tt and ss_hot, weighted mean
+over 128 decisions after 16.
+
+.. image:: ota1_curve.png
+   :width: 70 %
+
+Settled transfer curve of ota1 at tt, extracted, rising and falling
+sweeps at the code of greatest gain.
+
+10. Limitations
+===============
+
+The SNDR stretch row of 74 dB is not met. The ideal loop of section 1
+gives 72.95 dB at bin 33 by itself, so no block improvement can reach it
+without a change to the loop.
+
+Noise in the model is an estimate. ngspice has no periodic noise analysis
+and its devices are silent in transient, so the model draws input-referred
+noise per sample from kT/C of the netlist's capacitors, from ota1's
+sampled white noise and from its in-band .noise spectrum at a held
+operating point, and from a budgeted 10 uV for the second integrator,
+references and comparator.
