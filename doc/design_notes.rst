@@ -620,3 +620,37 @@ near the trip, one step at ss_hot on the copy without the cross-coupled
 pair (``make alpha``) moved the output by 10.1 mV, and the post script
 refused the run, since it requires a reading at least every 10 mV. The
 aim is now 5 mV.
+
+2.33 Held stops in the trim bench
+---------------------------------
+
+The trim bench still ended its holds on ``stop when time = t``, the stop
+that 2.25 found can be missed when a time point lands a few ps short of
+the breakpoint, after which every later step reads the same last point.
+The step block of its offset deck is now one Tcl procedure
+(``bench::step``), and every hold of the bench ends on ``stop when time ge
+t``. A pytest case compares every deck that one search writes with a
+recorded copy, so that the folding itself changed no line, and the change
+of stop shows as the only difference in that copy.
+
+2.34 Temperature check on an interleaved log
+--------------------------------------------
+
+The first ``model_sndr`` run at ss_hot stopped with "ota1_short ran at
+12581 C". The command benches write ngspice's standard output and error
+into one log, and a stop message ("81: condition met") had landed inside
+a line "Doing analysis at TEMP = 125". The check now reads only whole
+lines that end in "and TNOM", both in ``benches/model_blocks.py`` and in
+``trim/trim.tcl``, and still fails when no such line is found.
+
+2.35 SNDR stretch row
+---------------------
+
+The stretch row asks for 74 dB at -6 dBFS. ``model_sndr`` gives 73.08 dB
+at tt, 73.11 dB at ss_hot, 73.49 dB at ss_cold and 73.84 dB at ff_cold
+(``signoff sim`` on commit 4e517ac). The ideal loop of the plan, with
+ideal blocks and no noise, gives 72.95 dB at bin 33 and 72.08 to 73.94 dB
+over bins 29 to 39 (``tests/test_model.py``), so the row sits above what
+the loop coefficients give by themselves and no block change can reach it.
+A higher order or a multi-bit quantizer would be needed. The row gates
+nothing and is printed as missed.
