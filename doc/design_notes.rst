@@ -620,3 +620,68 @@ near the trip, one step at ss_hot on the copy without the cross-coupled
 pair (``make alpha``) moved the output by 10.1 mV, and the post script
 refused the run, since it requires a reading at least every 10 mV. The
 aim is now 5 mV.
+
+2.32 Convergence of the clock generator at ff_cold
+--------------------------------------------------
+
+The CPU time of 2.28 comes from the NMOS model, not from the clock
+generator's logic. A scratch deck held the clock generator alone, driven as
+in ``ota1_dc`` (the gated tanh clock through 50 ohm, D low and DB high
+through 1 kOhm, RST low through 50 ohm). Over 6 clock cycles it took 1553
+time points and 43864 Newton iterations at ff_cold, against 100 points and
+1111 iterations at tt. The same deck at ff and 27 C took 137 points, and at
+tt and -40 C 531 points, so the cold is what sets it. The two clock input
+inverters alone show the same pattern. Each step that reaches a clock edge
+fails and is cut by 8 several times, and ngspice allows 100 iterations a
+try. Neither Gear integration nor a maximum step of 1 ns helped, and a pulse
+clock with breakpoints halved the time at ff_cold but took four times as
+long at tt.
+
+A single ``nfet_01v8`` at L = 0.15 um with a 20 kOhm load and the bench
+clock on its gate narrows it down. At ff and -40 C it took 3964 iterations
+for 6 cycles at W = 0.84 um and 126 at W = 0.42 um. Every width from 0.7 to
+5 um fails in the same way, 0.65 um and less converge, L = 0.18 um converges
+at 0.84 um, and so do the PMOS and the same 0.84 um in two fingers. Its DC
+operating point with the gate low also needs gmin stepping. The DC curves
+of the device are smooth and monotonic. Neither the body resistor network,
+the capacitance model, the junction model nor the width terms of the model
+bin changes the iteration count, and which part of the model is the cause
+was not found.
+
+Every NMOS of the clock generator wider than 0.7 um is now drawn in
+fingers under 0.7 um, with the same total width and junction areas: 2
+fingers for 0.84 and 1 um, 3 for the 2 um drivers, since 4 fingers of
+0.5 um give a negative Pclm at ss (``test_model_bins`` now passes the
+finger count). The 0.7 um pre-drivers stay whole, since two fingers would
+be under the minimum width. The clock generator alone then takes 90 points
+and 1366 iterations at ff_cold and 78 points at tt. The table below gives
+the phase timing of that deck with 250 fF on each phase and 100 fF on each
+select, before and after.
+
+============================  ======  ==========  ==========  ==========
+Interval                      Bound   tt          ss_cold     ff_cold
+============================  ======  ==========  ==========  ==========
+Non-overlap, ph1d to ph2      2-12    5.46/5.44   7.55/7.51   3.50/3.49
+Delayed phase lag, ph1d       >= 1    2.25/2.25   3.03/3.03   1.43/1.43
+ph2d high                     >= 220  241.5/241.6 238.0/238.0 244.5/244.5
+============================  ======  ==========  ==========  ==========
+
+The table below gives ``ota1_dc`` on the extracted core before and after,
+each from ``signoff sim signoff/modulator.toml ota1_dc --samples 0`` at
+the corner named, with the CPU time from ``/usr/bin/time``.
+
+=========================  ===========  ===========  ===========  ===========
+Figure                     tt before    tt after     ff before    ff after
+=========================  ===========  ===========  ===========  ===========
+CPU time                   73 s         85 s         719 s        76 s
+gain_db                    52.489       52.831       56.41        53.429
+hysteresis_mv              0.00938      0.00938      0.00938      0.00938
+sweep_difference_mv        0.68         0.82         1.545        1.488
+tail_margin_mv             104.3        104.3        88.6         88.6
+pair_margin_mv             331.5        331.3        576.1        568.5
+=========================  ===========  ===========  ===========  ===========
+
+The tt run after shared the machine with a pytest run. An intermediate
+version with 4 fingers on the 2 um drivers gave 54.305 dB at ff_cold and
+52.698 dB at tt, so the least gain at ff_cold moves by about 3 dB with
+small changes of the clock edges.
