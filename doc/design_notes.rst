@@ -656,15 +656,15 @@ finger count). The 0.7 um pre-drivers stay whole, since two fingers would
 be under the minimum width. The clock generator alone then takes 90 points
 and 1366 iterations at ff_cold and 78 points at tt. The table below gives
 the phase timing of that deck with 250 fF on each phase and 100 fF on each
-select, before and after.
+select, each cell as before/after the change.
 
-============================  ======  ==========  ==========  ==========
-Interval                      Bound   tt          ss_cold     ff_cold
-============================  ======  ==========  ==========  ==========
-Non-overlap, ph1d to ph2      2-12    5.46/5.44   7.55/7.51   3.50/3.49
-Delayed phase lag, ph1d       >= 1    2.25/2.25   3.03/3.03   1.43/1.43
-ph2d high                     >= 220  241.5/241.6 238.0/238.0 244.5/244.5
-============================  ======  ==========  ==========  ==========
+============================  =======  ===========  ===========  ===========
+Interval                      Bound    tt           ss_cold      ff_cold
+============================  =======  ===========  ===========  ===========
+Non-overlap, ph1d to ph2, ns  2 to 12  5.46/5.44    7.55/7.51    3.50/3.49
+Delayed phase lag, ph1d, ns   >= 1     2.25/2.25    3.03/3.03    1.43/1.43
+ph2d high, ns                 >= 220   241.5/241.6  238.0/238.0  244.5/244.5
+============================  =======  ===========  ===========  ===========
 
 The table below gives ``ota1_dc`` on the extracted core before and after,
 each from ``signoff sim signoff/modulator.toml ota1_dc --samples 0`` at
