@@ -73,7 +73,18 @@ alpha: venv
 # --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
-test: pytest signoff-ota1 signoff
+# The drawn core's sign-off runs beside pytest and the modulator's sign-off,
+# and its output follows theirs. The pending list comes last whatever the
+# verdicts.
+test: venv layout
+	@mkdir -p build
+	$(MAKE) --no-print-directory signoff-ota1 > build/signoff-ota1.log 2>&1 & drawn=$$!; \
+	$(MAKE) --no-print-directory pytest; tests=$$?; \
+	signoff run $(CONFIG); modulator=$$?; \
+	wait $$drawn; core=$$?; \
+	cat build/signoff-ota1.log; \
+	$(MAKE) --no-print-directory pending; \
+	test $$tests -eq 0 -a $$modulator -eq 0 -a $$core -eq 0
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
