@@ -80,7 +80,7 @@ save v(supply) v(clk) v(d) v(xmod.reset) v(ibias) v(refp) v(refn) v(cmsrc)
 + i(vsupply) i(vvrefp) i(vvrefn) i(vvcm)
 
 * Decision 0 falls at 11.5 us, so the last counted one, 143, at 83 us
-tran 1n 83.1u 0 5n
+tran 1n 83.1u 0 20n
 
 let cm1 = (v(xmod.x1p) + v(xmod.x1n))/2
 let cm2 = (v(xmod.x2p) + v(xmod.x2n))/2

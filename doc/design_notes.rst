@@ -698,6 +698,14 @@ t``. A pytest case compares every deck that one search writes with a
 recorded copy, so that the folding itself changed no line, and the change
 of stop shows as the only difference in that copy.
 
+A ``ge`` stop stays true once passed, so it fires again at the next point
+after a resume unless it is deleted first. The sign runs resumed without
+``delete all`` and so read the output 2 ns after the clocks were held
+instead of 4 us later. On sample 2 at tt the run at code 10000 then read
+-2.97 mV against an offset of +0.21 mV, and the bench stopped on the
+disagreement (``signoff sim ... trim --samples 2`` on commit dcc29cf). The
+sign runs now delete the stop before they resume.
+
 2.34 Temperature check on an interleaved log
 --------------------------------------------
 

@@ -194,6 +194,7 @@ let running = 100n + @START@*500n
 stop when time ge $&running
 tran 2n @STOP@ 0 200n
 alter vrun dc = 0
+delete all
 resume
 
 let n = length(time) - 1

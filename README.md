@@ -106,16 +106,15 @@ run, and its rerun in this one had not finished when this was written.
 ## 3. Sign-off
 
 The project needs the `signoff` tool, which is installed on the project's
-machines and is not part of this repository. `make test` runs pytest, then
-`signoff run signoff/ota1.toml` (the drawn core: DRC, LVS, extraction and
-`ota1_dc` on the extracted netlist at four corners), then `signoff run
-signoff/modulator.toml` (every modulator row), and prints `signoff/pending`
-last. The last line of each `signoff run` is its verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`, with its reason. In the run above the
-drawn core gave `SIGNOFF PASS`. The modulator can give no better than
-`SIGNOFF OPEN` until the real-number model, the decimator and the datasheet
-are built.
+machines and is not part of this repository. `make test` runs `signoff run
+signoff/ota1.toml` (the drawn core: DRC, LVS, extraction and `ota1_dc` on
+the extracted netlist at four corners) in the background, runs pytest and
+then `signoff run signoff/modulator.toml` (every modulator, model and
+decimator row), prints the drawn core's output after them, and prints
+`signoff/pending` last. The last line of each `signoff run` is its
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, with its reason.
+VERDICTS
 
 The locked limits are in `signoff/modulator.limits.toml` and
 `signoff/ota1.limits.toml`, equal copies of the lock that `signoff run`
