@@ -727,3 +727,17 @@ over bins 29 to 39 (``tests/test_model.py``), so the row sits above what
 the loop coefficients give by themselves and no block change can reach it.
 A higher order or a multi-bit quantizer would be needed. The row gates
 nothing and is printed as missed.
+
+2.36 Time step of the modulator bench
+-------------------------------------
+
+The modulator bench held its largest time step at 5 ns, which by itself
+asks for 16,600 points over the 83 us run, and took 35,200 at tt. The
+step limit is now 20 ns, and every clock, phase and comparator edge still
+sets its own small steps. At vin = +0.45 V the tt run gave the same
+figures with both limits (0.048 % FS, 0.40042 mW, 5.10 us), and the
+ff_cold run gave 0 against 0.048 % FS, one decision of the weighted
+window, and 0.45202 against 0.45204 mW. The two runs together took 10.5
+instead of 12.4 CPU minutes (``signoff sim ... modulator --corner
+tt,ff_cold --at vin=0.45`` on commit dcc29cf and a copy with the new
+limit).
