@@ -94,8 +94,8 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - Clocks held after the CMFB settles, trip points by bisection from
        below and from above, all 32 codes.
      - The CPU time of ``ota1_dc`` is measured and kept in the README. In
-       place. Under one minute at tt and ss_cold, over five at ff_cold
-       (design notes, 2.28).
+       place. About 1.3 minutes a run at tt and ff_cold since the clock
+       generator's fingers (design notes, 2.32).
    * - 8
      - The noise budget left out the OTA white noise sampled over the
        closed-loop bandwidth.
