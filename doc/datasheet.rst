@@ -97,7 +97,148 @@ that holds ota1 simulates its extraction, and the other blocks are
 schematics with estimated wire loads. The run column names the run that
 made the figure (section 9).
 
-.. include:: datasheet_results.rst
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 10 22 12
+
+   * - Parameter
+     - Limit
+     - Worst figure
+     - Margin
+     - Corners and samples
+     - Source
+   * - ota1 DC gain, least of 32 codes
+     - 40 dB least
+     - GAIN
+     - GAINM
+     - 4 corners x 8 samples
+     - extracted
+   * - ota1 DC gain, drawn core alone
+     - 40 dB least
+     - DRAWN
+     - DRAWNM
+     - 4 corners
+     - extracted
+   * - ota1 hysteresis, largest of 32 codes
+     - 0.1 mV most
+     - HYST
+     - HYSTM
+     - 4 corners x 8 samples
+     - extracted
+   * - ota1 rising and falling sweeps, difference
+     - 10 mV most
+     - SWEEP
+     - SWEEPM
+     - 4 corners x 8 samples
+     - extracted
+   * - First integrator settling to 0.1 %, 0.3 V step
+     - 200 ns most
+     - SETTLE
+     - SETTLEM
+     - ss_hot
+     - extracted
+   * - ota1 phase margin, differential
+     - 55 deg least
+     - PM1D
+     - PM1DM
+     - 4 corners
+     - extracted
+   * - ota1 phase margin, common mode
+     - 45 deg least
+     - PM1C
+     - PM1CM
+     - 4 corners
+     - extracted
+   * - ota2 phase margin, differential
+     - 55 deg least
+     - PM2D
+     - PM2DM
+     - 4 corners
+     - schematic
+   * - ota2 phase margin, common mode
+     - 45 deg least
+     - PM2C
+     - PM2CM
+     - 4 corners
+     - schematic
+   * - Offset after the 27 C trim, -40 to 125 C
+     - 2.5 mV most (1.0 mV stretch)
+     - TRIM
+     - TRIMM
+     - tt x 20 samples
+     - extracted
+   * - Untrimmed offset over trim half-range, sigma
+     - 0.25 most
+     - SHARE
+     - SHAREM
+     - tt x 20 samples
+     - extracted
+   * - Untrimmed offset, sigma
+     - reported
+     - UNTRIM
+     -
+     - tt x 20 samples
+     - extracted
+   * - Trim step at 27 C
+     - reported
+     - STEP
+     -
+     - tt x 20 samples
+     - extracted
+   * - Trim code on the model against transistors
+     - 1 code most
+     - TMODEL
+     - TMODELM
+     - tt x 20 samples
+     - model, extracted
+   * - DC error, sinc2 mean over 128 decisions after 16
+     - 2 % FS most
+     - DCERR
+     - DCERRM
+     - 4 corners x 3 inputs
+     - extracted
+   * - DC error at vin = 0
+     - 0.15 % FS most
+     - DCZERO
+     - DCZEROM
+     - 4 corners
+     - extracted
+   * - Analog power, 1.8 V, 27 C
+     - 0.75 mW most
+     - POWER
+     - POWERM
+     - tt x 3 inputs
+     - extracted
+   * - Start-up of both output common modes
+     - 8 us most
+     - START
+     - STARTM
+     - 4 corners x 3 inputs
+     - extracted
+   * - Summer start state, differing decisions
+     - 0
+     - SUMMER
+     -
+     - tt
+     - extracted
+   * - SNDR at -6 dBFS, 1 kHz
+     - 70 dB least (74 dB stretch)
+     - SNDR
+     - SNDRM
+     - 4 corners
+     - model
+   * - Model against transistors, weighted mean
+     - 1 % FS most
+     - AGREE
+     - AGREEM
+     - 4 corners x 3 inputs
+     - model, extracted
+   * - Drawn core area
+     - reported
+     - 26166 um2
+     -
+     -
+     - layout
 
 5. Offset trim
 ==============
