@@ -741,3 +741,20 @@ window, and 0.45202 against 0.45204 mW. The two runs together took 10.5
 instead of 12.4 CPU minutes (``signoff sim ... modulator --corner
 tt,ff_cold --at vin=0.45`` on commit dcc29cf and a copy with the new
 limit).
+
+2.37 Fingered clock generator taken back
+----------------------------------------
+
+With the fingers of 2.32, the clean-clone run of ``.ci/run`` on commit
+e568146 took 31 minutes but failed ``ota1_gain`` and ``ota1_hysteresis`` at
+ff_cold: samples 1, 2 and 8 read a negative crossed slope at one code each
+(codes 0, 12 and 20, rising and falling slopes 911 and 218, 595 and 252,
+531 and 332), so the gain was set to 0 dB, and sample 2 read a gap of
+0.19 mV. Each of those runs still gave a single-valued sweep (0.69 to
+0.76 mV), so the readings, not the circuit, are suspected: with the edges
+now converging at once, the smooth bench clock may be stepped over by the
+200 ns step limit while the clocks refresh the CMFB. That is not proven.
+A step limit of 20 ns leaves too few points for the readings' look-back
+window, and 35 ns was not finished. Until the bench resolves every clock
+edge at ff_cold, the clock generator is back to its single-finger devices
+of the last passing run, and ``ota1_dc`` at ff_cold costs 12 minutes again.
