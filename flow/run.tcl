@@ -41,7 +41,7 @@ if {[catch {exec {*}$flow >& [file join $work flow.log]}]} {
 }
 
 # --------------------------------------------------------------------------
-# Slack, one corner per session
+# Slack, one corner per OpenROAD run
 # --------------------------------------------------------------------------
 set ::env(DECIMATOR_RESULTS) [file join $work results sky130hd $design base]
 set ::env(DECIMATOR_SDC)     [file join $root flow $design.sdc]
