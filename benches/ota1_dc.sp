@@ -103,6 +103,15 @@ save @m.xreptail.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrepin1.msky130_fd_pr__p
 * so gating it never cuts a phase short. The largest time step, 200 ns, is
 * under half a period, so that no clock phase can be stepped over.
 *
+* The smooth clock sets no breakpoints, and a clock generator that
+* converges at once was crossed within one step of 40 to 60 ns, phases and
+* non-overlap included, which left the CMFB refresh unresolved. Every
+* clock edge of a running interval therefore gets three breakpoints, from
+* stops on equality at its centre and edgewin either side. ngspice writes
+* a number into a command ($&) with six digits, so edgewin stays 10 ns to
+* keep the three apart past 1 ms. A missed equality stop does no harm
+* here, since only its breakpoint is wanted.
+*
 * Each hold ends on "stop when time ge". A stop on equality is missed
 * whenever ngspice lands a few ps short of the breakpoint and counts it as
 * reached, and the transient then runs on to its end, so that every later
@@ -117,6 +126,7 @@ save @m.xreptail.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrepin1.msky130_fd_pr__p
 * output moves by less than the solver's tolerance, and three readings
 * alone took that noise for settling.
 let tclk       = 500n
+let edgewin    = 10n
 let t          = 100n
 let refresh    = 2
 let approach   = 1
@@ -154,12 +164,27 @@ let slopelist  = vector(32)
 let steeplist  = vector(32)
 let worst      = -1
 let folded     = 0
+let search     = 1
 
 echo "ota1_dc samples" > ota1_dc.txt
 
+let edge = tclk/2
 let t = t + 40*tclk
+while edge < t
+  let mark = edge - edgewin
+  stop when time = $&mark
+  stop when time = $&edge
+  let mark = edge + edgewin
+  stop when time = $&mark
+  let edge = edge + tclk/2
+end
 stop when time ge $&t
 tran 2n 50m 0 200n
+let now = time[length(time) - 1]
+while now < t
+  resume
+  let now = time[length(time) - 1]
+end
 let vdd_value = v(high)[0]
 
 * --------------------------------------------------------------------------
@@ -182,9 +207,12 @@ while code le lastcode
   let width = narrow
   let count = steps
   if code = firstcode
-    let estimate = 0
-    let width = wide
-    let count = stepsfirst
+    let estimate = previous
+    if search = 1
+      let estimate = 0
+      let width = wide
+      let count = stepsfirst
+    end
   end
   if code = firstcode + 1
     let estimate = previous
@@ -193,10 +221,24 @@ while code le lastcode
   * CMFB refresh at the estimate
   alter vdiff dc = $&estimate
   alter vrun dc = 1
+  * clock edges
+  let edge = t + tclk/2 - 100n
   let t = t + refresh*tclk
   delete all
+  while edge < t
+    let mark = edge - edgewin
+    stop when time = $&mark
+    stop when time = $&edge
+    let mark = edge + edgewin
+    stop when time = $&mark
+    let edge = edge + tclk/2
+  end
   stop when time ge $&t
-  resume
+  let now = 0
+  while now < t
+    resume
+    let now = time[length(time) - 1]
+  end
   alter vrun dc = 0
 
   * bracket, widened until the output changes sign across it
@@ -345,6 +387,17 @@ while code le lastcode
   let rising = trips[0]
   let falling = trips[1]
 
+  * The first code is searched twice, over the wide bracket and then over
+  * the narrow one around the trip found. From the wide bracket the early
+  * steps start near a rail, and at 55 dB and more the output had not
+  * settled from there by the end of its hold, which showed as a gap of up
+  * to 0.19 mV at the first code alone.
+  if search = 1
+    let previous = (rising + falling)/2
+    let search = 0
+    continue
+  end
+
   * Slope points at the trip plus and minus halfstep, reached once from
   * below and once from above. Each approach starts outside the gap found
   * above, so that a folded curve shows its two branches.
@@ -479,10 +532,24 @@ end
 let centre = triplist[16]
 alter vdiff dc = $&centre
 alter vrun dc = 1
+* clock edges
+let edge = t + tclk/2 - 100n
 let t = t + refresh*tclk
 delete all
+while edge < t
+  let mark = edge - edgewin
+  stop when time = $&mark
+  stop when time = $&edge
+  let mark = edge + edgewin
+  stop when time = $&mark
+  let edge = edge + tclk/2
+end
 stop when time ge $&t
-resume
+let now = 0
+while now < t
+  resume
+  let now = time[length(time) - 1]
+end
 alter vrun dc = 0
 let targets = vector(4)
 let targets[0] = -0.4
@@ -582,10 +649,24 @@ if short = 1
   let centre = triplist[16]
   alter vdiff dc = $&centre
   alter vrun dc = 1
+  * clock edges
+  let edge = t + tclk/2 - 100n
   let t = t + refresh*tclk
   delete all
+  while edge < t
+    let mark = edge - edgewin
+    stop when time = $&mark
+    stop when time = $&edge
+    let mark = edge + edgewin
+    stop when time = $&mark
+    let edge = edge + tclk/2
+  end
   stop when time ge $&t
-  resume
+  let now = 0
+  while now < t
+    resume
+    let now = time[length(time) - 1]
+  end
   alter vrun dc = 0
   let t = t + settle*tclk
   delete all
@@ -643,10 +724,24 @@ echo "sweep code $&worst, slope $&steep" >> ota1_dc.txt
 echo "sweep at code $&worst, the code of highest alpha"
 alter vdiff dc = $&centre
 alter vrun dc = 1
+* clock edges
+let edge = t + tclk/2 - 100n
 let t = t + refresh*tclk
 delete all
+while edge < t
+  let mark = edge - edgewin
+  stop when time = $&mark
+  stop when time = $&edge
+  let mark = edge + edgewin
+  stop when time = $&mark
+  let edge = edge + tclk/2
+end
 stop when time ge $&t
-resume
+let now = 0
+while now < t
+  resume
+  let now = time[length(time) - 1]
+end
 alter vrun dc = 0
 
 let grid = vector(gridsize)
