@@ -20,7 +20,7 @@ CIRCUITS = ROOT / "circuits"
 LIBRARY  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 DEVICE = re.compile(r"^x\S+\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_01v8(?:_lvt)?)\s+"
-                    r"w=([0-9.]+)\s+(?:nf=\S+\s+)?l=([0-9.]+)", re.IGNORECASE)
+                    r"w=([0-9.]+)\s+l=([0-9.]+)(?:\s+nf=(\d+))?", re.IGNORECASE)
 GATE   = re.compile(r"\btgate\s+wn=([0-9.]+)\s+wp=([0-9.]+)")
 
 
@@ -30,17 +30,19 @@ def geometries():
         for line in path.read_text().splitlines():
             match = DEVICE.match(line.strip())
             if match:
-                found.add((match.group(1), float(match.group(2)), float(match.group(3))))
+                fingers = int(match.group(4) or 1)
+                found.add((match.group(1), float(match.group(2)), float(match.group(3)), fingers))
             match = GATE.search(line)
             if match:
-                found.add(("sky130_fd_pr__nfet_01v8_lvt", float(match.group(1)), 0.15))
-                found.add(("sky130_fd_pr__pfet_01v8_lvt", float(match.group(2)), 0.35))
+                found.add(("sky130_fd_pr__nfet_01v8_lvt", float(match.group(1)), 0.15, 1))
+                found.add(("sky130_fd_pr__pfet_01v8_lvt", float(match.group(2)), 0.35, 1))
     return sorted(found)
 
 
 def test_geometries_found():
     # the pattern must still read the circuits: ota1 alone has over ten
-    names = {model for model, _, _ in geometries()}
+    names = {model for model, _, _, _ in geometries()}
+    assert any(fingers > 1 for _, _, _, fingers in geometries())
     assert len(geometries()) > 20
     assert names == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
                      "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
@@ -50,9 +52,9 @@ def test_geometries_found():
 def test_bins_valid(tmp_path, corner, temp):
     lines = [f"* model bins at {corner} {temp} C",
              f".lib {LIBRARY} {corner}", f".temp {temp}", "vd d 0 0.7"]
-    for index, (model, width, length) in enumerate(geometries()):
+    for index, (model, width, length, fingers) in enumerate(geometries()):
         nodes = "0 0 d d" if "pfet" in model else "d d 0 0"
-        lines.append(f"x{index} {nodes} {model} w={width} l={length}")
+        lines.append(f"x{index} {nodes} {model} w={width} l={length} nf={fingers}")
     lines += [".control", "op", ".endc", ".end"]
     deck = tmp_path / "bins.sp"
     deck.write_text("\n".join(lines) + "\n")
