@@ -758,3 +758,61 @@ A step limit of 20 ns leaves too few points for the readings' look-back
 window, and 35 ns was not finished. Until the bench resolves every clock
 edge at ff_cold, the clock generator is back to its single-finger devices
 of the last passing run, and ``ota1_dc`` at ff_cold costs 12 minutes again.
+
+2.38 Clock edges in ``ota1_dc``
+-------------------------------
+
+The cause of 2.37 is the bench's clock. The smooth clock sets no
+breakpoints, so nothing but the truncation error bounds the step at an
+edge. A copy of the ff_cold sample 2 deck with the fingered clock
+generator, run to code 12 with the clock and phases saved, crossed every
+running clock edge in one step of 40 to 65 ns, with ph1, ph2 and the
+non-overlap gap inside it, and its slopes went from 173 to 1082 between
+neighbouring codes. With single fingers the same deck took steps under
+1 ns at every edge, only because the NMOS of 2.32 failed to converge
+there and cut the step. At tt the edges were crossed in one step with
+either clock generator, since its devices converge at once there.
+
+Every running clock edge in ``ota1_dc`` now gets three breakpoints, from
+stops on equality at its centre and 10 ns either side, and the bench
+resumes until its stop on ``ge``. A first try with marks 1 ns either side
+gave 3 of 8 ff_cold samples that could not be read (a sweep step of
+10.3 mV, and a code whose rising slope read negative): ngspice writes a
+number into a command (``$&``) with six digits, so past 1 ms the three
+marks fell on the centre. With 10 ns the three stay apart up to 10 ms.
+
+With the edges resolved, the first code still read a gap of 64 uV at
+ff_cold sample 1 and a slope of 916 against about 735 at the next code.
+The first code is bisected over a 24 mV bracket, whose early steps start
+near a rail, and at 55 dB and more the output had not come back from
+there by the end of its hold. The first code is now searched twice, the
+second time over the narrow bracket of every other code; its gap then
+read 0 and its slope 732.
+
+The clock generator is back to the fingers of 2.32. The table gives
+``ota1_dc`` on the extracted core with both changes, from ``signoff sim
+signoff/modulator.toml ota1_dc --samples 8`` at each corner on a copy of
+the working tree, with the CPU time of the 8 runs.
+
+========  ===============  ==============  ================  ==========
+Corner    gain_db          hysteresis_mv   sweep_diff_mv     CPU, 8
+========  ===============  ==============  ================  ==========
+tt        51.94 to 53.30   0.0094 most     0.67 to 0.89      see below
+ss_hot    41.98 to 44.23   0.0094 most     2.83 to 2.93      see below
+ss_cold   47.75 to 49.84   0.0094 most     0.40 to 0.85      see below
+ff_cold   54.77 to 57.49   0.0094 most     0.52 to 2.21      21.2 min
+========  ===============  ==============  ================  ==========
+
+The three corners tt, ss_hot and ss_cold together took 68.5 CPU minutes
+for their 24 runs. At tt, 8 samples of the single-finger circuit took
+18.7 CPU minutes with the first try's marks against 11.3 without, and
+the gain moved by -1.1 to +0.3 dB per sample.
+
+The trim bench keeps the same smooth clock without breakpoints. Over 4
+samples at tt with the fingered clock generator, the trim with and without
+the breakpoints chose the same codes, and every offset at 27, -40 and
+125 C agreed within 0.008 mV, about two steps of its bisection, while the
+breakpoints took its CPU time from 5.4 to 18.2 minutes (``signoff sim
+... trim --samples 4``). The offset is read at the trip, where the output
+is near zero, so it depends far less on the common mode left by the CMFB
+refresh than the gain does.
