@@ -91,11 +91,15 @@ the differential input range is ±0.9 V. The input common mode is VCM.
 
 The table below gives every row of the specification and of the project
 with its worst figure over the corners and samples that the row names.
-The source says whether a figure comes from the real-number model, from
-the schematic or from the extracted layout of ota1. Every transistor bench
-that holds ota1 simulates its extraction, and the other blocks are
-schematics with estimated wire loads. The run column names the run that
-made the figure (section 9).
+Every figure comes from one run of ``.ci/run`` on a clean clone of commit
+77bfa21 (2026-12-22, 8 cores, 2894 s), in which both ``signoff run
+signoff/ota1.toml`` and ``signoff run signoff/modulator.toml`` gave
+SIGNOFF PASS. The bench column names the bench of that run and where the
+worst figure fell. The source says whether a figure comes from the
+real-number model, from the schematic or from the extracted layout of
+ota1. Every transistor bench that holds ota1 simulates its extraction
+(capacitance only), and the other blocks are schematics with estimated
+wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -105,139 +109,139 @@ made the figure (section 9).
      - Limit
      - Worst figure
      - Margin
-     - Corners and samples
+     - Bench, corners and samples
      - Source
    * - ota1 DC gain, least of 32 codes
      - 40 dB least
-     - GAIN
-     - GAINM
-     - 4 corners x 8 samples
+     - 41.98 dB
+     - 1.98 dB
+     - ``ota1_dc``, ss_hot sample 3; 4 corners x 8 samples
      - extracted
    * - ota1 DC gain, drawn core alone
      - 40 dB least
-     - DRAWN
-     - DRAWNM
-     - 4 corners
+     - 43.46 dB
+     - 3.46 dB
+     - ``ota1_dc`` in ``ota1.toml``, ss_hot; 4 corners
      - extracted
    * - ota1 hysteresis, largest of 32 codes
      - 0.1 mV most
-     - HYST
-     - HYSTM
-     - 4 corners x 8 samples
+     - 0.0094 mV
+     - 0.091 mV
+     - ``ota1_dc``, one bisection step; 4 corners x 8 samples
      - extracted
    * - ota1 rising and falling sweeps, difference
      - 10 mV most
-     - SWEEP
-     - SWEEPM
-     - 4 corners x 8 samples
+     - 2.93 mV
+     - 7.07 mV
+     - ``ota1_dc``, ss_hot sample 2; 4 corners x 8 samples
      - extracted
    * - First integrator settling to 0.1 %, 0.3 V step
      - 200 ns most
-     - SETTLE
-     - SETTLEM
-     - ss_hot
+     - 139.96 ns
+     - 60.0 ns
+     - ``int1_step``, ss_hot
      - extracted
    * - ota1 phase margin, differential
      - 55 deg least
-     - PM1D
-     - PM1DM
-     - 4 corners
+     - 80.69 deg
+     - 25.7 deg
+     - ``ota1_loop``, ff_cold; 4 corners
      - extracted
    * - ota1 phase margin, common mode
      - 45 deg least
-     - PM1C
-     - PM1CM
-     - 4 corners
+     - 96.28 deg
+     - 51.3 deg
+     - ``ota1_loop``, ss_hot; 4 corners
      - extracted
    * - ota2 phase margin, differential
      - 55 deg least
-     - PM2D
-     - PM2DM
-     - 4 corners
+     - 89.93 deg
+     - 34.9 deg
+     - ``ota2_loop``, ff_cold; 4 corners
      - schematic
    * - ota2 phase margin, common mode
      - 45 deg least
-     - PM2C
-     - PM2CM
-     - 4 corners
+     - 87.18 deg
+     - 42.2 deg
+     - ``ota2_loop``, ss_cold; 4 corners
      - schematic
    * - Offset after the 27 C trim, -40 to 125 C
      - 2.5 mV most (1.0 mV stretch)
-     - TRIM
-     - TRIMM
-     - tt x 20 samples
+     - 0.328 mV
+     - 2.17 mV (0.67 mV)
+     - ``trim``, tt sample 1; tt x 20 samples
      - extracted
    * - Untrimmed offset over trim half-range, sigma
      - 0.25 most
-     - SHARE
-     - SHAREM
-     - tt x 20 samples
+     - 0.058
+     - 0.192
+     - ``trim``; tt x 20 samples
      - extracted
    * - Untrimmed offset, sigma
      - reported
-     - UNTRIM
+     - 0.400 mV
      -
-     - tt x 20 samples
+     - ``trim``; tt x 20 samples
      - extracted
    * - Trim step at 27 C
      - reported
-     - STEP
+     - 0.34 to 0.54 mV
      -
-     - tt x 20 samples
+     - ``trim``; tt x 20 samples
      - extracted
    * - Trim code on the model against transistors
      - 1 code most
-     - TMODEL
-     - TMODELM
-     - tt x 20 samples
+     - 0 codes
+     - 1 code
+     - ``trim``; tt x 20 samples
      - model, extracted
    * - DC error, sinc2 mean over 128 decisions after 16
      - 2 % FS most
-     - DCERR
-     - DCERRM
-     - 4 corners x 3 inputs
+     - 0.048 % FS
+     - 1.95 % FS
+     - ``modulator``, tt +0.45 V; 4 corners x 3 inputs
      - extracted
    * - DC error at vin = 0
      - 0.15 % FS most
-     - DCZERO
-     - DCZEROM
-     - 4 corners
+     - 0.048 % FS
+     - 0.10 % FS
+     - ``modulator``, ff_cold; 4 corners
      - extracted
    * - Analog power, 1.8 V, 27 C
      - 0.75 mW most
-     - POWER
-     - POWERM
-     - tt x 3 inputs
+     - 0.401 mW
+     - 0.349 mW
+     - ``modulator``, tt 0 V; tt x 3 inputs
      - extracted
    * - Start-up of both output common modes
      - 8 us most
-     - START
-     - STARTM
-     - 4 corners x 3 inputs
+     - 6.10 us
+     - 1.90 us
+     - ``modulator``, ss_hot; 4 corners x 3 inputs
      - extracted
    * - Summer start state, differing decisions
      - 0
-     - SUMMER
+     - 0
      -
-     - tt
+     - ``summer_start``, tt
      - extracted
    * - SNDR at -6 dBFS, 1 kHz
      - 70 dB least (74 dB stretch)
-     - SNDR
-     - SNDRM
-     - 4 corners
+     - 72.26 dB
+     - 2.26 dB (stretch missed by 1.74 dB)
+     - ``model_sndr``, ss_hot; 4 corners
      - model
    * - Model against transistors, weighted mean
      - 1 % FS most
-     - AGREE
-     - AGREEM
-     - 4 corners x 3 inputs
+     - 0.048 % FS
+     - 0.95 % FS
+     - ``modulator``, tt +0.45 V; 4 corners x 3 inputs
      - model, extracted
    * - Drawn core area
      - reported
      - 26166 um2
      -
-     -
+     - ``ota1.toml``, bounding box
      - layout
 
 5. Offset trim
@@ -247,13 +251,15 @@ The trim steers five binary-weighted currents, built from equal 1 um
 units, each to one output node of ota1 or the other, so the total load
 current does not depend on the code. Code c corrects (2c - 31) units. The
 offset before trim is the mean of the offsets at codes 01111 and 10000.
+The ``trim`` figures below come from the run of section 4, on the
+extracted ota1.
 
 ======================================  =================================  ======================
 Parameter                               Value                              Run
 ======================================  =================================  ======================
-Trim step at 27 C                       0.32 to 0.56 mV, input-referred    ``trim``, 20 samples
+Trim step at 27 C                       0.34 to 0.54 mV, input-referred    ``trim``, 20 samples
 Range at tt, codes 00000 to 11111       -6.82 to +6.82 mV trip point       design notes 2.18
-Untrimmed offset, sigma                 0.36 mV                            ``trim``, 20 samples
+Untrimmed offset, sigma                 0.40 mV                            ``trim``, 20 samples
 Trimmed offset, -40 to 125 C            0.33 mV largest                    ``trim``, 20 samples
 ======================================  =================================  ======================
 
@@ -275,13 +281,14 @@ ota1's loads are built from one 0.5/8 um NMOS unit: two diode units and
 three cross-coupled units on each side, beside current sources driven by
 the CMFB. One unit of net negative conductance cancels about a third of
 the rest of the output conductance. ``make alpha`` runs ``ota1_dc`` on the
-nominal schematic with and without the cross-coupled pair.
+nominal schematic with and without the cross-coupled pair; the table
+gives its run on commit 77bfa21.
 
 ======  ===============  =================  ==============
 Corner  Gain with pair   Gain without pair  Pair adds
 ======  ===============  =================  ==============
-tt      52.98 dB         37.02 dB           16.0 dB
-ss_hot  43.39 dB         34.86 dB           8.5 dB
+tt      53.04 dB         37.21 dB           15.8 dB
+ss_hot  43.42 dB         34.86 dB           8.6 dB
 ======  ===============  =================  ==============
 
 The positive-feedback ratio stays below one at every corner, sample and
@@ -372,9 +379,11 @@ sweeps at the code of greatest gain.
 10. Limitations
 ===============
 
-The SNDR stretch row of 74 dB is not met. The ideal loop of section 1
-gives 72.95 dB at bin 33 by itself, so no block improvement can reach it
-without a change to the loop.
+The SNDR stretch row of 74 dB is not met: ``model_sndr`` gives 72.26 dB
+at ss_hot and 73.81 dB at best, at ss_cold, in the run of section 4. The
+ideal loop of section 1 gives 72.95 dB at bin 33 by itself, so no block
+improvement can reach it without a change to the loop. Every other row of
+section 4 is met.
 
 Noise in the model is an estimate. ngspice has no periodic noise analysis
 and its devices are silent in transient, so the model draws input-referred

@@ -94,8 +94,9 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - Clocks held after the CMFB settles, trip points by bisection from
        below and from above, all 32 codes.
      - The CPU time of ``ota1_dc`` is measured and kept in the README. In
-       place. About 1.3 minutes a run at tt and ff_cold since the clock
-       generator's fingers (design notes, 2.32).
+       place. 2.2 to 3.7 minutes a run at every corner in the CI run of
+       the README, since the clock generator's fingers and the bench's
+       edge breakpoints (design notes, 2.32 and 2.38).
    * - 8
      - The noise budget left out the OTA white noise sampled over the
        closed-loop bandwidth.

@@ -36,72 +36,79 @@ Each OTA load is a diode and a cross-coupled device built from one
 0.5/8 um unit (2 and 3 units in ota1, 1 and 1 in ota2), beside current
 sources driven by the CMFB. In ota1 one unit of net negative conductance
 cancels about a third of the rest of the output conductance, so the pair
-raises the gain by 16.0 dB at tt and 8.5 dB at ss_hot (`make alpha`, schematic, without mismatch: 52.98 against 37.02 dB, and 43.39 against 34.86 dB).
+raises the gain by 15.8 dB at tt and 8.6 dB at ss_hot (`make alpha` on commit 77bfa21, schematic, without mismatch: 53.04 against 37.21 dB, and 43.42 against 34.86 dB).
 
 ## 2. Results
 
 The table below lists every row of the specification and of the project
-with its worst figure over the corners and samples that the row names. All
-figures come from one run of `.ci/run` on a clean clone of commit b0bb3c0,
-with an empty HOME, in which every bench that holds ota1 simulated its
-extracted layout. The margin is the distance of the worst figure from the
-limit. Rows that are not yet built are in `signoff/pending`, which CI
-prints.
+with its worst figure over the corners and samples that the row names.
+Every figure comes from one run of `.ci/run` on a clean clone of commit
+77bfa21, beside a read-only copy of the shared folder, with an empty HOME
+and CI=true, on 8 cores (2026-12-22, 2894 s). In that run every bench that
+holds ota1 simulated its extracted layout (capacitance only), and the other
+blocks ran as schematics with estimated wire loads. The SNDR rows come
+from the real-number model with the block parameters measured in the same
+run at each corner. The margin is the distance of the worst figure from
+the limit. `signoff/pending` lists what is not built or not met, and CI
+prints it.
 
-| Row | Limit | Worst figure | Margin | Bench, corner and samples | Source |
+| Row | Limit | Worst figure | Margin | Bench, where the worst fell | Source |
 |---|---|---|---|---|---|
-| ota1 DC gain, least of 32 codes, drawn core (`ota1.toml`) | at least 40 dB | 43.36 dB | 3.36 dB | `ota1_dc`, ss_hot (43.36 to 56.41 dB over 4 corners) | CI |
-| ota1 DC gain, least of 32 codes | at least 40 dB | 41.88 dB | 1.88 dB | `ota1_dc`, ss_hot sample 3 (tt 51.60, ss_cold 47.56 least; 8 samples each) | CI |
-| ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.0094 mV | 0.091 mV | `ota1_dc`, tt, ss_hot, ss_cold, 8 samples each | CI |
-| ota1 single-valued sweep (own row) | at most 10 mV | 2.96 mV | 7.0 mV | `ota1_dc`, ss_hot sample 3 | CI |
-| ota1 phase margin, differential | at least 55 deg | 80.7 deg | 25.7 deg | `ota1_loop`, ff_cold (4 corners) | CI |
-| ota1 phase margin, common mode | at least 45 deg | 96.3 deg | 51.3 deg | `ota1_loop`, ss_hot (4 corners) | CI |
-| ota2 phase margin, differential | at least 55 deg | 89.9 deg | 34.9 deg | `ota2_loop`, ff_cold (4 corners) | CI |
-| ota2 phase margin, common mode | at least 45 deg | 87.2 deg | 42.2 deg | `ota2_loop`, ss_cold (4 corners) | CI |
-| First integrator within 0.1 % of its final value | at most 200 ns | 139.9 ns | 60 ns | `int1_step`, ss_hot (tail and pair margins 117 and 110 mV) | CI |
-| Offset after trim, -40 to 125 C | at most 2.5 mV | 0.33 mV | 2.17 mV | `trim`, tt, 20 samples | CI |
-| Offset after trim, stretch | at most 1.0 mV | 0.33 mV | 0.67 mV | `trim`, tt, 20 samples | CI |
-| Untrimmed offset over half-range, sigma | at most 0.25 | 0.053 | 0.197 | `trim`, tt, 20 samples | sim |
-| Untrimmed offset, sigma (reported) | none | 0.36 mV | | `trim`, tt, 20 samples | sim |
-| Trim step at 27 C (reported) | none | 0.32 to 0.56 mV | | `trim`, tt, 20 samples | sim |
-| DC error, typical | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, tt, vin +0.45 V (0 at -0.45 and 0 V) | CI |
-| DC error, every corner | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, tt and ss_hot at vin +0.45 V (CI: tt, ss_hot and ss_cold -0.45 V; sim: ss_cold) | CI, sim |
-| DC error at vin = 0 (own row) | at most 0.15 % FS | 0 % FS | 0.15 % FS | `modulator`, tt and ss_hot (CI), ss_cold (sim) | CI, sim |
-| Analog power | at most 0.75 mW | 0.401 mW | 0.349 mW | `modulator`, tt, vin 0 V | CI |
-| Start-up | at most 8 us | 6.1 us | 1.9 us | `modulator`, ss_hot, 3 inputs (5.1 us at tt, 5.6 us at ss_cold) | CI, sim |
-| Summer start state (own row) | 0 differing decisions | 0 | | `summer_start`, tt | sim |
-| Drawn core area (reported) | none | 26166 um2 | | `ota1.toml`, bounding box, about 131 x 200 um | CI |
-| SNDR at -6 dBFS | at least 70 dB | not built | | model | |
-| Model against transistors | at most 1 % FS | not built | | model | |
-| Decimator rows | see the limits | not built | | decimator | |
+| ota1 DC gain, least of 32 codes, drawn core (`ota1.toml`) | at least 40 dB | 43.46 dB | 3.46 dB | `ota1_dc`, ss_hot (tt 53.12, ss_cold 49.28, ff_cold 56.48) | extracted |
+| ota1 DC gain, least of 32 codes | at least 40 dB | 41.98 dB | 1.98 dB | `ota1_dc`, ss_hot sample 3 (least tt 51.94, ss_cold 47.75, ff_cold 54.77; 8 samples each) | extracted |
+| ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.0094 mV | 0.091 mV | `ota1_dc`, one bisection step, 4 corners x 8 samples | extracted |
+| ota1 single-valued sweep (own row) | at most 10 mV | 2.93 mV | 7.07 mV | `ota1_dc`, ss_hot sample 2 | extracted |
+| First integrator within 0.1 % of its final value | at most 200 ns | 139.96 ns | 60.0 ns | `int1_step`, ss_hot (tail and pair margins 117.5 and 109.9 mV) | extracted |
+| ota1 phase margin, differential | at least 55 deg | 80.69 deg | 25.7 deg | `ota1_loop`, ff_cold (4 corners) | extracted |
+| ota1 phase margin, common mode | at least 45 deg | 96.28 deg | 51.3 deg | `ota1_loop`, ss_hot (4 corners) | extracted |
+| ota2 phase margin, differential | at least 55 deg | 89.93 deg | 34.9 deg | `ota2_loop`, ff_cold (4 corners) | schematic |
+| ota2 phase margin, common mode | at least 45 deg | 87.18 deg | 42.2 deg | `ota2_loop`, ss_cold (4 corners) | schematic |
+| Offset after the 27 C trim, -40 to 125 C | at most 2.5 mV | 0.328 mV | 2.17 mV | `trim`, tt sample 1 (20 samples) | extracted |
+| Offset after trim, stretch | at most 1.0 mV | 0.328 mV | 0.67 mV | `trim`, tt sample 1 (20 samples) | extracted |
+| Untrimmed offset over half-range, sigma | at most 0.25 | 0.058 | 0.192 | `trim`, tt, 20 samples | extracted |
+| Untrimmed offset, sigma (reported) | none | 0.400 mV | | `trim`, tt, 20 samples | extracted |
+| Trim step at 27 C (reported) | none | 0.34 to 0.54 mV | | `trim`, tt, 20 samples | extracted |
+| Trim code on the model against transistors (own row) | at most 1 code | 0 | 1 code | `trim`, tt, 20 samples | model, extracted |
+| DC error, typical | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, tt vin +0.45 V (one decision of the 128) | extracted |
+| DC error, every corner | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, 4 corners x 3 inputs | extracted |
+| DC error at vin = 0 (own row) | at most 0.15 % FS | 0.048 % FS | 0.10 % FS | `modulator`, ff_cold (0 at the other corners) | extracted |
+| Analog power | at most 0.75 mW | 0.401 mW | 0.349 mW | `modulator`, tt vin 0 V | extracted |
+| Start-up | at most 8 us | 6.10 us | 1.90 us | `modulator`, ss_hot (tt and ff_cold 5.10, ss_cold 5.60) | extracted |
+| Summer start state (own row) | 0 differing decisions | 0 | | `summer_start`, tt | extracted |
+| SNDR at -6 dBFS, 1 kHz | at least 70 dB | 72.26 dB | 2.26 dB | `model_sndr`, ss_hot (tt 73.08, ss_cold 73.81, ff_cold 73.72) | model |
+| SNDR, stretch | at least 74 dB | 72.26 dB | missed by 1.74 dB | `model_sndr`, ss_hot; best 73.81 at ss_cold (design notes, 2.35) | model |
+| Model against transistors, weighted mean | at most 1 % FS | 0.048 % FS | 0.95 % FS | `modulator`, tt vin +0.45 V (4 corners x 3 inputs) | model, extracted |
+| Decimator, failed comparisons | 0 | 0 | | `decimator_sim` | logic |
+| Decimator, words compared | at least 256 | 300 | 44 | `decimator_sim` | logic |
+| Decimator, unknown output bits after reset | 0 | 0 | | `decimator_sim` | logic |
+| Decimator setup slack, slow Liberty (ss, 1.60 V, 100 C), 5 % derate | at least 0 | 227.19 ns | 227.19 ns | `decimator_flow` | routed |
+| Decimator hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate | at least 0 | 0.248 ns | 0.248 ns | `decimator_flow` | routed |
+| Decimator detailed-route violations | 0 | 0 | | `decimator_flow` | routed |
+| Drawn core area (reported) | none | 26166 um2 | | `ota1.toml`, bounding box, about 131 x 200 um | layout |
 
-The Source column says where each figure comes from. CI is the clean-clone
-run of `.ci/run` named above. Its modulator sign-off was still running
-when this table was written: 7 of the 12 `modulator` runs (tt, ss_hot and
-ss_cold at -0.45 V) had finished, and the ff_cold runs, `summer_start` and
-the planted circuit fault had not. sim is a `signoff sim` run of that bench
-alone, at every corner the row names, on the same circuits with the
-extracted ota1, made before that CI run: `trim` (its two sigma rows) on
-commit 872cf01, `modulator` at tt
-and ss_cold on commit 503d699, and `summer_start` on commit e77a452, before
-the load redesign reached it. The circuits changed after those commits only
-in the reset synchronizer's latch sizes (7e3e370) and in the clock
-generator's reset ports. The modulator at ss_hot and ff_cold was not
-run on its own, and CI judges every row of this table again.
+Three rows hold with small margins. The least ota1 gain keeps 1.98 dB
+at ss_hot, already on the extracted core with mismatch. The SNDR keeps
+2.26 dB at ss_hot on the model, whose noise is an estimate from .noise
+(datasheet, section 10); the ideal loop alone gives 72.95 dB at bin 33, so
+the blocks cost 0.7 dB at ss_hot. The decimator's hold slack is 0.248 ns at
+the fast corner with the derate applied. Every other row keeps more than
+a quarter of its limit.
 
-Every figure except the drawn core's area comes from a simulation, and
-every bench that holds ota1 simulates its extracted layout. The
-common-mode margins come from current injected with the loop closed, in
-common mode at the outputs and at the CMFB node (design notes, 2.27).
+Three planted faults were caught in the same run: D and DB exchanged at
+the DAC select (`dac_select_swapped`, 50 to 100 % FS on
+`dc_error_typical`), one resonator capacitor unit drawn at the wrong size
+(`resonator_cap_unit`, SNDR 32.9 to 34.3 dB), and a one-bit short in the
+decimator's integrator (`integrator_one_bit_short`, 146 failed
+comparisons). The drawn core's layout fault (input pair gates exchanged)
+was caught by LVS in `ota1.toml`.
+
 `ota1_dc` also prints the tail and input-pair margins (Vds less Vdsat) at
 the x1 peak of ±0.4 V, from replica devices in the bench. Their least
-values over 8 samples in the CI run were 94.9 and 306.8 mV at tt, 103.4
-and 43.1 mV at ss_hot, and 154.1 and 114.8 mV at ss_cold.
-
-The layout fault (input pair gates exchanged in the layout script) was
-caught by LVS in the CI run. The circuit fault (D and DB exchanged at the
-DAC select) was caught by `dc_error_typical` in the previous landing's CI
-run, and its rerun in this one had not finished when this was written.
+values over 8 samples in that run were 94.9 and 309.6 mV at tt, 103.5 and
+42.6 mV at ss_hot, 154.1 and 114.7 mV at ss_cold, and 79.5 and 553.0 mV at
+ff_cold. The common-mode margins come from current injected with the loop
+closed, in common mode at the outputs and at the CMFB node (design notes,
+2.27).
 
 ## 3. Sign-off
 
@@ -114,7 +121,12 @@ decimator row), prints the drawn core's output after them, and prints
 `signoff/pending` last. The last line of each `signoff run` is its
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, with its reason.
-VERDICTS
+In the run of section 2 both gave `SIGNOFF PASS`, with 293 pytest tests
+passed: `signoff/ota1.toml` (lock, extraction, LVS, DRC, the drawn gain and
+area, the layout fault) and `signoff/modulator.toml` (lock, 25 of 25
+specification items, 3 of 3 faults). The SNDR stretch row of 74 dB is
+printed as missed and gates nothing.
+RELEASE
 
 The locked limits are in `signoff/modulator.limits.toml` and
 `signoff/ota1.limits.toml`, equal copies of the lock that `signoff run`
@@ -140,7 +152,7 @@ Magic, Netgen, KLayout and `signoff`.
 | `make decimator-flow` | the decimator through the OpenROAD flow, as `decimator_flow` runs it | no |
 
 The results of the records outside CI are in `doc/design_notes.rst`
-(sections 2.18 to 2.29).
+(sections 2.18 to 2.38).
 
 ## 5. Pins
 
@@ -174,35 +186,44 @@ the release at 11.0 us and decision 0 at 11.5 us. The DC error, the power
 and `summer_start` skip 16 decisions from decision 0 and count the next 128.
 Start-up is measured from the supply ramp.
 
-The trimmed modulator's offset at vin = 0 reads 0 % FS from the reset at
-tt and ss_cold at code 10000 (`modulator`, commit 503d699), inside the
-loop's dead band of about ±0.7 mV at vin = 0. `make trim-loop` shows the
-trim moving the running loop by the same step as `ota1_dc` (design notes,
-2.18).
+At vin = 0 and trim code 10000 the modulator reads 0 % FS from the reset
+at tt, ss_hot and ss_cold and 0.048 % FS (one decision of the 128) at
+ff_cold, in the run of section 2, inside the loop's dead band of about
+±0.7 mV at vin = 0. `make trim-loop` shows the trim moving the running
+loop by the same step as `ota1_dc` (design notes, 2.18).
 
 ## 6. CI time
 
-The table below gives the runs that CI makes and the time of each, taken
-from the file times of each run folder in the clean-clone run above, where
-every core was busy, so each run's time is close to its CPU time. The drawn core's sign-off took 14 minutes, of which 13.3 went to `ota1_dc` at ff_cold. The rows marked sim were timed with `time` around `signoff sim` of that bench alone.
+The run of section 2 took 2894 s (48 minutes) on 8 cores: 10 s for the
+virtual environment and the layout, 119 s of pytest, then 2204 s for the
+modulator's specification rows and 553 s for its three planted faults.
+The drawn core's sign-off ran beside them and took 4 minutes. The table
+below gives the time of each run, from the file times of its run folder;
+every core was busy, so each time is close to its CPU time.
 
 | Bench | Time of one run | Runs in CI |
 |---|---|---|
-| `ota1_dc` | 1.6 to 2.5 min (tt, ss_hot, ss_cold), 12 to 13 min (ff_cold) | 4 corners x 8 samples, and 4 corners in `ota1.toml` |
-| DRC, LVS and extraction of ota1 | 20 s | 1, and 1 more for the layout fault |
+| `ota1_dc` | 3.1 to 3.7 min (tt), 2.2 to 2.7 (ss_hot), 2.8 to 3.2 (ss_cold), 2.4 to 3.2 (ff_cold) | 4 corners x 8 samples, and 4 corners in `ota1.toml` |
+| DRC, LVS and extraction of ota1 | 17 s | 1, and 1 more for the layout fault |
 | `int1_step` | 2.8 min (ss_hot) | 1 |
-| `ota1_loop` | 0.7 min (ss_hot) to 2.0 min (ff_cold) | 4 |
-| `ota2_loop` | 0.4 min (ss_hot) to 1.1 min (ff_cold) | 4 |
-| `trim` | 1.0 to 3.3 min (tt, one sample) | 20 samples |
-| `modulator` | 3.3 to 4.0 min, sim | 4 corners x 3 inputs, and 3 more for the planted fault |
-| `summer_start` | 5 to 9 min (tt, two macros), sim | 1 |
+| `ota1_loop` | 0.7 to 0.9 min | 4 |
+| `ota2_loop` | 0.4 to 0.5 min | 4 |
+| `trim` | 1.2 to 1.8 min (tt, one sample) | 20 samples |
+| `modulator` | 5.4 to 6.9 min (transistor loop, `ota1_dc` short, `ota2_loop`, model) | 4 corners x 3 inputs, and 3 more for the DAC select fault |
+| `model_sndr` | 1.7 to 1.9 min | 4 corners, and 4 more for the resonator fault |
+| `summer_start` | 12.2 min (tt, two macros) | 1 |
+| `decimator_flow` | 3.5 min | 1 |
+| `decimator_sim` | under 10 s | 1, and 1 more for the logic fault |
 
-`ota1_dc` costs far more than the one minute the plan allows, and most of
-CI's time goes to it at ff_cold. The clock generator alone takes about 270
-time points and 28 Newton iterations for each running clock cycle at
-ff_cold, against 16 and 12 at tt (design notes, 2.28), and the settled
-readings that the unit loads need (2.31) take longer holds. Both are
-open for the next revision of the bench.
+The run misses the plan's 30 minutes by 18. `ota1_dc` at ff_cold no longer
+dominates: it took 12 to 13 minutes a run until the clock generator's
+NMOS were drawn in fingers and every clock edge of the bench got its
+breakpoints (design notes, 2.32 and 2.38). What is left is the order of
+the runs: the twelve `modulator` runs start after the `ota1_dc` runs, and
+`summer_start`, started with the last of them, ran alone for the last
+7.5 minutes of the specification rows, after which the DAC select fault
+reran three `modulator` runs. Shortening `summer_start` and
+the modulator's transistor loop is open.
 
 ## 7. Contents
 
