@@ -7,7 +7,7 @@ PYTHON  ?= python3
 VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
-.PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop crossings sweep plots
+.PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop trim-ends crossings sweep plots
 
 all: test
 
@@ -28,6 +28,15 @@ run: venv
 	signoff sim $(CONFIG) modulator --corner tt --out build/run
 	@for log in build/run/spec/modulator/tt_vin_*/command.log; do \
 	  echo "$$(basename $$(dirname $$log)): $$(grep -h '^mean' $$log)"; \
+	done
+
+# --------------------------------------------------------------------------
+# Trim codes 00000 and 11111 at -40, 27 and 125 C with gm1, two samples
+# --------------------------------------------------------------------------
+trim-ends: venv
+	signoff sim $(CONFIG) trim_ends --corner tt --samples 2 --out build/trim_ends
+	@for log in build/trim_ends/spec/trim_ends/*/command.log; do \
+	  echo "$$(basename $$(dirname $$log)):"; grep -h '_mv =\|_us =' $$log; \
 	done
 
 # --------------------------------------------------------------------------
