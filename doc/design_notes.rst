@@ -816,3 +816,29 @@ breakpoints took its CPU time from 5.4 to 18.2 minutes (``signoff sim
 ... trim --samples 4``). The offset is read at the trip, where the output
 is near zero, so it depends far less on the common mode left by the CMFB
 refresh than the gain does.
+
+2.39 Trim range over temperature
+--------------------------------
+
+``make trim-ends`` forces codes 00000 and 11111 on two mismatch samples at
+tt and reads each offset at -40, 27 and 125 C with the transistor bench of
+``trim/trim.tcl`` (``trim/ends.tcl``), with gm1 of an input device from a
+replica at the same terminal voltages at the end of each run. The table
+gives the half-range, half the difference of the two offsets, and gm1 as
+the mean over the two codes, from the run on commit 4db9d3c.
+
+========  ==================  ==================  ==================
+Sample    -40 C               27 C                125 C
+========  ==================  ==================  ==================
+1         5.88 mV, 658 uS     6.89 mV, 561 uS     8.13 mV, 483 uS
+2         5.81 mV, 668 uS     6.83 mV, 568 uS     8.06 mV, 488 uS
+========  ==================  ==================  ==================
+
+The half-range grows by 18 % from 27 to 125 C and falls by 15 % at
+-40 C, and its product with gm1 stays within 1.6 % of its value at 27 C,
+so the unit current hardly moves and the range follows 1/gm1. The plan's
+concern of +33 % at 125 C (weak inversion) does not arise with this pair.
+Because the trim is set at 27 C, what matters is the code's own error
+scaled by this 18 %: 0.33 mV at most after trim over 20 samples (``trim``
+in CI), under the 1.0 mV at which the plan asks for a unit that tracks
+gm1 (2.21).

@@ -87,7 +87,9 @@ runs in CI today and *planned* when it comes with the part that it guards.
        bias current, because the extracted core's trimmed offset from -40
        to 125 C stays at 0.33 mV or less over 20 samples, under the 1.0 mV
        at which the plan asks for a unit that tracks gm1 (design notes,
-       2.21). The forced-code run with gm1 printed is not built.
+       2.21). ``make trim-ends`` forces codes 00000 and 11111 on two
+       samples and reads their offsets at -40, 27 and 125 C with gm1
+       printed (2.39); it is outside CI.
    * - 7
      - ``ota1_dc`` as fine staircases needs up to 77 minutes on 8 cores.
      - serious

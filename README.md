@@ -144,6 +144,7 @@ Magic, Netgen, KLayout and `signoff`.
 | `make run` | the modulator at tt for the three DC inputs | no |
 | `make alpha` | `ota1_dc` at tt and ss_hot with and without the cross-coupled pair | no |
 | `make trim-loop` | the modulator at tt and vin = 0 for all 32 trim codes, beside `ota1_dc`'s trip points | no |
+| `make trim-ends` | codes 00000 and 11111 at -40, 27 and 125 C on two samples, with gm1 of the input pair | no |
 | `make crossings` | each block's shortest bench at the crossings in `benches/crossings.toml` | no |
 | `make reset-leak` | leakage of the open reset switches at 125 C | no |
 | `make layout-png` | `doc/ota1_layout.png` | no |
@@ -152,7 +153,7 @@ Magic, Netgen, KLayout and `signoff`.
 | `make decimator-flow` | the decimator through the OpenROAD flow, as `decimator_flow` runs it | no |
 
 The results of the records outside CI are in `doc/design_notes.rst`
-(sections 2.18 to 2.38).
+(sections 2.18 to 2.39).
 
 ## 5. Pins
 
