@@ -224,7 +224,12 @@ the runs: the twelve `modulator` runs start after the `ota1_dc` runs, and
 `summer_start`, started with the last of them, ran alone for the last
 7.5 minutes of the specification rows, after which the DAC select fault
 reran three `modulator` runs. Shortening `summer_start` and
-the modulator's transistor loop is open.
+the modulator's transistor loop is open. A copy of `summer_start` with a
+largest step of 20 ns instead of 10 ns took 12.7 CPU minutes and still gave
+0 differing decisions (`signoff sim ... summer_start --corner tt` on a
+copy of commit 25bc0fc, beside another run), so its time goes to the
+clock and comparator edges of the two macros, not to the step limit, and
+the bench keeps 10 ns.
 
 ## 7. Contents
 
