@@ -126,7 +126,14 @@ passed: `signoff/ota1.toml` (lock, extraction, LVS, DRC, the drawn gain and
 area, the layout fault) and `signoff/modulator.toml` (lock, 25 of 25
 specification items, 3 of 3 faults). The SNDR stretch row of 74 dB is
 printed as missed and gates nothing.
-RELEASE
+`signoff run --release`, which passes only with nothing open, was tried
+on a clean clone of the same circuits and benches after the datasheet was
+finished and its row left `signoff/pending` empty: `signoff/ota1.toml`
+gave `SIGNOFF PASS` on commit 5d6bc36 (2.2 minutes) and
+`signoff/modulator.toml` gave `SIGNOFF PASS` on commit 2f9f087 (25 of 25
+specification items, 3 of 3 faults, 45 minutes), with the same worst
+figures as the table of section 2. The report of that run says
+`"release": true`.
 
 The locked limits are in `signoff/modulator.limits.toml` and
 `signoff/ota1.limits.toml`, equal copies of the lock that `signoff run`
