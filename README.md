@@ -126,6 +126,7 @@ passed: `signoff/ota1.toml` (lock, extraction, LVS, DRC, the drawn gain and
 area, the layout fault) and `signoff/modulator.toml` (lock, 25 of 25
 specification items, 3 of 3 faults). The SNDR stretch row of 74 dB is
 printed as missed and gates nothing.
+
 `signoff run --release`, which passes only with nothing open, was tried
 on a clean clone of the same circuits and benches after the datasheet was
 finished and its row left `signoff/pending` empty: `signoff/ota1.toml`
@@ -223,7 +224,12 @@ every core was busy, so each time is close to its CPU time.
 | `decimator_flow` | 3.5 min | 1 |
 | `decimator_sim` | under 10 s | 1, and 1 more for the logic fault |
 
-The run misses the plan's 30 minutes by 18. `ota1_dc` at ff_cold no longer
+A second clean-clone run of `.ci/run`, on commit b2326bf (the same
+circuits and benches), took 2402 s (40 minutes): 93 s of pytest, 1770 s
+for the specification rows and 524 s for the faults, with the same
+verdicts and the same worst figures. The run times vary by about a fifth
+between the two runs on this machine. Both miss the plan's 30 minutes,
+the first by 18 minutes. `ota1_dc` at ff_cold no longer
 dominates: it took 12 to 13 minutes a run until the clock generator's
 NMOS were drawn in fingers and every clock edge of the bench got its
 breakpoints (design notes, 2.32 and 2.38). What is left is the order of
