@@ -46,7 +46,8 @@ proc ends::main {} {
     set estimate(31) -6.5
     foreach temp $temps {
         foreach code $codes {
-            set name ends_[trim::binary $code]_[string map {- m} $temp]
+            set label [string map {- m} $temp]
+            set name ends_[trim::binary $code]_$label
             set offsets [bench::offsets $temp [list $code] $estimate($code) $name]
             set offset [dict get $offsets $code]
             set log [file join $bench::folder $name.log]
@@ -58,7 +59,6 @@ proc ends::main {} {
             }
             bench::number $value "gm1 in $name"
             set estimate($code) $offset
-            set label [string map {- m} $temp]
             puts [format "offset_%s_%s_mv = %.4f" [trim::binary $code] $label $offset]
             puts [format "gm1_%s_%s_us = %.2f" [trim::binary $code] $label [expr {$value * 1e6}]]
         }
