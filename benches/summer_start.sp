@@ -63,10 +63,11 @@ xhigh    supply refp refn cmsrc inpsrc innsrc clksrc rstsrc dhigh bench_macro
 set num_threads=1
 save v(supply) v(xlow.clk) v(dlow) v(xlow.xmod.reset) v(xhigh.clk) v(dhigh) v(xhigh.xmod.reset)
 
-* Decision 0 falls at 11.5 us, so the last counted one, 143, at 83 us. Steps
-* of up to 10 ns, twice those of the modulator bench, keep the doubled circuit
-* near 6 CPU minutes, and both macros take the same steps.
-tran 1n 83.1u 0 10n
+* A summer that kept its start charge would differ from decision 0 on, so
+* decisions 0 to 31 are compared and the run ends after decision 31 at
+* 27 us. Steps of up to 10 ns, twice those of the modulator bench, keep
+* the doubled circuit affordable, and both macros take the same steps.
+tran 1n 27.1u 0 10n
 
 set wr_singlescale
 set wr_vecnames

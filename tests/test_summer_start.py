@@ -92,7 +92,7 @@ def write_run(folder, low=None, high=None, header=True, cut=False, drop=None):
         del names[position], columns[position]
     table = np.column_stack(columns)
     if cut:
-        table = table[: table.shape[0] // 3]
+        table = table[: table.shape[0] // 4]
     path = Path(folder) / "summer_start.txt"
     np.savetxt(path, table, fmt="%.12e", header=" ".join(names) if header else "",
                comments=" ")
@@ -114,11 +114,21 @@ def figure(stdout):
 
 @pytest.mark.parametrize("side", ["low", "high"])
 def test_post_counts_window_differences(tmp_path, side):
-    # decisions 2 and 170 lie outside the window of 16 to 143
-    write_run(tmp_path, **{side: {"flipped": (2, 20, 100, 143, 170)}})
+    # decisions 32 and 100 lie outside the window of 0 to 31
+    write_run(tmp_path, **{side: {"flipped": (0, 20, 31, 32, 100)}})
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout) == 3
+    assert "decisions 0 to 31 compared" in result.stdout
+
+
+def test_post_too_short_run_fails(tmp_path):
+    # the release at edge 180 leaves 20 decisions in the file
+    write_run(tmp_path, low={"release_edge": 180}, high={"release_edge": 180})
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "20 decisions after the reset release, 32 are needed" in result.stderr
 
 
 def test_post_equal_runs(tmp_path):
