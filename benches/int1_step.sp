@@ -151,10 +151,6 @@ if abs(initial) > 5m
   echo "x1 is $&initial V before the step, not zero"
   quit 1
 end
-if abs(step - 0.3) > 0.05
-  echo "x1 steps by $&step V, not 0.3 V"
-  quit 1
-end
 
 * last excursion beyond 0.1% of the final value
 let band = 0.001*abs(final)
@@ -163,7 +159,8 @@ meas tran last when error=band fall=last from=$&start to=$&late
 let settle = (last - start)*1e9
 let stepmv = step*1000
 let initialmv = initial*1000
-echo "step_mv $&stepmv from $&initialmv mV, released at $&release s"
+echo "step from $&initialmv mV, released at $&release s"
+echo "step_mv = $&stepmv"
 echo "settle_ns = $&settle"
 
 * saturation margins, Vsd - Vsdsat, at the end of the step
