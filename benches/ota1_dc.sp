@@ -128,7 +128,7 @@ save @m.xreptail.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrepin1.msky130_fd_pr__p
 let tclk       = 500n
 let edgewin    = 10n
 let t          = 100n
-let refresh    = 2
+let refresh    = 1
 let approach   = 1
 let settle     = 4
 let look       = 40
@@ -169,7 +169,7 @@ let search     = 1
 echo "ota1_dc samples" > ota1_dc.txt
 
 let edge = tclk/2
-let t = t + 40*tclk
+let t = t + 20*tclk
 while edge < t
   let mark = edge - edgewin
   stop when time = $&mark
