@@ -82,18 +82,19 @@ alpha: venv
 # --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
-# The drawn core's sign-off runs beside pytest and the modulator's sign-off,
-# and its output follows theirs. The pending list comes last whatever the
-# verdicts.
+# The modulator's sign-off holds the longest runs, so it starts first, and
+# the drawn core's sign-off and pytest run beside it. Their outputs follow
+# pytest's, and the pending list comes last whatever the verdicts.
 test: venv layout
 	@mkdir -p build
+	signoff run $(CONFIG) > build/signoff-modulator.log 2>&1 & modulator=$$!; \
 	$(MAKE) --no-print-directory signoff-ota1 > build/signoff-ota1.log 2>&1 & drawn=$$!; \
 	$(MAKE) --no-print-directory pytest; tests=$$?; \
-	signoff run $(CONFIG); modulator=$$?; \
+	wait $$modulator; macro=$$?; \
 	wait $$drawn; core=$$?; \
-	cat build/signoff-ota1.log; \
+	cat build/signoff-modulator.log build/signoff-ota1.log; \
 	$(MAKE) --no-print-directory pending; \
-	test $$tests -eq 0 -a $$modulator -eq 0 -a $$core -eq 0
+	test $$tests -eq 0 -a $$macro -eq 0 -a $$core -eq 0
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
