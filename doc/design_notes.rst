@@ -842,3 +842,63 @@ Because the trim is set at 27 C, what matters is the code's own error
 scaled by this 18 %: 0.33 mV at most after trim over 20 samples (``trim``
 in CI), under the 1.0 mV at which the plan asks for a unit that tracks
 gm1 (2.21).
+
+2.40 CPU time of the sign-off run
+---------------------------------
+
+The clean-clone runs of 2.38 took 40 and 48 minutes against the plan's
+30. The rows took about 236 CPU minutes, ``summer_start`` ran alone for
+the last 7.5 minutes of them, and the DAC select fault reran three
+``modulator`` runs of 5.4 to 6.9 minutes. Four changes cut the CPU time,
+and one the order.
+
+A timed ``ota1_dc`` run at tt (33 s into the 100 s run for the start and
+the first code, 1.65 s a code, 19.5 s for the sweep) spent about three
+quarters of its time in the running clock intervals, where every edge
+has its three breakpoints (2.38), and one quarter in the held ones. The
+bench now runs 20 cycles before the first code instead of 40, and one
+refresh cycle a code instead of two. Nominal runs of the same decks at
+the four corners moved the gain by -0.06 to +0.05 dB, and took 22 to
+31 % less CPU time. With 8 samples at each corner the least gains
+read 51.95 dB at tt, 41.90 at ss_hot, 47.70 at ss_cold and 54.80 at
+ff_cold, against 51.94, 41.98, 47.75 and 54.77 before, with the same
+hysteresis (0.0094 mV at most) and sweep differences of 2.94 mV at most
+(``signoff sim ... ota1_dc --samples 8`` at the four corners on commit
+de27f96). The short copy of the bench in ``modulator`` and
+``model_sndr`` gains the same 20 cycles.
+
+``summer_start`` compared decisions 16 to 143, so it simulated two
+macros to 83 us. The summer's reset removes the start charge in the first
+ph2 of the supply ramp, and a summer without a working reset keeps it, so
+a start state shows from decision 0 on. The bench now compares decisions
+0 to 31 and ends at 27.1 us, with a third of the time points. The old
+run's waveform gave 0 differing decisions over all 144, and the new run
+0 over its 32 (``signoff sim ... summer_start --corner tt`` on commits
+0a2e35d and 5c84c93).
+
+The DAC select fault exchanges D and DB at the first integrator's
+reference switches. ``int1_step`` holds D low, so the first integrating
+phase after the reset steps x1 by a1 (u + 1) 0.9 V = 0.3 V, and with the
+fault by a1 (u - 1) 0.9 V = -0.15 V. The bench stopped on a step outside
+0.25 to 0.35 V, which voids the run and catches nothing. It now prints
+``step_mv`` under the project's row ``int1_step_size`` (250 to 350 mV,
+ss_hot), and the fault is aimed there: 294.0 mV without it and
+-147.6 mV with it, in one run of a few minutes instead of three
+``modulator`` runs (``signoff sim ... int1_step --corner ss_hot`` on the
+working tree and on a patched copy).
+
+The trim bench runs 40 cycles before each of its nine or so decks a
+sample, and keeps them. With 20, the 20 samples at tt gave the same
+spread (untrimmed sigma 0.401 mV, trimmed offset 0.337 mV at most, step
+0.34 to 0.53 mV), but sample 2 then chose code 10001 on transistors and
+10000 on the model, whose offsets were +0.229 and -0.226 mV at 27 C, so
+``trim_model_agreement`` read 1, its limit, where it had read 0 on every
+sample (``signoff sim ... trim --samples 20`` on a copy of commit
+de27f96 with 20 cycles). A difference of one code between two equally
+good codes is within the row, but a row at its limit is no margin, so
+the start was left at 40.
+
+The limits file sets the order of the runs, ``ota1_dc`` first and
+``summer_start`` last, and nothing in the project's file can change it.
+``make test`` now starts the modulator's sign-off first and runs pytest
+and the drawn core's sign-off beside it, instead of after pytest.
