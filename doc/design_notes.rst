@@ -863,8 +863,8 @@ the four corners moved the gain by -0.06 to +0.05 dB, and took 22 to
 read 51.95 dB at tt, 41.90 at ss_hot, 47.70 at ss_cold and 54.80 at
 ff_cold, against 51.94, 41.98, 47.75 and 54.77 before, with the same
 hysteresis (0.0094 mV at most) and sweep differences of 2.94 mV at most
-(``signoff sim ... ota1_dc --samples 8`` at the four corners on commit
-de27f96). The short copy of the bench in ``modulator`` and
+(``signoff sim ... ota1_dc --samples 8`` at the four corners with the
+bench of commit a99d258). The short copy of the bench in ``modulator`` and
 ``model_sndr`` gains the same 20 cycles.
 
 ``summer_start`` compared decisions 16 to 143, so it simulated two
