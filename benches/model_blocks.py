@@ -103,8 +103,10 @@ def simulate(env, name, text):
     deck = env.folder / f"{name}.sp"
     log = env.folder / f"{name}.log"
     deck.write_text(text)
+    # ngspice's stop messages go to its unbuffered standard error, so its
+    # standard output is line-buffered to keep each printed line whole.
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=env.folder,
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=env.folder,
                                 stdout=output, stderr=subprocess.STDOUT)
     printed = log.read_text(errors="replace")
     if result.returncode != 0:

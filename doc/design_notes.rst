@@ -902,3 +902,21 @@ The limits file sets the order of the runs, ``ota1_dc`` first and
 ``summer_start`` last, and nothing in the project's file can change it.
 ``make test`` now starts the modulator's sign-off first and runs pytest
 and the drawn core's sign-off beside it, instead of after pytest.
+
+2.41 Printed lines split by stop messages
+-----------------------------------------
+
+The first clean-clone run with the changes of 2.40 failed every
+``modulator`` run and the ``model_sndr`` run at ss_cold with "3 curve
+points, not 4". The short ``ota1_dc`` run had printed all four, but a stop
+message ("289: condition met") had landed inside the line of the third
+one. The command benches ran ngspice with its standard output to a file,
+where it is block-buffered, while its stop messages go to the unbuffered
+standard error, so a block boundary could fall inside any printed line.
+2.34 mended this for the temperature line alone, and the shorter bench of
+2.40 only moved a boundary onto another line. ``benches/model_blocks.py``
+and ``trim/trim.tcl`` now run ngspice under ``stdbuf -oL``, as ``signoff``
+runs its own decks, so each printed line reaches the log whole. A deck of
+400 stops, each followed by a printed line, reads every line whole through
+both runners and loses some without ``stdbuf`` (``test_model_blocks.py``,
+``test_trim.py``).

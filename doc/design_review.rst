@@ -54,8 +54,8 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - The summer resets its top plates to VCM and each bottom plate to its
        own common mode in ph2.
      - ``summer_start``: two macros at tt whose summer top plates start at
-       0 V and at 1.8 V must give the same counted decisions. In place
-       and met since the RST pin (design notes, 2.11 and 2.23).
+       0 V and at 1.8 V must give the same decisions 0 to 31. In place
+       and met since the RST pin (design notes, 2.11, 2.23 and 2.40).
    * - 4
      - An input common mode of 0.3 V suits neither PMOS flavour at every
        corner.

@@ -2,6 +2,7 @@
 # test_model_blocks.py  Readings of the short ota1_dc run
 # ---------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -87,3 +88,22 @@ def test_deck_takes_run_includes():
 def test_deck_replacement_must_match():
     with pytest.raises(BlockError, match="found 0 times"):
         deck_text("benches/ota1_dc.sp", Env, (("let short = 7", "x"),))
+
+
+# ---------------------------------------------------------------------------
+# Block runs
+# ---------------------------------------------------------------------------
+
+# a deck that prints a line after each of 400 stops
+STOPS_DECK = (ROOT / "tests" / "cases" / "stops_deck.sp").read_text()
+
+
+def test_simulate_keeps_printed_lines_whole(tmp_path):
+    import model_blocks
+    env = model_blocks.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                                   "tt", 27.0, 1.8)
+    log = model_blocks.simulate(env, "stops", STOPS_DECK)
+    found = [int(k) for k in re.findall(
+        r"^reading (\d+) of a block run with a line long enough to reach a buffer edge$", log, re.M)]
+    assert found == list(range(400))
+    assert "condition met" in log

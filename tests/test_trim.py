@@ -269,3 +269,18 @@ def test_weighted_mean_uses_triangular_weights():
     first, second = (float(word) for word in run.stdout.split())
     assert first == pytest.approx(2 / 6)
     assert second == pytest.approx((1 - 2 - 2 - 1) / 6)
+
+
+def test_simulate_keeps_printed_lines_whole(tmp_path):
+    deck = ROOT / "tests" / "cases" / "stops_deck.sp"
+    script = (f"source {{{TRIM}}}\n"
+              f"set bench::folder {{{tmp_path}}}\n"
+              f"set channel [open {{{deck}}}]\n"
+              "set text [read $channel]\n"
+              "close $channel\n"
+              "puts -nonewline [bench::simulate stops $text 27]\n")
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    found = [line for line in run.stdout.splitlines() if line.startswith("reading ")]
+    assert found == [f"reading {k} of a block run with a line long enough to reach a buffer edge"
+                     for k in range(400)]

@@ -385,7 +385,8 @@ proc bench::simulate {name text temp} {
     puts -nonewline $channel $text
     close $channel
 
-    set failed [catch {exec ngspice -b $deck >& $log}]
+    # line-buffered, so that a stop message never splits a printed line
+    set failed [catch {exec stdbuf -oL ngspice -b $deck >& $log}]
     set channel [open $log r]
     set output [read $channel]
     close $channel

@@ -191,9 +191,10 @@ holds through the supply ramp. The release passes two flops clocked on the
 rising edge of CLK, so the internal reset falls just after the second rising
 edge that follows the fall of RST. Decision 0 is read at the next rising
 edge. The testbenches drop RST at the falling edge at 10.25 us, which puts
-the release at 11.0 us and decision 0 at 11.5 us. The DC error, the power
-and `summer_start` skip 16 decisions from decision 0 and count the next 128.
-Start-up is measured from the supply ramp.
+the release at 11.0 us and decision 0 at 11.5 us. The DC error and the
+power skip 16 decisions from decision 0 and count the next 128, and
+`summer_start` compares decisions 0 to 31. Start-up is measured from the
+supply ramp.
 
 At vin = 0 and trim code 10000 the modulator reads 0 % FS from the reset
 at tt, ss_hot and ss_cold and 0.048 % FS (one decision of the 128) at
