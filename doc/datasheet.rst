@@ -92,7 +92,7 @@ the differential input range is ±0.9 V. The input common mode is VCM.
 The table below gives every row of the specification and of the project
 with its worst figure over the corners and samples that the row names.
 Every figure comes from one run of ``.ci/run`` on a clean clone of commit
-77bfa21 (2026-12-22, 8 cores, 2894 s), in which both ``signoff run
+77f42cd (2026-12-23, 8 cores, 1337 s), in which both ``signoff run
 signoff/ota1.toml`` and ``signoff run signoff/modulator.toml`` gave
 SIGNOFF PASS. The bench column names the bench of that run and where the
 worst figure fell. The source says whether a figure comes from the
@@ -113,14 +113,14 @@ wire loads.
      - Source
    * - ota1 DC gain, least of 32 codes
      - 40 dB least
-     - 41.98 dB
-     - 1.98 dB
+     - 41.90 dB
+     - 1.90 dB
      - ``ota1_dc``, ss_hot sample 3; 4 corners x 8 samples
      - extracted
    * - ota1 DC gain, drawn core alone
      - 40 dB least
-     - 43.46 dB
-     - 3.46 dB
+     - 43.39 dB
+     - 3.39 dB
      - ``ota1_dc`` in ``ota1.toml``, ss_hot; 4 corners
      - extracted
    * - ota1 hysteresis, largest of 32 codes
@@ -131,14 +131,20 @@ wire loads.
      - extracted
    * - ota1 rising and falling sweeps, difference
      - 10 mV most
-     - 2.93 mV
-     - 7.07 mV
-     - ``ota1_dc``, ss_hot sample 2; 4 corners x 8 samples
+     - 2.94 mV
+     - 7.06 mV
+     - ``ota1_dc``, ss_hot sample 3; 4 corners x 8 samples
      - extracted
    * - First integrator settling to 0.1 %, 0.3 V step
      - 200 ns most
      - 139.96 ns
      - 60.0 ns
+     - ``int1_step``, ss_hot
+     - extracted
+   * - First integrator step from the reset, D held low
+     - 250 to 350 mV
+     - 294.05 mV
+     - 44.0 mV
      - ``int1_step``, ss_hot
      - extracted
    * - ota1 phase margin, differential
@@ -219,7 +225,7 @@ wire loads.
      - 1.90 us
      - ``modulator``, ss_hot; 4 corners x 3 inputs
      - extracted
-   * - Summer start state, differing decisions
+   * - Summer start state, differing decisions 0 to 31
      - 0
      - 0
      -
@@ -227,8 +233,8 @@ wire loads.
      - extracted
    * - SNDR at -6 dBFS, 1 kHz
      - 70 dB least (74 dB stretch)
-     - 72.26 dB
-     - 2.26 dB (stretch missed by 1.74 dB)
+     - 72.61 dB
+     - 2.61 dB (stretch missed by 1.39 dB)
      - ``model_sndr``, ss_hot; 4 corners
      - model
    * - Model against transistors, weighted mean
@@ -282,13 +288,13 @@ three cross-coupled units on each side, beside current sources driven by
 the CMFB. One unit of net negative conductance cancels about a third of
 the rest of the output conductance. ``make alpha`` runs ``ota1_dc`` on the
 nominal schematic with and without the cross-coupled pair; the table
-gives its run on commit 77bfa21.
+gives its run on commit 77f42cd.
 
 ======  ===============  =================  ==============
 Corner  Gain with pair   Gain without pair  Pair adds
 ======  ===============  =================  ==============
-tt      53.04 dB         37.21 dB           15.8 dB
-ss_hot  43.42 dB         34.86 dB           8.6 dB
+tt      53.06 dB         37.20 dB           15.9 dB
+ss_hot  43.36 dB         34.80 dB           8.6 dB
 ======  ===============  =================  ==============
 
 The positive-feedback ratio stays below one at every corner, sample and
@@ -351,7 +357,7 @@ and no cold slow corner was timed.
 The curves below come from the real-number model with the block
 parameters that ``model_sndr`` measured at each corner (``make sweep``),
 and from ``ota1_dc`` on the extracted ota1 at tt. ``doc/plots.py`` draws
-them. They come from ``make plots`` on commit 5d6bc36, whose circuits and
+them. They come from ``make plots`` on commit 77f42cd, whose circuits and
 benches are those of the run of section 4; the sweep's block parameters
 come from its own ``model_sndr`` runs. The table below gives the figures
 of that sweep that the curves show.
@@ -359,8 +365,8 @@ of that sweep that the curves show.
 ==========================================  ==============  ==============
 Figure of ``make sweep``                    tt              ss_hot
 ==========================================  ==============  ==============
-SNDR at -6 dBFS                             73.22 dB        72.23 dB
-Peak SNDR, at -4 dBFS                       73.83 dB        74.64 dB
+SNDR at -6 dBFS                             73.22 dB        72.95 dB
+Peak SNDR, at -4 dBFS                       73.43 dB        74.23 dB
 Least amplitude with 70 dB or more          -9 dBFS         -9 dBFS
 DC error, largest within ±0.75 V            0.21 % FS       0.21 % FS
 DC error, largest at ±0.8 and ±0.85 V       0.69 % FS       0.65 % FS
@@ -392,7 +398,7 @@ sweeps at the code of greatest gain.
 10. Limitations
 ===============
 
-The SNDR stretch row of 74 dB is not met: ``model_sndr`` gives 72.26 dB
+The SNDR stretch row of 74 dB is not met: ``model_sndr`` gives 72.61 dB
 at ss_hot and 73.81 dB at best, at ss_cold, in the run of section 4. The
 ideal loop of section 1 gives 72.95 dB at bin 33 by itself, so no block
 improvement can reach it without a change to the loop. Every other row of

@@ -903,6 +903,11 @@ The limits file sets the order of the runs, ``ota1_dc`` first and
 ``make test`` now starts the modulator's sign-off first and runs pytest
 and the drawn core's sign-off beside it, instead of after pytest.
 
+The clean-clone run of ``.ci/run`` on commit 77f42cd took 1337 s, with
+144 CPU minutes of rows and 157 s of faults, and both sign-offs passed
+(README, section 6). Its first try, on commit 781c1b4, took 1464 s and
+failed on 2.41.
+
 2.41 Printed lines split by stop messages
 -----------------------------------------
 
@@ -913,8 +918,8 @@ message ("289: condition met") had landed inside the line of the third
 one. The command benches ran ngspice with its standard output to a file,
 where it is block-buffered, while its stop messages go to the unbuffered
 standard error, so a block boundary could fall inside any printed line.
-2.34 mended this for the temperature line alone, and the shorter bench of
-2.40 only moved a boundary onto another line. ``benches/model_blocks.py``
+2.34 mended this for the temperature line alone, and the changes of 2.40
+moved the boundaries, so that one fell inside a curve line. ``benches/model_blocks.py``
 and ``trim/trim.tcl`` now run ngspice under ``stdbuf -oL``, as ``signoff``
 runs its own decks, so each printed line reaches the log whole. A deck of
 400 stops, each followed by a printed line, reads every line whole through

@@ -36,15 +36,15 @@ Each OTA load is a diode and a cross-coupled device built from one
 0.5/8 um unit (2 and 3 units in ota1, 1 and 1 in ota2), beside current
 sources driven by the CMFB. In ota1 one unit of net negative conductance
 cancels about a third of the rest of the output conductance, so the pair
-raises the gain by 15.8 dB at tt and 8.6 dB at ss_hot (`make alpha` on commit 77bfa21, schematic, without mismatch: 53.04 against 37.21 dB, and 43.42 against 34.86 dB).
+raises the gain by 15.9 dB at tt and 8.6 dB at ss_hot (`make alpha` on commit 77f42cd, schematic, without mismatch: 53.06 against 37.20 dB, and 43.36 against 34.80 dB).
 
 ## 2. Results
 
 The table below lists every row of the specification and of the project
 with its worst figure over the corners and samples that the row names.
 Every figure comes from one run of `.ci/run` on a clean clone of commit
-77bfa21, beside a read-only copy of the shared folder, with an empty HOME
-and CI=true, on 8 cores (2026-12-22, 2894 s). In that run every bench that
+77f42cd, beside a read-only copy of the shared folder, with an empty HOME
+and CI=true, on 8 cores (2026-12-23, 1337 s). In that run every bench that
 holds ota1 simulated its extracted layout (capacitance only), and the other
 blocks ran as schematics with estimated wire loads. The SNDR rows come
 from the real-number model with the block parameters measured in the same
@@ -54,11 +54,12 @@ prints it.
 
 | Row | Limit | Worst figure | Margin | Bench, where the worst fell | Source |
 |---|---|---|---|---|---|
-| ota1 DC gain, least of 32 codes, drawn core (`ota1.toml`) | at least 40 dB | 43.46 dB | 3.46 dB | `ota1_dc`, ss_hot (tt 53.12, ss_cold 49.28, ff_cold 56.48) | extracted |
-| ota1 DC gain, least of 32 codes | at least 40 dB | 41.98 dB | 1.98 dB | `ota1_dc`, ss_hot sample 3 (least tt 51.94, ss_cold 47.75, ff_cold 54.77; 8 samples each) | extracted |
+| ota1 DC gain, least of 32 codes, drawn core (`ota1.toml`) | at least 40 dB | 43.39 dB | 3.39 dB | `ota1_dc`, ss_hot (tt 53.14, ss_cold 49.24, ff_cold 56.53) | extracted |
+| ota1 DC gain, least of 32 codes | at least 40 dB | 41.90 dB | 1.90 dB | `ota1_dc`, ss_hot sample 3 (least tt 51.95, ss_cold 47.70, ff_cold 54.80; 8 samples each) | extracted |
 | ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.0094 mV | 0.091 mV | `ota1_dc`, one bisection step, 4 corners x 8 samples | extracted |
-| ota1 single-valued sweep (own row) | at most 10 mV | 2.93 mV | 7.07 mV | `ota1_dc`, ss_hot sample 2 | extracted |
+| ota1 single-valued sweep (own row) | at most 10 mV | 2.94 mV | 7.06 mV | `ota1_dc`, ss_hot sample 3 | extracted |
 | First integrator within 0.1 % of its final value | at most 200 ns | 139.96 ns | 60.0 ns | `int1_step`, ss_hot (tail and pair margins 117.5 and 109.9 mV) | extracted |
+| First integrator step from the reset (own row) | 250 to 350 mV | 294.05 mV | 44.0 mV | `int1_step`, ss_hot | extracted |
 | ota1 phase margin, differential | at least 55 deg | 80.69 deg | 25.7 deg | `ota1_loop`, ff_cold (4 corners) | extracted |
 | ota1 phase margin, common mode | at least 45 deg | 96.28 deg | 51.3 deg | `ota1_loop`, ss_hot (4 corners) | extracted |
 | ota2 phase margin, differential | at least 55 deg | 89.93 deg | 34.9 deg | `ota2_loop`, ff_cold (4 corners) | schematic |
@@ -74,9 +75,9 @@ prints it.
 | DC error at vin = 0 (own row) | at most 0.15 % FS | 0.048 % FS | 0.10 % FS | `modulator`, ff_cold (0 at the other corners) | extracted |
 | Analog power | at most 0.75 mW | 0.401 mW | 0.349 mW | `modulator`, tt vin 0 V | extracted |
 | Start-up | at most 8 us | 6.10 us | 1.90 us | `modulator`, ss_hot (tt and ff_cold 5.10, ss_cold 5.60) | extracted |
-| Summer start state (own row) | 0 differing decisions | 0 | | `summer_start`, tt | extracted |
-| SNDR at -6 dBFS, 1 kHz | at least 70 dB | 72.26 dB | 2.26 dB | `model_sndr`, ss_hot (tt 73.08, ss_cold 73.81, ff_cold 73.72) | model |
-| SNDR, stretch | at least 74 dB | 72.26 dB | missed by 1.74 dB | `model_sndr`, ss_hot; best 73.81 at ss_cold (design notes, 2.35) | model |
+| Summer start state (own row) | 0 differing decisions | 0 | | `summer_start`, tt, decisions 0 to 31 | extracted |
+| SNDR at -6 dBFS, 1 kHz | at least 70 dB | 72.61 dB | 2.61 dB | `model_sndr`, ss_hot (tt 73.08, ss_cold 73.81, ff_cold 73.28) | model |
+| SNDR, stretch | at least 74 dB | 72.61 dB | missed by 1.39 dB | `model_sndr`, ss_hot; best 73.81 at ss_cold (design notes, 2.35) | model |
 | Model against transistors, weighted mean | at most 1 % FS | 0.048 % FS | 0.95 % FS | `modulator`, tt vin +0.45 V (4 corners x 3 inputs) | model, extracted |
 | Decimator, failed comparisons | 0 | 0 | | `decimator_sim` | logic |
 | Decimator, words compared | at least 256 | 300 | 44 | `decimator_sim` | logic |
@@ -86,26 +87,26 @@ prints it.
 | Decimator detailed-route violations | 0 | 0 | | `decimator_flow` | routed |
 | Drawn core area (reported) | none | 26166 um2 | | `ota1.toml`, bounding box, about 131 x 200 um | layout |
 
-Three rows hold with small margins. The least ota1 gain keeps 1.98 dB
+Three rows hold with small margins. The least ota1 gain keeps 1.90 dB
 at ss_hot, already on the extracted core with mismatch. The SNDR keeps
-2.26 dB at ss_hot on the model, whose noise is an estimate from .noise
+2.61 dB at ss_hot on the model, whose noise is an estimate from .noise
 (datasheet, section 10); the ideal loop alone gives 72.95 dB at bin 33, so
-the blocks cost 0.7 dB at ss_hot. The decimator's hold slack is 0.248 ns at
+the blocks cost 0.3 dB at ss_hot. The decimator's hold slack is 0.248 ns at
 the fast corner with the derate applied. Every other row keeps more than
 a quarter of its limit.
 
 Three planted faults were caught in the same run: D and DB exchanged at
-the DAC select (`dac_select_swapped`, 50 to 100 % FS on
-`dc_error_typical`), one resonator capacitor unit drawn at the wrong size
-(`resonator_cap_unit`, SNDR 32.9 to 34.3 dB), and a one-bit short in the
+the DAC select (`dac_select_swapped`, a first step of -147.6 mV on
+`int1_step_size`), one resonator capacitor unit drawn at the wrong size
+(`resonator_cap_unit`, SNDR 32.7 to 33.7 dB), and a one-bit short in the
 decimator's integrator (`integrator_one_bit_short`, 146 failed
 comparisons). The drawn core's layout fault (input pair gates exchanged)
 was caught by LVS in `ota1.toml`.
 
 `ota1_dc` also prints the tail and input-pair margins (Vds less Vdsat) at
 the x1 peak of ±0.4 V, from replica devices in the bench. Their least
-values over 8 samples in that run were 94.9 and 309.6 mV at tt, 103.5 and
-42.6 mV at ss_hot, 154.1 and 114.7 mV at ss_cold, and 79.5 and 553.0 mV at
+values over 8 samples in that run were 94.9 and 309.7 mV at tt, 103.4 and
+40.4 mV at ss_hot, 154.1 and 114.7 mV at ss_cold, and 79.5 and 552.4 mV at
 ff_cold. The common-mode margins come from current injected with the loop
 closed, in common mode at the outputs and at the CMFB node (design notes,
 2.27).
@@ -113,32 +114,36 @@ closed, in common mode at the outputs and at the CMFB node (design notes,
 ## 3. Sign-off
 
 The project needs the `signoff` tool, which is installed on the project's
-machines and is not part of this repository. `make test` runs `signoff run
+machines and is not part of this repository. `make test` starts `signoff
+run signoff/modulator.toml` (every modulator, model and decimator row),
+which holds the longest runs, and beside it `signoff run
 signoff/ota1.toml` (the drawn core: DRC, LVS, extraction and `ota1_dc` on
-the extracted netlist at four corners) in the background, runs pytest and
-then `signoff run signoff/modulator.toml` (every modulator, model and
-decimator row), prints the drawn core's output after them, and prints
-`signoff/pending` last. The last line of each `signoff run` is its
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`, with its reason.
-In the run of section 2 both gave `SIGNOFF PASS`, with 293 pytest tests
-passed: `signoff/ota1.toml` (lock, extraction, LVS, DRC, the drawn gain and
-area, the layout fault) and `signoff/modulator.toml` (lock, 25 of 25
-specification items, 3 of 3 faults). The SNDR stretch row of 74 dB is
-printed as missed and gates nothing.
+the extracted netlist at four corners) and pytest. It prints both sign-off
+outputs after pytest's, and `signoff/pending` last. The last line of each
+`signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, with its reason. In the run of section 2 both gave
+`SIGNOFF PASS`, with 296 pytest tests passed: `signoff/ota1.toml` (lock,
+extraction, LVS, DRC, the drawn gain and area, the layout fault) and
+`signoff/modulator.toml` (lock, 26 of 26 specification items, 3 of 3
+faults). The SNDR stretch row of 74 dB is printed as missed and gates
+nothing.
 
 `signoff run --release`, which passes only with nothing open, was tried
-on a clean clone of the same circuits and benches after the datasheet was
+on a clean clone of earlier circuits and benches, after the datasheet was
 finished and its row left `signoff/pending` empty: `signoff/ota1.toml`
 gave `SIGNOFF PASS` on commit 5d6bc36 (2.2 minutes) and
 `signoff/modulator.toml` gave `SIGNOFF PASS` on commit 2f9f087 (25 of 25
-specification items, 3 of 3 faults, 45 minutes), with the same worst
-figures as the table of section 2. The report of that run says
-`"release": true`.
+specification items, 3 of 3 faults, 45 minutes). The report of that run
+says `"release": true`. It was not run again on commit 77f42cd. Since the
+locked limits of the drawn first integrator and the drawn ota2 were added,
+`signoff/pending` lists those two blocks and the model's settling as parts
+not built yet, so no release is cut until they are.
 
-The locked limits are in `signoff/modulator.limits.toml` and
-`signoff/ota1.limits.toml`, equal copies of the lock that `signoff run`
-compares by itself.
+The locked limits are in `signoff/modulator.limits.toml`,
+`signoff/ota1.limits.toml`, `signoff/sc_integrator1.limits.toml` and
+`signoff/ota2.limits.toml`, equal copies of the lock that `signoff run`
+compares by itself. The last two have no configuration yet.
 
 ## 4. Use
 
@@ -204,46 +209,38 @@ loop by the same step as `ota1_dc` (design notes, 2.18).
 
 ## 6. CI time
 
-The run of section 2 took 2894 s (48 minutes) on 8 cores: 10 s for the
-virtual environment and the layout, 119 s of pytest, then 2204 s for the
-modulator's specification rows and 553 s for its three planted faults.
-The drawn core's sign-off ran beside them and took 4 minutes. The table
-below gives the time of each run, from the file times of its run folder;
-every core was busy, so each time is close to its CPU time.
+The run of section 2 took 1337 s (22 minutes) on 8 cores: 11 s for the
+virtual environment and the layout, then 1169 s for the modulator's
+specification rows and 157 s for its three planted faults. pytest (125 s)
+and the drawn core's sign-off (about 3 minutes) ran beside the rows. The
+table below gives the time of each run, from the file times of its run
+folder. Every core was busy, so each time is close to its CPU time, and
+the `ota1_dc` runs at tt, which shared the cores with pytest and the drawn
+core's sign-off, took longer than those at the other corners.
 
 | Bench | Time of one run | Runs in CI |
 |---|---|---|
-| `ota1_dc` | 3.1 to 3.7 min (tt), 2.2 to 2.7 (ss_hot), 2.8 to 3.2 (ss_cold), 2.4 to 3.2 (ff_cold) | 4 corners x 8 samples, and 4 corners in `ota1.toml` |
-| DRC, LVS and extraction of ota1 | 17 s | 1, and 1 more for the layout fault |
-| `int1_step` | 2.8 min (ss_hot) | 1 |
-| `ota1_loop` | 0.7 to 0.9 min | 4 |
-| `ota2_loop` | 0.4 to 0.5 min | 4 |
-| `trim` | 1.2 to 1.8 min (tt, one sample) | 20 samples |
-| `modulator` | 5.4 to 6.9 min (transistor loop, `ota1_dc` short, `ota2_loop`, model) | 4 corners x 3 inputs, and 3 more for the DAC select fault |
-| `model_sndr` | 1.7 to 1.9 min | 4 corners, and 4 more for the resonator fault |
-| `summer_start` | 12.2 min (tt, two macros) | 1 |
-| `decimator_flow` | 3.5 min | 1 |
+| `ota1_dc` | 2.3 to 2.6 min (tt), 1.3 to 1.4 (ss_hot, ss_cold, ff_cold) | 4 corners x 8 samples, and 4 corners in `ota1.toml` (2.4 to 2.7 min) |
+| DRC, LVS and extraction of ota1 | 14 s | 1, and 1 more for the layout fault |
+| `int1_step` | 2.2 min (ss_hot) | 1, and 1 more for the DAC select fault |
+| `ota1_loop` | 0.6 to 0.7 min | 4 |
+| `ota2_loop` | 0.4 min | 4 |
+| `trim` | 1.0 to 1.1 min (tt, one sample) | 20 samples |
+| `modulator` | 3.7 to 4.4 min, 5.6 to 5.8 at ff_cold (transistor loop, `ota1_dc` short, `ota2_loop`, model) | 4 corners x 3 inputs |
+| `model_sndr` | 1.2 to 1.4 min | 4 corners, and 4 more for the resonator fault |
+| `summer_start` | 3.4 min (tt, two macros) | 1 |
+| `decimator_flow` | 3.2 min | 1 |
 | `decimator_sim` | under 10 s | 1, and 1 more for the logic fault |
 
-A second clean-clone run of `.ci/run`, on commit b2326bf (the same
-circuits and benches), took 2402 s (40 minutes): 93 s of pytest, 1770 s
-for the specification rows and 524 s for the faults, with the same
-verdicts and the same worst figures. The run times vary by about a fifth
-between the two runs on this machine. Both miss the plan's 30 minutes,
-the first by 18 minutes. `ota1_dc` at ff_cold no longer
-dominates: it took 12 to 13 minutes a run until the clock generator's
-NMOS were drawn in fingers and every clock edge of the bench got its
-breakpoints (design notes, 2.32 and 2.38). What is left is the order of
-the runs: the twelve `modulator` runs start after the `ota1_dc` runs, and
-`summer_start`, started with the last of them, ran alone for the last
-7.5 minutes of the specification rows, after which the DAC select fault
-reran three `modulator` runs. Shortening `summer_start` and
-the modulator's transistor loop is open. A copy of `summer_start` with a
-largest step of 20 ns instead of 10 ns took 12.7 CPU minutes and still gave
-0 differing decisions (`signoff sim ... summer_start --corner tt` on a
-copy of commit 25bc0fc, beside another run), so its time goes to the
-clock and comparator edges of the two macros, not to the step limit, and
-the bench keeps 10 ns.
+The rows took 144 CPU minutes in that run, against about 236 in the runs
+on commits 77bfa21 and b2326bf, which took 48 and 40 minutes. `ota1_dc`
+runs 20 start cycles and one refresh cycle a code, `summer_start` compares
+decisions 0 to 31 and stops at 27 us, the DAC select fault reruns
+`int1_step` instead of three `modulator` runs, and the modulator's
+sign-off no longer waits for pytest (design notes, 2.40). The limits file
+still sets the order of the runs, so the twelve `modulator` runs start
+after the 32 `ota1_dc` runs and the 20 `trim` runs, from 9.4 minutes on,
+and the last of them ended 51 s after every other run.
 
 ## 7. Contents
 
