@@ -114,8 +114,8 @@ def simulate(env, name, text):
     match = ERROR_PATTERN.search(printed)
     if match:
         raise BlockError(f"ngspice reported '{match.group(0).strip()}' on {name}, see {log}")
-    # Standard output and error are interleaved in the log, so a stop message
-    # can split a temperature line. Only whole lines are read.
+    # Standard output and error are interleaved in the log, so only whole
+    # temperature lines are read.
     temperatures = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+) and TNOM", printed)
     if not temperatures:
         raise BlockError(f"no analysis ran in {name}, see {log}")

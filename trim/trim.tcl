@@ -398,8 +398,8 @@ proc bench::simulate {name text temp} {
     if {[regexp $pattern $output line]} {
         error "ngspice reported '$line' on $name, see $log"
     }
-    # Standard output and error are interleaved in the log, so a stop message
-    # can split a temperature line. Only whole lines are read.
+    # Standard output and error are interleaved in the log, so only whole
+    # temperature lines are read.
     set temperatures [regexp -all -inline {Doing analysis at TEMP = ([-+0-9.eE]+) and TNOM} $output]
     if {[llength $temperatures] == 0} {
         error "no analysis ran in $name, see $log"
