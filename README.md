@@ -242,6 +242,11 @@ still sets the order of the runs, so the twelve `modulator` runs start
 after the 32 `ota1_dc` runs and the 20 `trim` runs, from 9.4 minutes on,
 and the last of them ended 51 s after every other run.
 
+A second clean-clone run, on commit 0b0ef5e (the same circuits and
+benches, with the documents of this section), took 1419 s (24 minutes):
+1236 s for the specification rows and 171 s for the faults, with the same
+verdicts and every figure of the modulator's rows identical.
+
 ## 7. Contents
 
 | Folder | Contents |
