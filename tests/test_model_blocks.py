@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model_blocks import BlockError, deck_text, read_ota1  # noqa: E402
+from model_blocks import BlockError, Environment, deck_text, read_ota1, simulate  # noqa: E402
 
 # lines printed by ota1_dc in short mode at tt (command bench model_sndr)
 LOG = (ROOT / "tests" / "cases" / "ota1_short.log").read_text()
@@ -99,10 +99,8 @@ STOPS_DECK = (ROOT / "tests" / "cases" / "stops_deck.sp").read_text()
 
 
 def test_simulate_keeps_printed_lines_whole(tmp_path):
-    import model_blocks
-    env = model_blocks.Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
-                                   "tt", 27.0, 1.8)
-    log = model_blocks.simulate(env, "stops", STOPS_DECK)
+    env = Environment(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 27.0, 1.8)
+    log = simulate(env, "stops", STOPS_DECK)
     found = [int(k) for k in re.findall(
         r"^reading (\d+) of a block run with a line long enough to reach a buffer edge$", log, re.M)]
     assert found == list(range(400))
