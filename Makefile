@@ -83,18 +83,22 @@ alpha: venv
 # Tests and sign-off
 # --------------------------------------------------------------------------
 # The modulator's sign-off holds the longest runs, so it starts first, and
-# the drawn core's sign-off and pytest run beside it. Their outputs follow
+# the drawn blocks' sign-offs and pytest run beside it. Their outputs follow
 # pytest's, and the pending list comes last whatever the verdicts.
+BLOCK_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
+
 test: venv layout
 	@mkdir -p build
-	signoff run $(CONFIG) > build/signoff-modulator.log 2>&1 & modulator=$$!; \
-	$(MAKE) --no-print-directory signoff-ota1 > build/signoff-ota1.log 2>&1 & drawn=$$!; \
-	$(MAKE) --no-print-directory pytest; tests=$$?; \
-	wait $$modulator; macro=$$?; \
-	wait $$drawn; core=$$?; \
-	cat build/signoff-modulator.log build/signoff-ota1.log; \
+	@signoff run $(CONFIG) > build/signoff-modulator.log 2>&1 & pids=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(MAKE) --no-print-directory pytest; status=$$?; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/signoff-modulator.log; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	$(MAKE) --no-print-directory pending; \
-	test $$tests -eq 0 -a $$macro -eq 0 -a $$core -eq 0
+	exit $$status
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
@@ -108,34 +112,37 @@ pending:
 	@cat signoff/pending
 
 # --------------------------------------------------------------------------
-# Drawn ota1 core
+# Drawn blocks
 # --------------------------------------------------------------------------
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-OTA1_GDS   := build/layout/ota1.gds
+DRAWN      := ota1
+LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: layout layout-png signoff-ota1
+.PHONY: layout layout-png $(DRAWN:%=signoff-%)
 
-layout: $(OTA1_GDS)
+layout: $(LAYOUTS)
 
 # Magic ends with status 0 after a script error, so the GDS is removed first
 # and its absence is the failure.
-$(OTA1_GDS): layout/ota1.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/layout/ota1.log 2>&1
-	@test -s $@ || { grep -v '^Diagnostic' build/layout/ota1.log | tail -20; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { grep -v '^Diagnostic' build/layout/$*.log | tail -20; exit 1; }
 
-layout-png: $(OTA1_GDS)
-	$(PYTHON_EXE) layout/ota1_png.py $(OTA1_GDS) doc/ota1_layout.png
+layout-png: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
-# The modulator's configuration simulates ota1 from its extraction, so every
-# target that runs it needs the GDS.
+# The modulator's configuration simulates the drawn blocks from their
+# extraction, so every target that runs it needs the GDS.
 signoff run trim-loop crossings reset-leak sweep: layout
 
-signoff-ota1: layout
-	signoff run signoff/ota1.toml
+$(DRAWN:%=signoff-%): signoff-%: layout
+	signoff run signoff/$*.toml
 
 # --------------------------------------------------------------------------
 # Decimator through ORFS at the slow and fast corners

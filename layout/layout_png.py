@@ -1,5 +1,5 @@
 # ==========================================================================
-# ota1_png.py    generates the ota1 layout picture for the documents
+# layout_png.py    layout picture of a drawn block for the documents
 # ==========================================================================
 
 import os
@@ -34,5 +34,5 @@ def main(gds, png):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: ota1_png.py LAYOUT.gds PICTURE.png")
+        sys.exit("usage: layout_png.py LAYOUT.gds PICTURE.png")
     main(sys.argv[1], sys.argv[2])

@@ -28,7 +28,7 @@ level `circuits/modulator.spice` joins them with estimated wire loads and is
 included by the testbenches. ota1, with its CMFB and trim array, is drawn
 by one Magic script (`layout/ota1.tcl`) and simulated from its extracted
 netlist in every bench that holds it. The picture below is made by
-`make layout-png` (`layout/ota1_png.py`).
+`make layout-png` (`layout/layout_png.py`).
 
 ![ota1 layout](doc/ota1_layout.png)
 
