@@ -925,3 +925,52 @@ runs its own decks, so each printed line reaches the log whole. A deck of
 400 stops, each followed by a printed line, reads every line whole through
 both runners and loses some without ``stdbuf`` (``test_model_blocks.py``,
 ``test_trim.py``).
+
+2.42 Output common mode of ota2 near full scale
+-----------------------------------------------
+
+At a DC input of -0.846 V (94 % of full scale) the bitstream holds one +1
+decision in about 32, and the quantization error that the loop integrates
+twice makes x2 swing with that period. At tt its cycle mean runs from
+-1.18 to +0.04 V. ota2's output common mode follows the slow part of the
+swing, from 689 mV with x2 near zero down to 667 mV at its largest. The
+SC common-mode feedback is proportional, because its sense capacitors
+only shift the outputs' mean onto the load gates, and the diode and
+cross-coupled load units draw k vd^2 more current in sum at a differential
+swing vd. The common mode drops until the loads carry the tail current
+again. At ss_cold the cycle means of the common mode fit a line in the
+cycle mean of x2^2 with r = -0.98 (-42 mV/V^2). At tt the correlation is
+weaker (r = -0.11), because the swing is large enough to push one output
+below the load units' threshold, and the growth stops there.
+
+The swing, not the start, also sets the start-up figure near full scale.
+The modulator bench reports the run length from t90
+when the common mode never stays within its tolerance, which at ss_cold
+reads 29.1 us for this input, while the loop started at 11 us and the
+bitstream was already right (DC error 0.394 % FS at tt and ss_cold, model
+difference 0.192 % FS). The specification's inputs (0 and ±0.5 of full
+scale) are not affected, and no row moved.
+
+The headroom at that input was read from the device margins (Vds less
+Vdsat) of ota2, saved from a copy of the run's deck (the schematic ota2,
+tt and ss_cold, 11 to 83 us).
+
+=====================  ================  ================
+ota2 device            tt, least         ss_cold, least
+=====================  ================  ================
+Load source, on outp   -202 mV (24 %)    -47 mV (8 %)
+Input device, on outn  -141 mV (12 %)    -200 mV (32 %)
+Diode unit, on outp    51 mV             121 mV
+Tail                   111 mV            119 mV
+Outputs                0.089 to 1.313 V  0.151 to 1.247 V
+=====================  ================  ================
+
+The percentages give the time each device spends out of saturation. Near
+full scale ota2 leaves its linear range for part of each x2 period, on
+both outputs, and ota1 stays within 0.36 to 1.07 V. The DC error at this
+input stays within the 2 % FS row, because the loop's gain ahead of the
+quantizer is set by ota1, and errors of the second integrator are shaped
+by the first integrator's gain. The limit cycle near full scale is a property of
+a single-bit loop, so the record is kept here and no row was added
+(``signoff sim signoff/modulator.toml modulator --corner tt --at
+vin=-0.846`` and the same at ss_cold, on commit 3c5ec2e).
