@@ -1,0 +1,412 @@
+# ==========================================================================
+# rows.tcl    rows of units, channels, trunks and ports
+# ==========================================================================
+
+# --------------------------------------------------------------------------
+# Drawing rules
+# --------------------------------------------------------------------------
+set pitch       0.5     ;# metal2 track pitch
+set margin      0.9     ;# guard ring to the nearest track
+set gapwidth    2.0     ;# between LVT and standard groups
+set trunkpitch  0.8     ;# metal3 trunk pitch
+set trunkgap    1.5     ;# column edge to the first trunk
+set capgap      1.5     ;# between capacitor bottom plates
+set caprise     2.6     ;# above the plates, for the top plate's via
+set ringgap     1.0     ;# between guard rings that are not shared
+set wellrim     0.265   ;# generator's well beyond the guard ring centre
+
+# gate contact distance from the diffusion, per generator
+set polycont {nfet_01v8 0.275 nfet_01v8_lvt 0.275 pfet_01v8 0.32 pfet_01v8_lvt 0.32}
+
+source layout/geometry.tcl
+
+# --------------------------------------------------------------------------
+# Unit geometry, from the generator's rules
+# --------------------------------------------------------------------------
+# Every device is drawn as equal units, one generator call each, with nf
+# fingers of width w. LVS merges the units back into the schematic device.
+# Even strips of a unit are the source, odd strips the drain.
+proc leff {name} {
+    dict with ::device $name {}
+    expr {$nf > 1 && $l < 0.185 ? 0.185 : $l}
+}
+proc finger_pitch {name} { expr {[leff $name] + 0.29} }
+
+proc ring_width {name} {
+    dict with ::device $name {}
+    expr {($nf - 1) * [finger_pitch $name] + [leff $name] + 1.43}
+}
+
+proc ring_height {name} {
+    dict with ::device $name {}
+    expr {$w + [dict get $::polycont $model] + 0.985}
+}
+
+# --------------------------------------------------------------------------
+# Device table
+# --------------------------------------------------------------------------
+proc read_tables {} {
+    global devices capacitors rows device capacitor
+    set device [dict create]
+    foreach {name model w l nf units d g s} $devices {
+        dict set device $name [dict create model $model w $w l $l nf $nf units $units d $d g $g s $s]
+    }
+    set capacitor [dict create]
+    foreach {name w l top bottom} $capacitors {
+        dict set capacitor $name [dict create w $w l $l top $top bottom $bottom]
+    }
+
+    # every unit placed exactly as often as the table asks
+    set placed [dict create]
+    foreach {row gates bulk unitlist} $rows {
+        foreach unit $unitlist {
+            if {$unit ne "gap"} { dict incr placed $unit }
+        }
+    }
+    dict for {name spec} $device {
+        if {![dict exists $placed $name] || [dict get $placed $name] != [dict get $spec units]} {
+            error "$name is placed [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}] times, the table asks for [dict get $spec units]"
+        }
+    }
+}
+
+# --------------------------------------------------------------------------
+# Nets leaving each row
+# --------------------------------------------------------------------------
+proc add_net {listname net} {
+    upvar $listname nets
+    if {$net ni $nets} { lappend nets $net }
+}
+
+proc plan_rows {} {
+    global rows device capacitor rowlist gapwidth capgap caprise ringgap
+    set rowlist {}
+    foreach {row gates bulk unitlist} $rows {
+        set gatenets {}
+        set stripnets {}
+        set offsets {}
+        set width 0.0
+        set height 0.0
+        set previous ""
+        foreach unit $unitlist {
+            if {$unit eq "gap"} {
+                set width [expr {$width + $gapwidth}]
+                set previous ""
+                lappend offsets {}
+                continue
+            }
+            if {[dict exists $capacitor $unit]} {
+                set spec [dict get $capacitor $unit]
+                add_net gatenets [dict get $spec top]
+                add_net gatenets [dict get $spec bottom]
+                lappend offsets $width
+                set width [expr {$width + [dict get $spec w] + 1.86 + $capgap}]
+                set height [expr {max($height, [dict get $spec l] + 0.4 + $caprise)}]
+                continue
+            }
+            set spec [dict get $device $unit]
+            add_net gatenets [dict get $spec g]
+            add_net stripnets [dict get $spec s]
+            add_net stripnets [dict get $spec d]
+
+            # Guard rings of unequal height are not shared, since their
+            # contacts would not line up.
+            set ringheight [ring_height $unit]
+            if {$previous ne "" && $previous != $ringheight} {
+                set width [expr {$width + $ringgap}]
+            }
+            set previous $ringheight
+            lappend offsets $width
+            set width [expr {$width + [ring_width $unit]}]
+            set height [expr {max($height, $ringheight)}]
+        }
+        if {$bulk ne "-"} { add_net stripnets $bulk }
+        if {$gates eq "top"} {
+            set up $gatenets; set down $stripnets
+        } else {
+            set up $stripnets; set down $gatenets
+        }
+        lappend rowlist [dict create name $row gates $gates bulk $bulk units $unitlist \
+                             offsets $offsets up $up down $down width $width height $height]
+    }
+}
+
+# --------------------------------------------------------------------------
+# Rows and channels from the top down
+# --------------------------------------------------------------------------
+# track($channel,$group,$net) holds the y of a track and vias() the x of
+# its vias.
+proc plan_channels {} {
+    global rowlist track vias pitch margin
+    set cursor 0.0
+    set count [llength $rowlist]
+    for {set r 0} {$r <= $count} {incr r} {
+        set groups {}
+        if {$r > 0} { lappend groups upper [dict get [lindex $rowlist [expr {$r - 1}]] down] }
+        if {$r < $count} { lappend groups lower [dict get [lindex $rowlist $r] up] }
+        set y [expr {$cursor - $margin + $pitch}]
+        foreach {group nets} $groups {
+            foreach net $nets {
+                set y [expr {$y - $pitch}]
+                set track($r,$group,$net) $y
+                set vias($r,$group,$net) {}
+            }
+        }
+        set cursor [expr {$y - $margin}]
+        if {$r == $count} break
+        set row [lindex $rowlist $r]
+        dict set row top $cursor
+        set cursor [expr {$cursor - [dict get $row height]}]
+        dict set row bottom $cursor
+        lset rowlist $r $row
+    }
+}
+
+# --------------------------------------------------------------------------
+# Wiring to the tracks
+# --------------------------------------------------------------------------
+# A strip or stub of metal1 runs from y0 to the track of its net, where a
+# via to metal2 is placed.
+proc to_track {channel group net x y0} {
+    set key $channel,$group,$net
+    set y $::track($key)
+    if {$y < $y0} {
+        vline m1 $x [expr {$y - 0.16}] $y0 0.115
+    } else {
+        vline m1 $x $y0 [expr {$y + 0.16}] 0.115
+    }
+    via1 $x $y
+    if {$x ni $::vias($key)} { lappend ::vias($key) $x }
+}
+
+# --------------------------------------------------------------------------
+# Units
+# --------------------------------------------------------------------------
+proc place_unit {inst name x0 rowbottom rowtop r gates bulk} {
+    dict with ::device $name {}
+    set gpc [dict get $::polycont $model]
+    if {$gates eq "top"} {
+        set y0 $rowbottom
+        set params [list topc 1 botc 0]
+        set gatechannel $r; set gategroup lower
+        set stripchannel [expr {$r + 1}]; set stripgroup upper
+    } else {
+        set y0 [expr {$rowtop - [ring_height $name]}]
+        set params [list topc 0 botc 1]
+        set gatechannel [expr {$r + 1}]; set gategroup upper
+        set stripchannel $r; set stripgroup lower
+    }
+    box values [i $x0] [i $y0] [i $x0] [i $y0]
+    magic::gencell sky130::sky130_fd_pr__$model $inst w $w l $l nf $nf guard 1 \
+        {*}$params viagl 100 viagr 100
+    set fixed [cellname property [instance list celldef $inst] FIXED_BBOX]
+    set ox [expr {$x0 - [lindex $fixed 0] / 200.0}]
+    set oy [expr {$y0 - [lindex $fixed 1] / 200.0}]
+    set rx1 $x0
+    set rx2 [expr {$ox + [lindex $fixed 2] / 200.0}]
+    set ry1 $y0
+    set ry2 [expr {$oy + [lindex $fixed 3] / 200.0}]
+
+    # diffusion centre, off the ring centre by half the one-sided contact
+    set shift [expr {($gpc + 0.035) / 2.0}]
+    set p [finger_pitch $name]
+    if {$gates eq "top"} {
+        set yd [expr {$oy - $shift}]
+        set edge [expr {$yd - $w / 2.0 + 0.1}]
+        set gy [expr {$yd + $w / 2.0 + $gpc}]
+    } else {
+        set yd [expr {$oy + $shift}]
+        set edge [expr {$yd + $w / 2.0 - 0.1}]
+        set gy [expr {$yd - $w / 2.0 - $gpc}]
+    }
+
+    # source and drain strips
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {$ox + ($j - $nf / 2.0) * $p}]
+        to_track $stripchannel $stripgroup [expr {$j % 2 ? $d : $s}] $x $edge
+    }
+
+    # gate contacts joined, one stub to the track
+    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set first [expr {$ox - ($nf - 1) / 2.0 * $p}]
+    set last  [expr {$ox + ($nf - 1) / 2.0 * $p}]
+    hline m1 $gy [expr {$first - $half}] [expr {$last + $half}] 0.115
+    to_track $gatechannel $gategroup $g [expr {($nf % 2) ? $ox : $ox + $p / 2.0}] $gy
+
+    # guard ring sides to the bulk track
+    foreach x [list $rx1 $rx2] {
+        set inner [expr {$gates eq "top" ? $ry1 + 0.3 : $ry2 - 0.3}]
+        to_track $stripchannel $stripgroup $bulk $x $inner
+    }
+}
+
+# Top plate leaves on metal4 to a via3 above the bottom plate, the bottom
+# plate on its own metal3. Both rise on metal3 to their tracks.
+proc place_capacitor {name x0 y0 r} {
+    dict with ::capacitor $name {}
+    box values [i $x0] [i $y0] [i $x0] [i $y0]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    set platetop [expr {$y0 + $l + 0.4}]
+
+    set xt [expr {$x0 + 2.0}]
+    set yt [expr {$platetop + 1.8}]
+    vline m4 $xt [expr {$platetop - 1.0}] $yt 0.3
+    via3 $xt $yt
+    set ytrack $::track($r,lower,$top)
+    vline m3 $xt $yt $ytrack 0.2
+    via2 $xt $ytrack
+    lappend ::vias($r,lower,$top) $xt
+
+    set xb [expr {$x0 + $w + 1.2}]
+    set ytrack $::track($r,lower,$bottom)
+    vline m3 $xb [expr {$platetop - 0.5}] $ytrack 0.2
+    via2 $xb $ytrack
+    lappend ::vias($r,lower,$bottom) $xb
+}
+
+proc draw_rows {} {
+    global rowlist device capacitor xmin xmax wellrim
+    set xmin 0.0
+    set xmax 0.0
+    for {set r 0} {$r < [llength $rowlist]} {incr r} {
+        set row [lindex $rowlist $r]
+        dict with row {}
+        set start [expr {-$width / 2.0}]
+        set xmin [expr {min($xmin, $start)}]
+        set xmax [expr {max($xmax, $start + $width)}]
+        set previous ""
+        foreach unit $units offset $offsets {
+            if {$unit eq "gap"} { set previous ""; continue }
+            set x [expr {$start + $offset}]
+            if {[dict exists $capacitor $unit]} {
+                place_capacitor $unit $x $bottom $r
+                continue
+            }
+            place_unit x${name}_[incr index($name)] $unit $x $bottom $top $r $gates $bulk
+
+            # Wells of neighbouring rings that are not shared are joined,
+            # since two wells closer than 1.27 um must merge.
+            set height [ring_height $unit]
+            set model [dict get $device $unit model]
+            if {$previous ne "" && [string match pfet* $model] && $x > $previousend} {
+                set joined [expr {max($height, $previousheight)}]
+                if {$gates eq "top"} {
+                    set y1 $bottom
+                } else {
+                    set y1 [expr {$top - $joined}]
+                }
+                rect nwell $previousend [expr {$y1 - $wellrim}] $x [expr {$y1 + $joined + $wellrim}]
+            }
+            set previous $unit
+            set previousend [expr {$x + [ring_width $unit]}]
+            set previousheight $height
+        }
+    }
+}
+
+# --------------------------------------------------------------------------
+# Trunks
+# --------------------------------------------------------------------------
+# One metal3 trunk for every net with more than one track, and for every
+# port. Trunks of a side share columns where their spans do not overlap.
+proc draw_trunks {} {
+    global track vias left right ports xmin xmax trunkgap trunkpitch trunk
+    set spans [dict create]
+    foreach key [array names track] {
+        lassign [split $key ,] channel group net
+        if {[llength $vias($key)] == 0} continue
+        dict lappend spans $net $track($key)
+    }
+    dict for {net ys} $spans {
+        if {[llength $ys] > 1 && $net ni $left && $net ni $right} {
+            error "$net runs in [llength $ys] channels and has no trunk side"
+        }
+    }
+    set trunk [dict create]
+    foreach side {left right} {
+        set nets {}
+        foreach net [set $side] {
+            if {![dict exists $spans $net]} continue
+            set ys [dict get $spans $net]
+            if {[llength $ys] < 2 && $net ni $ports} continue
+            set low [expr {min([tcl::mathfunc::min {*}$ys], [tcl::mathfunc::max {*}$ys] - 2.0)}]
+            lappend nets [list $net $low [tcl::mathfunc::max {*}$ys]]
+        }
+        set ends {}
+        foreach item [lsort -real -decreasing -index 2 $nets] {
+            lassign $item net low high
+            set column -1
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] > $high + 1.5} { set column $k; break }
+            }
+            if {$column < 0} { lappend ends 0; set column [expr {[llength $ends] - 1}] }
+            lset ends $column $low
+            if {$side eq "left"} {
+                set x [expr {$xmin - $trunkgap - $column * $trunkpitch}]
+            } else {
+                set x [expr {$xmax + $trunkgap + $column * $trunkpitch}]
+            }
+            dict set trunk $net [list $x $low $high]
+        }
+    }
+
+    foreach key [array names track] {
+        lassign [split $key ,] channel group net
+        set xs $vias($key)
+        if {[llength $xs] == 0} continue
+        set y $track($key)
+        if {[dict exists $trunk $net]} {
+            set xt [lindex [dict get $trunk $net] 0]
+            via2 $xt $y
+            lappend xs $xt
+        }
+        hline m2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.13
+    }
+
+    dict for {net span} $trunk {
+        lassign $span x low high
+        vline m3 $x [expr {$low - 0.3}] [expr {$high + 0.3}] 0.2
+    }
+}
+
+# --------------------------------------------------------------------------
+# Ports
+# --------------------------------------------------------------------------
+# A port with no device (ph2b) gets a labelled pad of its own.
+proc draw_ports {} {
+    global trunk ports xmax trunkpitch
+    set spare $xmax
+    dict for {net span} $trunk { set spare [expr {max($spare, [lindex $span 0])}] }
+    set spare [expr {$spare + 2 * $trunkpitch}]
+    foreach net $ports {
+        if {[dict exists $trunk $net]} {
+            lassign [dict get $trunk $net] x low high
+            set y [expr {$high + 0.3}]
+        } else {
+            set x $spare
+            set y 0.0
+            vline m3 $x -2.0 $y 0.2
+        }
+        rect m3 [expr {$x - 0.2}] [expr {$y - 1.0}] [expr {$x + 0.2}] $y
+        label $net c metal3
+        port make
+    }
+}
+
+# --------------------------------------------------------------------------
+# Whole block
+# --------------------------------------------------------------------------
+# The top cell must be loaded and a box set before the first generator
+# call, or the generators place nothing and report no error.
+proc draw_block {cell} {
+    read_tables
+    plan_rows
+    plan_channels
+    load $cell
+    snap internal
+    drc off
+    box values 0 0 0 0
+    draw_rows
+    draw_trunks
+    draw_ports
+}
