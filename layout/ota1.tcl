@@ -79,6 +79,15 @@ set capacitors {
 # cross-coupled and diode units of each output share one centroid, so that
 # alpha holds under a gradient. LVT and standard devices sit in separate
 # groups because their implants may not abut.
+#
+# The p and n halves are mirror images about the centre line. Rows pa and
+# pb mirror each other with p and n exchanged. Rows nl1 and nl2 stay
+# common-centroid, with the outputs' outer units exchanged between them so
+# that both outputs' tracks are equally long. In the switch rows and the
+# capacitor row the n half of the CMFB and of the trim steering lies left
+# of the line and the p half right. The trim inverters have a row of their
+# own, and the code nets get trunks on both sides like the clocks, so that
+# no clock or code track runs along one half alone.
 
 #   row   gates   bulk   units from left to right
 set rows {
@@ -86,25 +95,26 @@ set rows {
     pa    top     tail   {dpair min1 min2 min2 min1 dpair}
     pb    bottom  tail   {dpair min2 min1 min1 min2 dpair}
     nl1   top     vss    {mcsf1 mcsf2 mnref mcsf2 mcsf1}
-    nl2   top     vss    {mcsc1 mcsc2 mcsc2 mcsc1}
+    nl2   top     vss    {mcsc2 mcsc1 mcsc1 mcsc2}
     nl3   top     vss    {mcross1 mcross2 mdio1 mdio2 mcross1 mcross2
                           mdio1 mdio2 mcross1 mcross2}
     t1    top     vss    {mtref mt4 mt3 mt2 mt1}
     t2    top     vss    {mt1 mt2 mt3 mt4 mtref}
     t3    top     vss    {mtref mt4 mt3 mt2 mt0}
     t4    top     vss    {dtrim mt2 mt3 mt4 mtref}
-    ns    top     vss    {msw8 msw4 msw6n msw3 msw1 msw5n msw2 msw7
+    ns    top     vss    {msw8 msw4 msw6n msw3
                           mst4n mst3n mst2n mst1n mst0n mst0p mst1p mst2p mst3p mst4p
-                          gap mit0n mit1n mit2n mit3n mit4n}
-    ps    top     vdd    {msw6p msw5p gap mit0p mit1p mit2p mit3p mit4p}
+                          msw1 msw5n msw2 msw7}
+    ni    top     vss    {mit0n mit1n mit2n mit3n mit4n}
+    ps    top     vdd    {msw6p gap mit0p mit1p mit2p mit3p mit4p gap msw5p}
     caps  top     -      {ccn cfn cfp ccp}
 }
 
-# Trunk side of every net that leaves its channel, and the ports
-set left  {vdd vss ibias tail inp outn nref tref flyan flybn cmo
-           sink0 sink1 sink2 sink3 sink4}
-set right {inn outp ctrl flyap flybp ph1 ph2 ph1b
-           trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4}
+# Mirrored pairs, right net first and innermost first, and the ports
+set pairs {outp   outn
+           flyap  flyan
+           flybp  flybn
+           inn    inp}
 set ports {inp inn outp outn cmo ibias ph1 ph2 ph1b ph2b
            trim0 trim1 trim2 trim3 trim4 vdd vss}
 

@@ -78,6 +78,18 @@ proc add_net {listname net} {
     if {$net ni $nets} { lappend nets $net }
 }
 
+# A net's reach in a row runs from the left edge of its first unit to the
+# right edge of its last, about the row's centre.
+proc reach_net {reachname net x1 x2} {
+    upvar $reachname reach
+    if {[dict exists $reach $net]} {
+        lassign [dict get $reach $net] low high
+        set x1 [expr {min($x1, $low)}]
+        set x2 [expr {max($x2, $high)}]
+    }
+    dict set reach $net [list $x1 $x2]
+}
+
 proc plan_rows {} {
     global rows device capacitor rowlist gapwidth capgap caprise ringgap
     set rowlist {}
@@ -85,6 +97,7 @@ proc plan_rows {} {
         set gatenets {}
         set stripnets {}
         set offsets {}
+        set edges {}
         set width 0.0
         set height 0.0
         set previous ""
@@ -100,7 +113,9 @@ proc plan_rows {} {
                 add_net gatenets [dict get $spec top]
                 add_net gatenets [dict get $spec bottom]
                 lappend offsets $width
-                set width [expr {$width + [dict get $spec w] + 1.86 + $capgap}]
+                set size [expr {[dict get $spec w] + 1.86}]
+                lappend edges [list $width [expr {$width + $size}] [dict get $spec top] [dict get $spec bottom]]
+                set width [expr {$width + $size + $capgap}]
                 set height [expr {max($height, [dict get $spec l] + 0.4 + $caprise)}]
                 continue
             }
@@ -117,8 +132,21 @@ proc plan_rows {} {
             }
             set previous $ringheight
             lappend offsets $width
+            lappend edges [list $width [expr {$width + [ring_width $unit]}] \
+                               [dict get $spec g] [dict get $spec s] [dict get $spec d]]
             set width [expr {$width + [ring_width $unit]}]
             set height [expr {max($height, $ringheight)}]
+        }
+        # no gap after a row's last capacitor, so that the row stays centred
+        if {[dict exists $capacitor [lindex $unitlist end]]} {
+            set width [expr {$width - $capgap}]
+        }
+        set reach [dict create]
+        foreach edge $edges {
+            foreach net [lrange $edge 2 end] {
+                reach_net reach $net [expr {[lindex $edge 0] - $width / 2.0}] \
+                                     [expr {[lindex $edge 1] - $width / 2.0}]
+            }
         }
         if {$bulk ne "-"} { add_net stripnets $bulk }
         if {$gates eq "top"} {
@@ -127,28 +155,64 @@ proc plan_rows {} {
             set up $stripnets; set down $gatenets
         }
         lappend rowlist [dict create name $row gates $gates bulk $bulk units $unitlist \
-                             offsets $offsets up $up down $down width $width height $height]
+                             offsets $offsets up $up down $down width $width height $height \
+                             reach $reach]
     }
+}
+
+# --------------------------------------------------------------------------
+# Mirrored pairs
+# --------------------------------------------------------------------------
+# pairs lists each mirrored pair as its right net, then its left net. A net
+# paired with itself has a trunk on each side.
+proc partner {net} {
+    foreach {right left} $::pairs {
+        if {$net eq $right} { return $left }
+        if {$net eq $left} { return $right }
+    }
+    return ""
+}
+proc on_right {net} { expr {$net in [dict keys $::pairs]} }
+
+# The two nets of a pair share one track where each stays in its own half
+# of the row.
+proc halves_apart {reach right left} {
+    if {![dict exists $reach $right] || ![dict exists $reach $left]} { return 0 }
+    expr {[lindex [dict get $reach $right] 0] > -0.001 && [lindex [dict get $reach $left] 1] < 0.001}
 }
 
 # --------------------------------------------------------------------------
 # Rows and channels from the top down
 # --------------------------------------------------------------------------
 # track($channel,$group,$net) holds the y of a track and vias() the x of
-# its vias.
+# its vias. The first net of a group lies farthest from its row, so that a
+# row with its gates at the bottom mirrors one with its gates at the top.
 proc plan_channels {} {
     global rowlist track vias pitch margin
     set cursor 0.0
     set count [llength $rowlist]
     for {set r 0} {$r <= $count} {incr r} {
         set groups {}
-        if {$r > 0} { lappend groups upper [dict get [lindex $rowlist [expr {$r - 1}]] down] }
-        if {$r < $count} { lappend groups lower [dict get [lindex $rowlist $r] up] }
+        if {$r > 0} {
+            set row [lindex $rowlist [expr {$r - 1}]]
+            lappend groups upper [lreverse [dict get $row down]] [dict get $row reach]
+        }
+        if {$r < $count} {
+            set row [lindex $rowlist $r]
+            lappend groups lower [dict get $row up] [dict get $row reach]
+        }
         set y [expr {$cursor - $margin + $pitch}]
-        foreach {group nets} $groups {
+        foreach {group nets reach} $groups {
             foreach net $nets {
-                set y [expr {$y - $pitch}]
-                set track($r,$group,$net) $y
+                set other [partner $net]
+                if {[info exists track($r,$group,$other)]
+                    && ([on_right $net] ? [halves_apart $reach $net $other]
+                                        : [halves_apart $reach $other $net])} {
+                    set track($r,$group,$net) $track($r,$group,$other)
+                } else {
+                    set y [expr {$y - $pitch}]
+                    set track($r,$group,$net) $y
+                }
                 set vias($r,$group,$net) {}
             }
         }
@@ -182,7 +246,9 @@ proc to_track {channel group net x y0} {
 # --------------------------------------------------------------------------
 # Units
 # --------------------------------------------------------------------------
-proc place_unit {inst name x0 rowbottom rowtop r gates bulk} {
+# A unit right of the centre line is wired as the mirror image of its
+# partner on the left, its strips and gate stub exchanged end for end.
+proc place_unit {inst name x0 rowbottom rowtop r gates bulk flip} {
     dict with ::device $name {}
     set gpc [dict get $::polycont $model]
     if {$gates eq "top"} {
@@ -223,7 +289,8 @@ proc place_unit {inst name x0 rowbottom rowtop r gates bulk} {
     # source and drain strips
     for {set j 0} {$j <= $nf} {incr j} {
         set x [expr {$ox + ($j - $nf / 2.0) * $p}]
-        to_track $stripchannel $stripgroup [expr {$j % 2 ? $d : $s}] $x $edge
+        set strip [expr {$flip ? $nf - $j : $j}]
+        to_track $stripchannel $stripgroup [expr {$strip % 2 ? $d : $s}] $x $edge
     }
 
     # gate contacts joined, one stub to the track
@@ -231,7 +298,8 @@ proc place_unit {inst name x0 rowbottom rowtop r gates bulk} {
     set first [expr {$ox - ($nf - 1) / 2.0 * $p}]
     set last  [expr {$ox + ($nf - 1) / 2.0 * $p}]
     hline m1 $gy [expr {$first - $half}] [expr {$last + $half}] 0.115
-    to_track $gatechannel $gategroup $g [expr {($nf % 2) ? $ox : $ox + $p / 2.0}] $gy
+    set stub [expr {($nf % 2) ? 0.0 : ($flip ? -$p / 2.0 : $p / 2.0)}]
+    to_track $gatechannel $gategroup $g [expr {$ox + $stub}] $gy
 
     # guard ring sides to the bulk track
     foreach x [list $rx1 $rx2] {
@@ -241,14 +309,22 @@ proc place_unit {inst name x0 rowbottom rowtop r gates bulk} {
 }
 
 # Top plate leaves on metal4 to a via3 above the bottom plate, the bottom
-# plate on its own metal3. Both rise on metal3 to their tracks.
-proc place_capacitor {name x0 y0 r} {
+# plate on its own metal3. Both rise on metal3 to their tracks. Right of the
+# centre line the generator's cell, which is not symmetric, is flipped and
+# the wiring mirrored.
+proc place_capacitor {name x0 y0 r flip} {
     dict with ::capacitor $name {}
     box values [i $x0] [i $y0] [i $x0] [i $y0]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
     set platetop [expr {$y0 + $l + 0.4}]
+    set size [expr {$w + 1.86}]
 
-    set xt [expr {$x0 + 2.0}]
+    set xt [expr {$flip ? $x0 + $size - 2.0 : $x0 + 2.0}]
     set yt [expr {$platetop + 1.8}]
     vline m4 $xt [expr {$platetop - 1.0}] $yt 0.3
     via3 $xt $yt
@@ -257,7 +333,7 @@ proc place_capacitor {name x0 y0 r} {
     via2 $xt $ytrack
     lappend ::vias($r,lower,$top) $xt
 
-    set xb [expr {$x0 + $w + 1.2}]
+    set xb [expr {$flip ? $x0 + $size - $w - 1.2 : $x0 + $w + 1.2}]
     set ytrack $::track($r,lower,$bottom)
     vline m3 $xb [expr {$platetop - 0.5}] $ytrack 0.2
     via2 $xb $ytrack
@@ -279,10 +355,12 @@ proc draw_rows {} {
             if {$unit eq "gap"} { set previous ""; continue }
             set x [expr {$start + $offset}]
             if {[dict exists $capacitor $unit]} {
-                place_capacitor $unit $x $bottom $r
+                set flip [expr {$x + ([dict get $capacitor $unit w] + 1.86) / 2.0 > 0.001}]
+                place_capacitor $unit $x $bottom $r $flip
                 continue
             }
-            place_unit x${name}_[incr index($name)] $unit $x $bottom $top $r $gates $bulk
+            set flip [expr {$x + [ring_width $unit] / 2.0 > 0.001}]
+            place_unit x${name}_[incr index($name)] $unit $x $bottom $top $r $gates $bulk $flip
 
             # Wells of neighbouring rings that are not shared are joined,
             # since two wells closer than 1.27 um must merge.
@@ -310,44 +388,50 @@ proc draw_rows {} {
 # One metal3 trunk for every net with more than one track, and for every
 # port. Trunks of a side share columns where their spans do not overlap.
 proc draw_trunks {} {
-    global track vias left right ports xmin xmax trunkgap trunkpitch trunk
+    global track vias pairs ports xmin xmax trunkgap trunkpitch trunk
     set spans [dict create]
     foreach key [array names track] {
         lassign [split $key ,] channel group net
         if {[llength $vias($key)] == 0} continue
         dict lappend spans $net $track($key)
     }
+    # span of a net's trunk, empty where it needs none
+    set need [dict create]
     dict for {net ys} $spans {
-        if {[llength $ys] > 1 && $net ni $left && $net ni $right} {
-            error "$net runs in [llength $ys] channels and has no trunk side"
-        }
+        if {[llength $ys] < 2 && $net ni $ports} continue
+        set low [expr {min([tcl::mathfunc::min {*}$ys], [tcl::mathfunc::max {*}$ys] - 2.0)}]
+        dict set need $net [list $low [tcl::mathfunc::max {*}$ys]]
     }
+
+    # Every trunk has a mirror image across the centre line: a pair's nets
+    # face each other, and any other net has a trunk on each side. Pairs
+    # take the inner columns in the order given.
+    set order {}
+    foreach {pnet nnet} $pairs {
+        if {[dict exists $need $pnet] && [dict exists $need $nnet]} { lappend order $pnet $nnet }
+    }
+    set others {}
+    dict for {net span} $need {
+        if {$net ni $pairs} { lappend others [list $net {*}$span] }
+    }
+    foreach item [lsort -real -decreasing -index 2 $others] {
+        lappend order [lindex $item 0] [lindex $item 0]
+    }
+
     set trunk [dict create]
-    foreach side {left right} {
-        set nets {}
-        foreach net [set $side] {
-            if {![dict exists $spans $net]} continue
-            set ys [dict get $spans $net]
-            if {[llength $ys] < 2 && $net ni $ports} continue
-            set low [expr {min([tcl::mathfunc::min {*}$ys], [tcl::mathfunc::max {*}$ys] - 2.0)}]
-            lappend nets [list $net $low [tcl::mathfunc::max {*}$ys]]
+    set ends {}
+    foreach {pnet nnet} $order {
+        lassign [dict get $need $pnet] plow phigh
+        lassign [dict get $need $nnet] nlow nhigh
+        set low [expr {min($plow, $nlow)}]
+        set high [expr {max($phigh, $nhigh)}]
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] > $high + 1.5} break
         }
-        set ends {}
-        foreach item [lsort -real -decreasing -index 2 $nets] {
-            lassign $item net low high
-            set column -1
-            for {set k 0} {$k < [llength $ends]} {incr k} {
-                if {[lindex $ends $k] > $high + 1.5} { set column $k; break }
-            }
-            if {$column < 0} { lappend ends 0; set column [expr {[llength $ends] - 1}] }
-            lset ends $column $low
-            if {$side eq "left"} {
-                set x [expr {$xmin - $trunkgap - $column * $trunkpitch}]
-            } else {
-                set x [expr {$xmax + $trunkgap + $column * $trunkpitch}]
-            }
-            dict set trunk $net [list $x $low $high]
-        }
+        if {$k == [llength $ends]} { lappend ends 0 }
+        lset ends $k $low
+        dict lappend trunk $pnet [list [expr {$xmax + $trunkgap + $k * $trunkpitch}] $plow $phigh]
+        dict lappend trunk $nnet [list [expr {$xmin - $trunkgap - $k * $trunkpitch}] $nlow $nhigh]
     }
 
     foreach key [array names track] {
@@ -356,31 +440,38 @@ proc draw_trunks {} {
         if {[llength $xs] == 0} continue
         set y $track($key)
         if {[dict exists $trunk $net]} {
-            set xt [lindex [dict get $trunk $net] 0]
-            via2 $xt $y
-            lappend xs $xt
+            foreach span [dict get $trunk $net] {
+                set xt [lindex $span 0]
+                via2 $xt $y
+                lappend xs $xt
+            }
         }
         hline m2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.13
     }
 
-    dict for {net span} $trunk {
-        lassign $span x low high
-        vline m3 $x [expr {$low - 0.3}] [expr {$high + 0.3}] 0.2
+    dict for {net spans} $trunk {
+        foreach span $spans {
+            lassign $span x low high
+            vline m3 $x [expr {$low - 0.3}] [expr {$high + 0.3}] 0.2
+        }
     }
 }
 
 # --------------------------------------------------------------------------
 # Ports
 # --------------------------------------------------------------------------
-# A port with no device (ph2b) gets a labelled pad of its own.
+# A port sits on the first trunk of its net. A port with no device (ph2b)
+# gets a labelled pad of its own.
 proc draw_ports {} {
     global trunk ports xmax trunkpitch
     set spare $xmax
-    dict for {net span} $trunk { set spare [expr {max($spare, [lindex $span 0])}] }
+    dict for {net spans} $trunk {
+        foreach span $spans { set spare [expr {max($spare, [lindex $span 0])}] }
+    }
     set spare [expr {$spare + 2 * $trunkpitch}]
     foreach net $ports {
         if {[dict exists $trunk $net]} {
-            lassign [dict get $trunk $net] x low high
+            lassign [lindex [dict get $trunk $net] 0] x low high
             set y [expr {$high + 0.3}]
         } else {
             set x $spare
