@@ -3,6 +3,15 @@
 * ota2_loop.sp    differential and common-mode phase margin of ota2
 * ==========================================================================
 
+* Schematics of the blocks around the OTA. A configuration that lists them
+* as cells replaces these copies with its own.
+.include circuits/bias.spice
+.include circuits/clockgen.spice
+.include circuits/tgate.spice
+.include circuits/sc_integrator1.spice
+.include circuits/sc_integrator2.spice
+.include circuits/summer.spice
+
 * --------------------------------------------------------------------------
 * Supplies and bench sources
 * --------------------------------------------------------------------------

@@ -22,6 +22,8 @@ xmnref   nref   nref   vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=8  as=0.8
 * short and narrow to keep the input capacitance well under Cs2
 xmin1    outn   inp    tail  tail sky130_fd_pr__pfet_01v8_lvt w=24   l=2  as=6.96  ad=6.96  ps=48.6  pd=48.6
 xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=24   l=2  as=6.96  ad=6.96  ps=48.6  pd=48.6
+* dummies at the ends of the two pair rows, so that every pair unit has a neighbour
+xdpair   tail   tail   tail  tail sky130_fd_pr__pfet_01v8_lvt w=6    l=2  m=4 mult=4 as=1.74 ad=1.74 ps=12.6 pd=12.6
 
 * --------------------------------------------------------------------------
 * Loads
@@ -30,6 +32,8 @@ xmin2    outp   inn    tail  tail sky130_fd_pr__pfet_01v8_lvt w=24   l=2  as=6.9
 * and the full gm keeps the common mode close to cmo as x2 swings.
 xmcs1    outn   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
 xmcs2    outp   ctrl   vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=8  as=1.74  ad=1.74  ps=12.6  pd=12.6
+* dummy in the second load row, in the place of the load reference above it
+xdload   vss    vss    vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=8  as=0.87  ad=0.87  ps=6.6   pd=6.6
 * ota1's load unit, one for the diode and one for the cross-coupled device.
 * At a sixth of the current r = 1 keeps alpha near 0.7, and the pair adds
 * 8 to 12 dB.
@@ -66,19 +70,5 @@ xsw6n    flyan  ph1    outn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.6  l=0.15 as=0
 xsw6p    flyan  ph1b   outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.2  l=0.35 as=0.348 ad=0.348 ps=3.0  pd=3.0
 xsw7     flybp  ph1    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 as=0.87  ad=0.87  ps=6.6  pd=6.6
 xsw8     flybn  ph1    ctrl  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 as=0.87  ad=0.87  ps=6.6  pd=6.6
-
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-cwoutp   outp   vss  15f
-cwoutn   outn   vss  15f
-cwtail   tail   vss  10f
-cwctrl   ctrl   vss  10f
-cwnref   nref   vss  5f
-cwibias  ibias  vss  5f
-cwflyap  flyap  vss  2f
-cwflybp  flybp  vss  2f
-cwflyan  flyan  vss  2f
-cwflybn  flybn  vss  2f
 
 .ends ota2

@@ -385,8 +385,10 @@ proc draw_rows {} {
 # --------------------------------------------------------------------------
 # Trunks
 # --------------------------------------------------------------------------
-# One metal3 trunk for every net with more than one track, and for every
-# port. Trunks of a side share columns where their spans do not overlap.
+# A metal3 trunk for every net with more than one track, and for every
+# port. Every trunk has a mirror image across the centre line: a pair's
+# nets face each other, and any other net has a trunk on each side.
+# Trunks share columns where their spans do not overlap.
 proc draw_trunks {} {
     global track vias pairs ports xmin xmax trunkgap trunkpitch trunk
     set spans [dict create]
@@ -395,7 +397,8 @@ proc draw_trunks {} {
         if {[llength $vias($key)] == 0} continue
         dict lappend spans $net $track($key)
     }
-    # span of a net's trunk, empty where it needs none
+
+    # span of each net that needs a trunk
     set need [dict create]
     dict for {net ys} $spans {
         if {[llength $ys] < 2 && $net ni $ports} continue
@@ -403,16 +406,14 @@ proc draw_trunks {} {
         dict set need $net [list $low [tcl::mathfunc::max {*}$ys]]
     }
 
-    # Every trunk has a mirror image across the centre line: a pair's nets
-    # face each other, and any other net has a trunk on each side. Pairs
-    # take the inner columns in the order given.
+    # pairs first, for the inner columns in the order given
     set order {}
     foreach {pnet nnet} $pairs {
         if {[dict exists $need $pnet] && [dict exists $need $nnet]} { lappend order $pnet $nnet }
     }
     set others {}
     dict for {net span} $need {
-        if {$net ni $pairs} { lappend others [list $net {*}$span] }
+        if {$net ni $order} { lappend others [list $net {*}$span] }
     }
     foreach item [lsort -real -decreasing -index 2 $others] {
         lappend order [lindex $item 0] [lindex $item 0]
