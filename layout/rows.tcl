@@ -163,8 +163,7 @@ proc plan_rows {} {
 # --------------------------------------------------------------------------
 # Mirrored pairs
 # --------------------------------------------------------------------------
-# pairs lists each mirrored pair as its right net, then its left net. A net
-# paired with itself has a trunk on each side.
+# pairs lists each mirrored pair as its right net, then its left net.
 proc partner {net} {
     foreach {right left} $::pairs {
         if {$net eq $right} { return $left }
@@ -172,6 +171,7 @@ proc partner {net} {
     }
     return ""
 }
+
 proc on_right {net} { expr {$net in [dict keys $::pairs]} }
 
 # The two nets of a pair share one track where each stays in its own half
