@@ -117,7 +117,7 @@ pending:
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN      := ota1
+DRAWN      := ota1 ota2
 LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout layout-png $(DRAWN:%=signoff-%)
@@ -126,7 +126,7 @@ layout: $(LAYOUTS)
 
 # Magic ends with status 0 after a script error, so the GDS is removed first
 # and its absence is the failure.
-build/layout/%.gds: layout/%.tcl layout/geometry.tcl
+build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/geometry.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
