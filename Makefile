@@ -117,7 +117,7 @@ pending:
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN      := ota1
+DRAWN      := ota1 sc_integrator1
 LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout layout-png $(DRAWN:%=signoff-%)

@@ -10,6 +10,17 @@
 * the release steps it by a1 (u + 1) 0.9 V = 0.3 V at u = 1/3. The second
 * integrator, the summer and the comparator load x1 as in the macro.
 
+* Schematics of the loop blocks. A configuration that lists them as cells
+* replaces these copies with its own.
+.include circuits/tgate.spice
+.include circuits/bias.spice
+.include circuits/clockgen.spice
+.include circuits/ota1.spice
+.include circuits/sc_integrator2.spice
+.include circuits/ota2.spice
+.include circuits/summer.spice
+.include circuits/comparator.spice
+
 * The 0.1% band is 0.3 mV, under the default relative tolerance on these
 * nodes, so this bench tightens it.
 .options reltol=1e-4

@@ -89,23 +89,12 @@ xreset_cmp ota_inp         cmi                reset resetb vdd vss tgate wn=2 wp
 xreset_cmn ota_inn         cmi                reset resetb vdd vss tgate wn=2 wp=4
 
 * ---------------------------------------------------------------------------
-* Estimated wire loads
+* Dummies of the drawn array
 * ---------------------------------------------------------------------------
 
-* Bottom plates take 12 fF per 1 pF unit (met3 plate and routing, not in the MIM model)
-cwire_sample_bottom_p    sample_bottom_p    vss 24f
-cwire_sample_bottom_n    sample_bottom_n    vss 24f
-cwire_integrate_bottom_p outn               vss 96f
-cwire_integrate_bottom_n outp               vss 96f
-cwire_resonator_bottom_p resonator_bottom_p vss 3f
-cwire_resonator_bottom_n resonator_bottom_n vss 3f
-
-* Top plates and summing nodes, routing only
-cwire_sample_top_p       sample_top_p       vss 5f
-cwire_sample_top_n       sample_top_n       vss 5f
-cwire_resonator_top_p    resonator_top_p    vss 2f
-cwire_resonator_top_n    resonator_top_n    vss 2f
-cwire_summing_p          ota_inp            vss 5f
-cwire_summing_n          ota_inn            vss 5f
+* Edge units keep the etch of every active unit alike, both plates on vss
+xdummy     vss             vss                sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=22
+* One beside each Cg for the same reason
+xcgdummy   vss             vss                sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38 m=2
 
 .ends sc_integrator1
