@@ -385,11 +385,11 @@ foreach sign {1 -1} half {p n} {
     set y0 [expr {$sign > 0 ? $outerbottom : -$outerbottom - [dict get $unit cg height]}]
     foreach name {cg cgdummy} step {0 1} {
         set spec [half_spec $half [dict get $unit $name] {top bottom}]
-        set x0 [expr {$arrayleft + $arraywidth + $cggap + $step * ([dict get $spec width] + $unitgap)}]
+        set x0 [expr {$arrayleft + $arraywidth + $cggap + $step * ([dict get $unit cg width] + $unitgap)}]
         place_plate x$name$half $spec $x0 $y0 [expr {-$sign}] ${half}array $smalltabx
     }
 }
-set blockright [expr {max($rowleft + $rowwidth, $x0 + [dict get $unit cg width])}]
+set blockright [expr {max($rowleft + $rowwidth, $x0 + [dict get $unit cgdummy width])}]
 set blockleft  [expr {min($rowleft, $arrayleft)}]
 
 # --------------------------------------------------------------------------
