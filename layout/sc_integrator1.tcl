@@ -65,8 +65,11 @@ set gatetracks   {ph2 ph2b reset resetb ph1 ph1b ph2d ph2db ph1d ph1db
 set striptracks  {ota_inp ota_inn sample_top_p resonator_top_p outn outp
                   vdd vss cmi cmo resonator_bottom_p x2p sample_bottom_p
                   vrefn vrefp inp}
-set arraytracks  {vss sample_bottom_p sample_top_p ota_inp outn
-                  resonator_top_p resonator_bottom_p}
+
+# The resonator's tracks lie at opposite sides of the array channel, since
+# any coupling between them adds to the 12.8 fF of Cg.
+set arraytracks  {resonator_top_p vss sample_bottom_p sample_top_p ota_inp outn
+                  resonator_bottom_p}
 set edgetracks   {vss}
 
 # Trunk columns from the block outward; nets of one column never overlap.
