@@ -91,7 +91,7 @@ set ports {inp inn vrefp vrefn cmi cmo x2p x2n ota_inp ota_inn outp outn
 # --------------------------------------------------------------------------
 set pitch       0.5     ;# metal2 track pitch
 set margin      0.9     ;# guard ring to the nearest track
-set ntogap      2.0     ;# between nfet and pfet rings
+set typegap     2.0     ;# between nfet and pfet rings
 set ringgap     1.0     ;# between rings of one type
 set wellrim     0.265   ;# generator's well beyond the guard ring centre
 set unitgap     1.4     ;# between capacitor plates in a row
@@ -161,7 +161,7 @@ set offsets {}
 foreach device $order {
     set model [dict get $device model]
     if {$previous ne ""} {
-        set rowwidth [expr {$rowwidth + ($model eq $previous ? $ringgap : $ntogap)}]
+        set rowwidth [expr {$rowwidth + ($model eq $previous ? $ringgap : $typegap)}]
     }
     lappend offsets $rowwidth
     set rowwidth [expr {$rowwidth + [dict get $device ringwidth]}]
