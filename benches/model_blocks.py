@@ -15,7 +15,7 @@ import sys  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
-from measure.capacitors import CapacitorError, loop_capacitors  # noqa: E402
+from measure.capacitors import CapacitorError, capacitor_sides, side_differences  # noqa: E402
 from measure.noise import NoiseError, band_rms, read_spectrum, white_density  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -227,11 +227,13 @@ def ota1_unity(env):
 # ---------------------------------------------------------------------------
 
 def model_parameters(env, ota1, ota2_gain_value, unity=None, seed=1):
-    """Keys and values of the model's parameter file."""
+    """Keys and values of the model's parameter file, and lines giving the
+    difference between the two sides of each capacitor."""
     try:
-        caps = loop_capacitors(env.netlist, env.header)
+        sides = capacitor_sides(env.netlist, env.header)
     except CapacitorError as error:
         raise BlockError(f"capacitors: {error}") from None
+    caps = {name: value.mean for name, value in sides.items()}
     values = {
         "cs1": caps["cs1"], "ci1": caps["ci1"], "cg": caps["cg"],
         "cs2": caps["cs2"], "ci2": caps["ci2"],
@@ -248,11 +250,14 @@ def model_parameters(env, ota1, ota2_gain_value, unity=None, seed=1):
     if unity is not None:
         values["noise_white"] = ota1.noise_white
         values["unity1"] = unity
-    return values
+    return values, side_differences(sides)
 
 
-def write_parameters(path, values, curve, source):
+def write_parameters(path, values, curve, source, notes=()):
     lines = [f"# model parameters at {source}"]
+    if notes:
+        lines.append("# capacitors, mean of the sides and p side less n side")
+        lines += [f"# {note}" for note in notes]
     for key, value in values.items():
         if isinstance(value, int):
             lines.append(f"{key:<14s} {value}")

@@ -95,9 +95,10 @@ def main():
         # block runs at the same corner
         ota1 = blocks.ota1_short(env)
         gain2 = blocks.ota2_gain(env)
-        values = blocks.model_parameters(env, ota1, gain2)
+        values, differences = blocks.model_parameters(env, ota1, gain2)
         params = blocks.write_parameters(env.folder / "model_params.txt", values, ota1.curve,
-                                         f"{env.corner}, vin {vin:g} V, code {code}")
+                                         f"{env.corner}, vin {vin:g} V, code {code}",
+                                         differences)
 
         # model from the same reset
         bits = run_model(env.folder / "model", params, dc=vin, trim=code,
@@ -111,6 +112,8 @@ def main():
     print(f"ota1 offset at code {code} "
           f"{1e3 * (ota1.offset_mid + ota1.trim_slope * (code - 15.5)):.4f} mV, "
           f"ota2 gain {20 * math.log10(gain2):.2f} dB")
+    for line in differences:
+        print(f"capacitor {line}")
     for name, means in common_modes.items():
         print(f"{name} per cycle from t90 (mV): " + " ".join(f"{1e3 * value:.1f}" for value in means))
     print("\n".join(report(figures, vin, model_mean)))

@@ -5,12 +5,13 @@
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # (name, subcircuit, top node, bottom node) on the positive side; the
-# negative side must match it
+# negative side's MIM units must match it
 LOOP_CAPACITORS = (
     ("cs1", "sc_integrator1", "sample_top_p",    "sample_bottom_p"),
     ("ci1", "sc_integrator1", "ota_inp",         "outn"),
@@ -171,8 +172,9 @@ def parameters(words):
 
 
 def between(elements, first, second, area_cap, width_bias):
-    """Total capacitance joining two nodes of one subcircuit."""
-    total = 0.0
+    """MIM units and other capacitance joining two nodes of one subcircuit."""
+    mim = 0.0
+    other = 0.0
     for words in elements:
         name = words[0].lower()
         if name.startswith("x") and len(words) >= 4 and words[3].lower() == MIM_MODEL:
@@ -180,17 +182,34 @@ def between(elements, first, second, area_cap, width_bias):
             if nodes == {first, second}:
                 values = parameters(words[4:])
                 count = spice_number(values.get("mult", "1")) * spice_number(values.get("m", "1"))
-                total += count * mim_value(spice_number(values["w"]), spice_number(values["l"]),
-                                           area_cap, width_bias)
+                mim += count * mim_value(spice_number(values["w"]), spice_number(values["l"]),
+                                         area_cap, width_bias)
         elif name.startswith("c") and len(words) >= 4:
             if {words[1].lower(), words[2].lower()} == {first, second}:
-                total += spice_number(words[3])
-    return total
+                other += spice_number(words[3])
+    return mim, other
 
 
-def loop_capacitors(netlist, header):
-    """Per-side loop capacitors in farads, read from the netlist at the
-    header's capacitor corner."""
+@dataclass(frozen=True)
+class Sides:
+    """One loop capacitor's two sides, MIM units and extracted coupling."""
+    mim_positive: float
+    mim_negative: float
+    positive: float
+    negative: float
+
+    @property
+    def mean(self):
+        return (self.positive + self.negative) / 2
+
+    @property
+    def difference(self):
+        return self.positive - self.negative
+
+
+def capacitor_sides(netlist, header):
+    """Both sides of every loop capacitor and of the summing-node wire load,
+    in farads, read from the netlist at the header's capacitor corner."""
     area_cap, width_bias = kit_mim_parameters(header)
     circuits = subcircuits(logical_lines(netlist))
     result = {}
@@ -198,18 +217,37 @@ def loop_capacitors(netlist, header):
         if cell not in circuits:
             raise CapacitorError(f"{netlist}: no subcircuit {cell}")
         elements = circuits[cell]
-        positive = between(elements, top, bottom, area_cap, width_bias)
-        negative = between(elements, NEGATIVE_NODES[top], NEGATIVE_NODES[bottom],
-                           area_cap, width_bias)
-        if positive <= 0:
+        mim_p, other_p = between(elements, top, bottom, area_cap, width_bias)
+        mim_n, other_n = between(elements, NEGATIVE_NODES[top], NEGATIVE_NODES[bottom],
+                                 area_cap, width_bias)
+        if mim_p <= 0:
             raise CapacitorError(f"{netlist}: no {name} in {cell}")
-        if abs(positive - negative) > MATCH_TOLERANCE * positive + 1e-18:
-            raise CapacitorError(f"{netlist}: {name} differs between sides "
-                                 f"({positive:.4g} against {negative:.4g} F)")
-        result[name] = positive
+
+        # Extraction adds coupling that is never the same on both sides, so
+        # the sides are held equal on their MIM units alone.
+        if abs(mim_p - mim_n) > MATCH_TOLERANCE * mim_p + 1e-18:
+            raise CapacitorError(f"{netlist}: {name} differs between sides in its MIM units "
+                                 f"({mim_p:.4g} against {mim_n:.4g} F)")
+        result[name] = Sides(mim_p, mim_n, mim_p + other_p, mim_n + other_n)
+
     cell, node = SUMMING_WIRE
-    result["cwire1"] = between(circuits[cell], node, "vss", area_cap, width_bias)
+    if cell not in circuits:
+        raise CapacitorError(f"{netlist}: no subcircuit {cell}")
+    wire_p = sum(between(circuits[cell], node, "vss", area_cap, width_bias))
+    wire_n = sum(between(circuits[cell], NEGATIVE_NODES[node], "vss", area_cap, width_bias))
+    result["cwire1"] = Sides(0.0, 0.0, wire_p, wire_n)
     return result
+
+
+def loop_capacitors(netlist, header):
+    """Loop capacitors in farads, each the mean of its two sides' totals."""
+    return {name: sides.mean for name, sides in capacitor_sides(netlist, header).items()}
+
+
+def side_differences(sides):
+    """Lines giving each capacitor's p side less its n side."""
+    return [f"{name} p-n {1e15 * value.difference:+.4f} fF of {1e15 * value.mean:.4f} fF"
+            for name, value in sides.items()]
 
 
 # ---------------------------------------------------------------------------

@@ -11,9 +11,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.capacitors import CapacitorError, loop_capacitors, spice_number  # noqa: E402
+from measure.capacitors import (CapacitorError, capacitor_sides, loop_capacitors,  # noqa: E402
+                                side_differences, spice_number)
 
-NETLIST = ROOT / "tests" / "cases" / "loop_caps.spice"
+NETLIST   = ROOT / "tests" / "cases" / "loop_caps.spice"
+EXTRACTED = ROOT / "tests" / "cases" / "loop_caps_extracted.spice"
+MIM_SPLIT = ROOT / "tests" / "cases" / "loop_caps_mim_differ.spice"
 
 # the kit's nominal MIM figures: 2 fF/um^2, 0.15 um width bias, and the
 # high corner's shift of +0.23 fF/um^2 and +0.095 um
@@ -73,6 +76,57 @@ def test_unequal_sides_fail(tmp_path):
                                                    "xcgn   resonator_top_n resonator_bottom_n "
                                                    "sky130_fd_pr__cap_mim_m3_1 w=2.48"))
     with pytest.raises(CapacitorError, match="cg differs"):
+        loop_capacitors(netlist, header(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# Extracted coupling
+# ---------------------------------------------------------------------------
+
+# By hand, with a 22.21 um unit of 2 fF/um^2 x 22.36^2 um^2 = 0.9999392 pF:
+# Ci1 p is 8 units + 0.12 + 0.35 fF, n is 8 units + 0.57 fF.
+def test_coupling_gives_the_mean_and_the_difference(tmp_path):
+    sides = capacitor_sides(EXTRACTED, header(tmp_path))
+    assert sides["ci1"].mean == pytest.approx(8.0000336e-12, rel=1e-12)
+    assert sides["ci1"].difference == pytest.approx(-1.0e-16, abs=1e-24)
+    assert sides["cs1"].mean == pytest.approx(1.9999184e-12, rel=1e-12)
+    assert sides["cs1"].difference == pytest.approx(0, abs=1e-24)
+    assert sides["cg"].mean == pytest.approx(1.28118e-14, rel=1e-12)
+    assert sides["cg"].difference == pytest.approx(2e-17, abs=1e-24)
+    assert sides["cwire1"].mean == pytest.approx(5.2e-15, rel=1e-12)
+    assert sides["cwire1"].difference == pytest.approx(2e-16, abs=1e-24)
+
+
+def test_coupling_to_other_nodes_is_left_out(tmp_path):
+    caps = loop_capacitors(EXTRACTED, header(tmp_path))
+    assert caps["ci1"] == pytest.approx(8.0000336e-12, rel=1e-12)
+    assert caps["cs2"] == pytest.approx(mim(11.03), rel=1e-9)
+
+
+def test_differences_are_printed_in_femtofarads(tmp_path):
+    lines = side_differences(capacitor_sides(EXTRACTED, header(tmp_path)))
+    assert "ci1 p-n -0.1000 fF of 8000.0336 fF" in lines
+    assert "cwire1 p-n +0.2000 fF of 5.2000 fF" in lines
+
+
+def test_mim_units_that_differ_fail_though_totals_agree(tmp_path):
+    with pytest.raises(CapacitorError, match="cg differs between sides in its MIM units"):
+        loop_capacitors(MIM_SPLIT, header(tmp_path))
+
+
+def test_missing_side_fails(tmp_path):
+    netlist = tmp_path / "one_side.spice"
+    netlist.write_text("\n".join(line for line in EXTRACTED.read_text().splitlines()
+                                 if not line.startswith("Xci1n")) + "\n")
+    with pytest.raises(CapacitorError, match="ci1 differs"):
+        loop_capacitors(netlist, header(tmp_path))
+
+
+def test_coupling_alone_is_no_capacitor(tmp_path):
+    netlist = tmp_path / "coupling_only.spice"
+    netlist.write_text("\n".join(line for line in EXTRACTED.read_text().splitlines()
+                                 if not line.startswith("Xcg")) + "\n")
+    with pytest.raises(CapacitorError, match="no cg in sc_integrator1"):
         loop_capacitors(netlist, header(tmp_path))
 
 
