@@ -112,15 +112,18 @@ cwresetb resetb 0      40f
 * Each replica copies one ota1 device and is driven to that device's
 * terminal voltages, read as node voltages. Device probes inside ota1 would
 * fail on its extracted netlist, where the devices are renumbered.
+* replica of circuits/ota1.spice xmtail
 xrtail   rtail_d rtail_g rtail_s rtail_s sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
 brtail_s rtail_s 0     v = v(vdd)
 brtail_g rtail_g 0     v = v(ibias1)
 brtail_d rtail_d 0     v = v(xota1.tail)
-xrin1    rin1_d rin1_g rin1_s rin1_s sky130_fd_pr__pfet_01v8_lvt w=180 l=3 as=52.2 ad=52.2 ps=360.6 pd=360.6
+* replica of circuits/ota1.spice xmin1
+xrin1    rin1_d rin1_g rin1_s rin1_s sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
 brin1_s  rin1_s 0      v = v(xota1.tail)
 brin1_g  rin1_g 0      v = v(a1p)
 brin1_d  rin1_d 0      v = v(x1n)
-xrin2    rin2_d rin2_g rin2_s rin2_s sky130_fd_pr__pfet_01v8_lvt w=180 l=3 as=52.2 ad=52.2 ps=360.6 pd=360.6
+* replica of circuits/ota1.spice xmin2
+xrin2    rin2_d rin2_g rin2_s rin2_s sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
 brin2_s  rin2_s 0      v = v(xota1.tail)
 brin2_g  rin2_g 0      v = v(a1n)
 brin2_d  rin2_d 0      v = v(x1p)

@@ -71,6 +71,7 @@ cloadn   outn   0     0.5p
 etlsrc   tlsrc  0     vdd       0 1
 etlgate  tlgate 0     ibias1    0 1
 etldrn   tldrn  0     xdut.tail 0 1
+* replica of circuits/ota1.spice xmtail
 xreptail tldrn  tlgate tlsrc tlsrc sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
 
 eprsrc   prsrc  0     xdut.tail 0 1
@@ -78,7 +79,9 @@ eprgate1 prg1   0     inp       0 1
 eprdrn1  prd1   0     outn      0 1
 eprgate2 prg2   0     inn       0 1
 eprdrn2  prd2   0     outp      0 1
+* replica of circuits/ota1.spice xmin1
 xrepin1  prd1   prg1  prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
+* replica of circuits/ota1.spice xmin2
 xrepin2  prd2   prg2  prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
 
 * --------------------------------------------------------------------------

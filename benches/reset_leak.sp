@@ -31,20 +31,25 @@ bsump    sump_s 0      v = v(cmi) + summing_split/2
 bsumn    sumn_s 0      v = v(cmi) - summing_split/2
 vsump    sump_s sump   0
 vsumn    sumn_s sumn   0
+* replica of circuits/sc_integrator1.spice xreset_in
 xreset_in  sump sumn 0 vdd vdd 0 tgate wn=2 wp=4
+* replica of circuits/sc_integrator1.spice xreset_cmp
 xreset_cmp sump cmi  0 vdd vdd 0 tgate wn=2 wp=4
+* replica of circuits/sc_integrator1.spice xreset_cmn
 xreset_cmn sumn cmi  0 vdd vdd 0 tgate wn=2 wp=4
 
 boutp    outp_s 0      v = v(cmo) + output_split/2
 boutn    outn_s 0      v = v(cmo) - output_split/2
 voutp    outp_s outp   0
 voutn    outn_s outn   0
+* replica of circuits/sc_integrator1.spice xreset_out
 xreset_out outp outn 0 vdd vdd 0 tgate wn=8 wp=16
 
 * --------------------------------------------------------------------------
 * Input device of ota1 at half the tail current, for gm1
 * --------------------------------------------------------------------------
-xpair    pair_d pair_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=3 as=52.2 ad=52.2 ps=360.6 pd=360.6
+* replica of circuits/ota1.spice xmin1
+xpair    pair_d pair_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
 ipair    pair_d 0      {half_tail}
 
 .control

@@ -19,6 +19,7 @@ namespace eval ends {
 eprsrc   prsrc  0     xdut.tail 0 1
 eprgate  prg    0     inp       0 1
 eprdrn   prd    0     outn      0 1
+* replica of circuits/ota1.spice xmin1
 xrepin1  prd    prg   prsrc prsrc sky130_fd_pr__pfet_01v8_lvt w=240 l=4 as=69.6 ad=69.6 ps=480.6 pd=480.6
 }
     variable gm {@m.xrepin1.msky130_fd_pr__pfet_01v8_lvt[gm]}
