@@ -34,10 +34,16 @@ vclkunit clkunit 0     pulse(0 1 0 1n 1n 249n 500n)
 bclk     clksrc 0      v = v(supply)*v(clkunit)
 rclk     clksrc clk    50
 
-* reset held from the start and dropped at the falling CLK edge at 10.25 us
-vrstunit rstunit 0     pwl(0 1 10.25u 1 10.251u 0)
+* reset held from the start and dropped at a falling CLK edge, 10.25 us
+.param reset_end = 10.25u
+vrstunit rstunit 0     pwl(0 1 {reset_end} 1 {reset_end + 1n} 0)
 brst     rstsrc 0      v = v(supply)*v(rstunit)
 rrst     rstsrc rst    50
+
+* time grid of 0.5 ns from grid_start, past the run's end unless moved
+.param grid_start = 1
+vgrid    grid   0      pulse(0 1 {grid_start} 0.5n 0.5n 0 1n)
+rgrid    grid   0      1meg
 
 binp     inpsrc 0      v = 1.05*v(ramp)
 binn     innsrc 0      v = 0.75*v(ramp)
@@ -130,13 +136,32 @@ brin2_d  rin2_d 0      v = v(x1p)
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(ph2) v(reset) v(supply) v(vdd) v(xota1.tail)
-+ @m.xrtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xrin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xrin2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
-* release at 11.0 us, integrating phase from 11.25 to 11.5 us
-tran 0.2n 11.55u 0 1n
+* --------------------------------------------------------------------------
+* Mode
+* --------------------------------------------------------------------------
+* The model benches run a copy with short = 1, which writes x1 over the
+* step to int1_short.txt for the fit of tau1 and slew1, and stops there.
+let short      = 0
+
+* The short run releases the reset at 7.25 us, where the step is within
+* 0.1 % of the one at 10.25 us at ss_hot. Its maximum time step is 10 ns,
+* and the grid source holds steps to 0.5 ns from the integrating phase on.
+if short = 1
+  alterparam reset_end = 7.25u
+  alterparam grid_start = 8.25u
+  reset
+  save v(x1p) v(x1n) v(ph2) v(reset) v(supply)
+  tran 0.2n 8.55u 0 10n
+else
+  save v(x1p) v(x1n) v(ph2) v(reset) v(supply) v(vdd) v(xota1.tail)
+  + @m.xrtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  + @m.xrin1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  + @m.xrin2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+  * release at 11.0 us, integrating phase from 11.25 to 11.5 us
+  tran 0.2n 11.55u 0 1n
+end
 
 let x1 = v(x1p) - v(x1n)
 let half = v(supply)[length(time) - 1]/2
@@ -163,6 +188,15 @@ let settle = (last - start)*1e9
 let stepmv = step*1000
 let initialmv = initial*1000
 echo "step from $&initialmv mV, released at $&release s"
+
+* waveform for the model's fit
+if short = 1
+  echo "short step start $&start stop $&stop initial $&initial final $&final"
+  wrdata int1_short.txt x1
+  echo "short mode done"
+  quit 0
+end
+
 echo "step_mv = $&stepmv"
 echo "settle_ns = $&settle"
 

@@ -9,6 +9,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 
 import sys  # noqa: E402
@@ -26,6 +28,16 @@ TOP_LEVEL      = "modulator"
 NOISE_FILE     = "ota1_noise.txt"
 SHORT_CODES    = (15, 16)
 CURVE_POINTS   = 4
+
+# int1_step fit: step bounds, tail band as fractions of the step, slope span
+STEP_FILE      = "int1_short.txt"
+STEP_RANGE_V   = (0.1, 0.6)
+TAIL_BAND      = (0.2, 0.01)
+TAIL_POINTS    = 20
+TAIL_SCATTER   = 0.05
+SETTLED_TAUS   = 3
+GRID_S         = 0.25e-9
+SLOPE_SPAN_S   = 1e-9
 
 # the second integrator, references and comparator, input-referred in the
 # band, as budgeted; no bench measures it
@@ -200,6 +212,109 @@ def read_ota1(log, noise_path):
 
 
 # ---------------------------------------------------------------------------
+# int1_step: time constant and slew rate of the first integrator
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Settling:
+    tau1: float
+    slew1: float
+    step: float
+    tail_start: float
+    tail_stop: float
+
+
+def int1_short(env):
+    text = deck_text("benches/int1_step.sp", env, (("let short      = 0", "let short      = 1"),))
+    log = simulate(env, "int1_short", text)
+    if "short mode done" not in log:
+        raise BlockError("the short int1_step run stopped before its end")
+    return read_step(log, env.folder / STEP_FILE)
+
+
+def read_step(log, path):
+    """Time constant from the exponential tail of x1 and slew rate from the
+    steepest rise towards its final value, in the first integrating phase."""
+    matches = re.findall(r"^short step start (\S+) stop (\S+) initial (\S+) final (\S+)", log, re.M)
+    if len(matches) != 1:
+        raise BlockError(f"int1_step: {len(matches)} step readings, not 1")
+    start, stop, initial, final = (number(text, "int1_step step") for text in matches[0])
+    step = final - initial
+    if not STEP_RANGE_V[0] <= abs(step) <= STEP_RANGE_V[1]:
+        raise BlockError(f"int1_step: step of {step:.4g} V is outside "
+                         f"{STEP_RANGE_V[0]:g} to {STEP_RANGE_V[1]:g} V")
+    if not start < stop:
+        raise BlockError(f"int1_step: transfer ends at {stop:g} s, before its start {start:g} s")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"int1_step waveform {path}: {error}") from None
+    if data.shape[1] != 2 or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise BlockError(f"int1_step waveform {path}: not two finite columns")
+    time, x1 = data[:, 0], data[:, 1]
+    if np.any(np.diff(time) <= 0) or time[0] > start or time[-1] < stop:
+        raise BlockError(f"int1_step waveform {path}: does not cover the transfer in time order")
+
+    # The step is read on a uniform grid to its last 2 ns, where final was
+    # taken. ngspice's maximum step is 1 ns, so the grid adds no detail.
+    grid = np.arange(start, stop - 2e-9, GRID_S)
+    wave = np.interp(grid, time, x1)
+    error = (final - wave) / step
+
+    # The bottom plates kick x1 away from its final value as the transfer
+    # starts, so the steepest slope counts in the step's direction only.
+    span = int(round(SLOPE_SPAN_S / GRID_S))
+    slope = (wave[2 * span:] - wave[:-2 * span]) / (2 * span * GRID_S) * np.sign(step)
+    steepest = int(np.argmax(slope))
+    slew = float(slope[steepest])
+    steepest_time = grid[steepest + span]
+
+    # tail after the last time outside the band's upper edge
+    upper, lower = TAIL_BAND
+    outside = np.nonzero(np.abs(error) > upper)[0]
+    if len(outside) == 0:
+        raise BlockError("int1_step: x1 is never 20% of the step from its final value")
+    first = outside[-1] + 1
+    below = np.nonzero(error[first:] < lower)[0]
+    if len(below) == 0:
+        raise BlockError("int1_step: x1 does not settle to 1% of the step in the transfer")
+    last = first + below[0]
+    if last - first < TAIL_POINTS:
+        raise BlockError(f"int1_step: {last - first} tail points, at least {TAIL_POINTS} needed")
+    if grid[first] <= steepest_time:
+        raise BlockError("int1_step: the steepest slope lies in the tail")
+    tail = error[first:last]
+    if np.any(tail <= 0):
+        raise BlockError("int1_step: x1 crosses its final value in the tail")
+    logs = np.log(tail)
+    fit = np.polyfit(grid[first:last] - grid[first], logs, 1)
+    scatter = float(np.sqrt(np.mean((np.polyval(fit, grid[first:last] - grid[first]) - logs) ** 2)))
+    if not fit[0] < 0:
+        raise BlockError(f"int1_step: the tail does not decay (slope {fit[0]:.4g} per s)")
+    tau = -1 / fit[0]
+
+    # The final value is read at the end of the transfer, so the tail must
+    # end several time constants before it.
+    left = grid[-1] - grid[last]
+    if left < SETTLED_TAUS * tau:
+        raise BlockError(f"int1_step: x1 has not settled in the transfer, tau {1e9 * tau:.1f} ns "
+                         f"with {1e9 * left:.1f} ns left after the tail")
+    if scatter > TAIL_SCATTER:
+        raise BlockError(f"int1_step: the tail is not one exponential "
+                         f"(rms {scatter:.3g} in its logarithm)")
+    if not slew > 0 or not math.isfinite(slew):
+        raise BlockError(f"int1_step: slew rate {slew:.4g} V/s is not positive")
+    return Settling(tau1=float(tau), slew1=slew, step=step,
+                    tail_start=float(grid[first] - start), tail_stop=float(grid[last] - start))
+
+
+def settling_line(settling):
+    return (f"int1 step {1e3 * settling.step:.1f} mV, tau1 {1e9 * settling.tau1:.3f} ns "
+            f"from {1e9 * settling.tail_start:.1f} to {1e9 * settling.tail_stop:.1f} ns, "
+            f"slew1 {1e-6 * settling.slew1:.3f} V/us")
+
+
+# ---------------------------------------------------------------------------
 # Loop benches
 # ---------------------------------------------------------------------------
 
@@ -226,7 +341,7 @@ def ota1_unity(env):
 # Parameter file
 # ---------------------------------------------------------------------------
 
-def model_parameters(env, ota1, ota2_gain_value, unity=None, seed=1):
+def model_parameters(env, ota1, ota2_gain_value, settling, unity=None, seed=1):
     """Keys and values of the model's parameter file, and lines giving the
     difference between the two sides of each capacitor."""
     try:
@@ -244,6 +359,7 @@ def model_parameters(env, ota1, ota2_gain_value, unity=None, seed=1):
         "offset_mid": ota1.offset_mid, "trim_slope": ota1.trim_slope,
         "noise_inband": ota1.noise_inband,
         "noise_other": NOISE_OTHER_V, "seed": seed,
+        "tau1": settling.tau1, "slew1": settling.slew1,
     }
 
     # the sampled white-noise term needs the loop's unity frequency

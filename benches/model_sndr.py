@@ -27,7 +27,8 @@ def main():
         ota1 = blocks.ota1_short(env)
         gain2 = blocks.ota2_gain(env)
         unity = blocks.ota1_unity(env)
-        values, differences = blocks.model_parameters(env, ota1, gain2, unity)
+        settling = blocks.int1_short(env)
+        values, differences = blocks.model_parameters(env, ota1, gain2, settling, unity)
         params = blocks.write_parameters(env.folder / "model_params.txt", values, ota1.curve,
                                          f"{env.corner}, -6 dBFS at bin {SIGNAL_BIN}",
                                          differences)
@@ -44,6 +45,7 @@ def main():
           f"in-band noise {1e6 * ota1.noise_inband:.2f} uV, "
           f"white {1e9 * math.sqrt(ota1.noise_white):.2f} nV/rtHz")
     print(f"ota2 gain {20 * math.log10(gain2):.2f} dB, ota1 loop unity {unity / 1e6:.3f} MHz")
+    print(blocks.settling_line(settling))
     for line in differences:
         print(f"capacitor {line}")
     print("noise in the model is an estimate from .noise and from the netlist's capacitors")

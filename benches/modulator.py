@@ -95,7 +95,8 @@ def main():
         # block runs at the same corner
         ota1 = blocks.ota1_short(env)
         gain2 = blocks.ota2_gain(env)
-        values, differences = blocks.model_parameters(env, ota1, gain2)
+        settling = blocks.int1_short(env)
+        values, differences = blocks.model_parameters(env, ota1, gain2, settling)
         params = blocks.write_parameters(env.folder / "model_params.txt", values, ota1.curve,
                                          f"{env.corner}, vin {vin:g} V, code {code}",
                                          differences)
@@ -112,6 +113,7 @@ def main():
     print(f"ota1 offset at code {code} "
           f"{1e3 * (ota1.offset_mid + ota1.trim_slope * (code - 15.5)):.4f} mV, "
           f"ota2 gain {20 * math.log10(gain2):.2f} dB")
+    print(blocks.settling_line(settling))
     for line in differences:
         print(f"capacitor {line}")
     for name, means in common_modes.items():

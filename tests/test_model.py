@@ -231,3 +231,48 @@ def test_pedestal_recovers_input(folder, vin, record_property):
     recovered = FULL_SCALE * weighted_mean(bits, count=LONG_COUNT) - PEDESTAL
     record_property("recovered_mv", 1e3 * recovered)
     assert recovered == pytest.approx(vin, abs=0.1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Settling of the first integrator
+# ---------------------------------------------------------------------------
+
+# At u = -0.3 V the first decision is low, so the first transfer takes x1
+# from zero to a1 (u + 0.9) = 0.15 V in the ideal loop.
+SETTLE_INPUT = -0.3
+STEP         = 0.15
+WINDOW       = 235e-9
+
+
+def first_transfer(folder, name, **values):
+    path = params(folder, name, window=WINDOW, **values)
+    image = folder / "settle_tb.vvp"
+    if not image.exists():
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(SOURCES[0]),
+                        str(CASES / "settle_tb.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", str(image), f"+model_params={path}",
+                          f"+vin={SETTLE_INPUT}"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = [line for line in run.stdout.splitlines() if line.startswith("settle_tb x1")]
+    assert len(lines) == 1, run.stdout
+    return float(lines[0].split()[-1])
+
+
+def test_ideal_transfer_takes_the_whole_step(folder):
+    assert first_transfer(folder, "settle_ideal") == pytest.approx(STEP, abs=1e-15)
+
+
+# 0.15 V against slew1 tau1 = 20 mV: slewing lasts (150 - 20) mV / (1 mV/ns)
+# = 130 ns, and the last 105 ns leave 20 mV exp(-105/20) = 104.95 uV.
+def test_slewing_leaves_a_known_error(folder):
+    x1 = first_transfer(folder, "settle_slewing", tau1=20e-9, slew1=1e6)
+    assert STEP - x1 == pytest.approx(0.02 * math.exp(-105 / 20), rel=1e-9)
+    assert STEP - x1 == pytest.approx(104.95e-6, rel=1e-4)
+
+
+# 0.15 V within slew1 tau1 = 0.4 V settles linearly: 0.15 V exp(-235/40)
+# = 421.3 uV.
+def test_linear_settling_leaves_a_known_error(folder):
+    x1 = first_transfer(folder, "settle_linear", tau1=40e-9, slew1=1e7)
+    assert STEP - x1 == pytest.approx(0.15 * math.exp(-235 / 40), rel=1e-9)
+    assert STEP - x1 == pytest.approx(421.3e-6, rel=1e-4)

@@ -12,7 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model_blocks import BlockError, Environment, deck_text, read_ota1, simulate  # noqa: E402
+from model_blocks import (BlockError, Environment, deck_text, read_ota1, read_step,  # noqa: E402
+                          simulate)
 
 # lines printed by ota1_dc in short mode at tt (command bench model_sndr)
 LOG = (ROOT / "tests" / "cases" / "ota1_short.log").read_text()
@@ -69,6 +70,97 @@ def test_garbled_reading_fails(tmp_path):
 def test_missing_noise_fails(tmp_path):
     with pytest.raises(BlockError, match="ota1 noise"):
         read_ota1(LOG, tmp_path / "none.txt")
+
+
+# ---------------------------------------------------------------------------
+# int1_step fit
+# ---------------------------------------------------------------------------
+
+START = 6.26377e-6
+STOP  = START + 238e-9
+
+
+def step_wave(tau=15e-9, slew=1e7, final=0.3, kick=-0.1, points=0.2e-9):
+    """x1 after the transfer starts: a kick away from the step at 3 ns,
+    slewing from 5 ns, then one exponential to the final value."""
+    time = np.arange(START - 20e-9, STOP + 20e-9, points)
+    since = time - START
+    wave = kick * np.clip((since - 3e-9) / 1e-9, 0, 1)
+    direction = np.sign(final - kick)
+    linear = min(slew * tau, abs(final - kick))
+    slewing_end = 5e-9 + (abs(final - kick) - linear) / slew
+    ramp = (since > 5e-9) & (since <= slewing_end)
+    wave[ramp] = kick + direction * slew * (since[ramp] - 5e-9)
+    tail = since > slewing_end
+    wave[tail] = final - direction * linear * np.exp(-(since[tail] - slewing_end) / tau)
+    return time, wave
+
+
+def step_files(tmp_path, time, wave, log=None):
+    path = tmp_path / "int1_short.txt"
+    path.write_text("".join(f" {t:.8e} {x:.8e}\n" for t, x in zip(time, wave)))
+    if log is None:
+        final = np.interp(STOP - 2e-9, time, wave)
+        log = (f"step from 0 mV, released at 6.0016E-06 s\n"
+               f"short step start {START:.5E} stop {STOP:.5E} initial 0 final {final:.6g}\n"
+               f"short mode done\n")
+    return log, path
+
+
+def test_fit_finds_tau_and_slew(tmp_path):
+    settling = read_step(*step_files(tmp_path, *step_wave()))
+    assert settling.tau1 == pytest.approx(15e-9, rel=0.02)
+    assert settling.slew1 == pytest.approx(1e7, rel=0.02)
+    assert settling.step == pytest.approx(0.3, rel=1e-3)
+
+
+def test_fit_follows_other_values(tmp_path):
+    settling = read_step(*step_files(tmp_path, *step_wave(tau=25e-9, slew=1e7, final=-0.25,
+                                                          kick=0.08)))
+    assert settling.tau1 == pytest.approx(25e-9, rel=0.02)
+    assert settling.slew1 == pytest.approx(1e7, rel=0.02)
+
+
+def test_fit_of_linear_settling(tmp_path):
+    # slew1 tau1 above the whole swing, so the steepest slope is step / tau
+    settling = read_step(*step_files(tmp_path, *step_wave(tau=15e-9, slew=5e7, kick=0)))
+    assert settling.tau1 == pytest.approx(15e-9, rel=0.02)
+    assert settling.slew1 == pytest.approx(0.3 / 15e-9, rel=0.1)
+
+
+def test_fit_fails_without_settling(tmp_path):
+    with pytest.raises(BlockError, match="not settled"):
+        read_step(*step_files(tmp_path, *step_wave(tau=120e-9)))
+
+
+def test_fit_fails_on_a_tail_that_is_no_exponential(tmp_path):
+    time, wave = step_wave()
+    since = time - START
+    ramp = since > 40e-9
+    wave[ramp] = np.minimum(0.3, wave[ramp][0] + 2e6 * (since[ramp] - 40e-9))
+    with pytest.raises(BlockError):
+        read_step(*step_files(tmp_path, time, wave))
+
+
+def test_fit_fails_on_missing_or_garbled_input(tmp_path):
+    log, path = step_files(tmp_path, *step_wave())
+    with pytest.raises(BlockError, match="0 step readings"):
+        read_step(log.replace("short step", "step"), path)
+    with pytest.raises(BlockError, match="no number"):
+        read_step(log.replace("final 0.", "final x."), path)
+    with pytest.raises(BlockError, match="int1_step waveform"):
+        read_step(log, tmp_path / "none.txt")
+    path.write_text(path.read_text().replace("e-06", "e-O6", 5))
+    with pytest.raises(BlockError, match="int1_step waveform"):
+        read_step(log, path)
+
+
+def test_fit_fails_on_a_short_waveform(tmp_path):
+    time, wave = step_wave()
+    keep = time < START + 100e-9
+    with pytest.raises(BlockError, match="does not cover"):
+        read_step(*step_files(tmp_path, time[keep], wave[keep],
+                              log=step_files(tmp_path, time, wave)[0]))
 
 
 class Env:
