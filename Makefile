@@ -7,7 +7,8 @@ PYTHON  ?= python3
 VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
-.PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop trim-ends crossings sweep plots
+.PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop trim-ends crossings sweep plots \
+        dc-points dc-table
 
 all: test
 
@@ -139,7 +140,7 @@ layout-png: $(LAYOUTS)
 
 # The modulator's configuration simulates the drawn blocks from their
 # extraction, so every target that runs it needs the GDS.
-signoff run trim-loop crossings reset-leak sweep: layout
+signoff run trim-loop crossings reset-leak sweep dc-points: layout
 
 $(DRAWN:%=signoff-%): signoff-%: layout
 	signoff run signoff/$*.toml
@@ -174,6 +175,34 @@ crossings: venv
 	set -o pipefail; \
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 -j $(or $(JOBS),4) --out build/crossings/runs | tee build/crossings/summary.txt
+
+# Modulator and model at tt at four DC inputs away from simple fractions
+# of full scale, where short limit cycles would hide a difference.
+DC_POINTS := -0.7371,-0.2903,0.4142,0.8117
+DC_RUNS   := build/dc_points
+
+# The modulator's rows hold limits for the specification's inputs, so the
+# verdict of this sweep is ignored and the table fails on a missing figure.
+dc-points: venv
+	-signoff sim $(CONFIG) modulator --corner tt --at vin=$(DC_POINTS) -j $(or $(JOBS),2) \
+	  --out $(DC_RUNS)
+	@$(MAKE) --no-print-directory dc-table
+
+dc-table:
+	@printf '%-10s %10s %12s %10s %12s %12s\n' vin ideal transistors model difference error_pct
+	@for log in $(DC_RUNS)/spec/modulator/tt*/command.log; do \
+	  vin=$$(sed -n 's/^# model parameters at .*vin \([-+0-9.e]*\) V.*/\1/p' $$(dirname $$log)/model_params.txt); \
+	  mean=$$(sed -n 's/^mean \([-0-9.]*\) ideal.*/\1/p' $$log); \
+	  ideal=$$(sed -n 's/^mean [-0-9.]* ideal \([-0-9.]*\) .*/\1/p' $$log); \
+	  model=$$(sed -n 's/^model mean \([-0-9.]*\),.*/\1/p' $$log); \
+	  error=$$(sed -n 's/^error_pct = //p' $$log); \
+	  if [ -z "$$vin" ] || [ -z "$$ideal" ] || [ -z "$$mean" ] || [ -z "$$model" ] || \
+	     [ -z "$$error" ]; then \
+	    echo "dc-points: no figures in $$log"; exit 1; \
+	  fi; \
+	  awk -v vin=$$vin -v ideal=$$ideal -v mean=$$mean -v model=$$model -v error=$$error \
+	    'BEGIN { printf "%-10s %10s %12s %10s %12.4f %12s\n", vin, ideal, mean, model, model - mean, error }'; \
+	done
 
 # Model SNDR against amplitude and DC transfer error, at tt and the corner
 # of least SNDR, from model_sndr's block runs.

@@ -256,7 +256,8 @@ def read_step(log, path):
         raise BlockError(f"int1_step waveform {path}: does not cover the transfer in time order")
 
     # The step is read on a uniform grid to its last 2 ns, where final was
-    # taken. ngspice's maximum step is 1 ns, so the grid adds no detail.
+    # taken. The short run steps at most 0.5 ns there, so the grid adds no
+    # detail.
     grid = np.arange(start, stop - 2e-9, GRID_S)
     wave = np.interp(grid, time, x1)
     error = (final - wave) / step
@@ -273,11 +274,11 @@ def read_step(log, path):
     upper, lower = TAIL_BAND
     outside = np.nonzero(np.abs(error) > upper)[0]
     if len(outside) == 0:
-        raise BlockError("int1_step: x1 is never 20% of the step from its final value")
+        raise BlockError(f"int1_step: x1 is never {upper:.0%} of the step from its final value")
     first = outside[-1] + 1
     below = np.nonzero(error[first:] < lower)[0]
     if len(below) == 0:
-        raise BlockError("int1_step: x1 does not settle to 1% of the step in the transfer")
+        raise BlockError(f"int1_step: x1 does not settle to {lower:.0%} of the step in the transfer")
     last = first + below[0]
     if last - first < TAIL_POINTS:
         raise BlockError(f"int1_step: {last - first} tail points, at least {TAIL_POINTS} needed")
