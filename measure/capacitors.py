@@ -31,8 +31,9 @@ NEGATIVE_NODES = {
     "x2_bottom_p": "x2_bottom_n",
 }
 
-# wire load on the first integrator's summing node
-SUMMING_WIRE = ("sc_integrator1", "ota_inp")
+# wire load on the first integrator's summing node: every capacitor at the
+# node except the coupling that joins Ci1's own plates
+SUMMING_WIRE = ("sc_integrator1", "ota_inp", "outn")
 
 MATCH_TOLERANCE = 1e-9
 
@@ -230,13 +231,24 @@ def capacitor_sides(netlist, header):
                                  f"({mim_p:.4g} against {mim_n:.4g} F)")
         result[name] = Sides(mim_p, mim_n, mim_p + other_p, mim_n + other_n)
 
-    cell, node = SUMMING_WIRE
+    cell, node, plate = SUMMING_WIRE
     if cell not in circuits:
         raise CapacitorError(f"{netlist}: no subcircuit {cell}")
-    wire_p = sum(between(circuits[cell], node, "vss", area_cap, width_bias))
-    wire_n = sum(between(circuits[cell], NEGATIVE_NODES[node], "vss", area_cap, width_bias))
+    wire_p = node_load(circuits[cell], node, plate)
+    wire_n = node_load(circuits[cell], NEGATIVE_NODES[node], NEGATIVE_NODES[plate])
     result["cwire1"] = Sides(0.0, 0.0, wire_p, wire_n)
     return result
+
+
+def node_load(elements, node, plate):
+    """Capacitors other than MIM units from a node to any node but plate."""
+    total = 0.0
+    for words in elements:
+        if words[0].lower().startswith("c") and len(words) >= 4:
+            nodes = [words[1].lower(), words[2].lower()]
+            if node in nodes and plate not in nodes and nodes[0] != nodes[1]:
+                total += spice_number(words[3])
+    return total
 
 
 def loop_capacitors(netlist, header):

@@ -84,7 +84,9 @@ def test_unequal_sides_fail(tmp_path):
 # ---------------------------------------------------------------------------
 
 # By hand, with a 22.21 um unit of 2 fF/um^2 x 22.36^2 um^2 = 0.9999392 pF:
-# Ci1 p is 8 units + 0.12 + 0.35 fF, n is 8 units + 0.57 fF.
+# Ci1 p is 8 units + 0.12 + 0.35 fF, n is 8 units + 0.57 fF. The summing
+# node p holds 0.8 fF to sample_top_p and 5.3 fF to vss, n 5.1 fF to vss and
+# 0.06 fF to outn, the other side's Ci1 plate.
 def test_coupling_gives_the_mean_and_the_difference(tmp_path):
     sides = capacitor_sides(EXTRACTED, header(tmp_path))
     assert sides["ci1"].mean == pytest.approx(8.0000336e-12, rel=1e-12)
@@ -93,8 +95,8 @@ def test_coupling_gives_the_mean_and_the_difference(tmp_path):
     assert sides["cs1"].difference == pytest.approx(0, abs=1e-24)
     assert sides["cg"].mean == pytest.approx(1.28118e-14, rel=1e-12)
     assert sides["cg"].difference == pytest.approx(2e-17, abs=1e-24)
-    assert sides["cwire1"].mean == pytest.approx(5.2e-15, rel=1e-12)
-    assert sides["cwire1"].difference == pytest.approx(2e-16, abs=1e-24)
+    assert sides["cwire1"].mean == pytest.approx(5.63e-15, rel=1e-12)
+    assert sides["cwire1"].difference == pytest.approx(9.4e-16, abs=1e-24)
 
 
 def test_coupling_to_other_nodes_is_left_out(tmp_path):
@@ -106,7 +108,7 @@ def test_coupling_to_other_nodes_is_left_out(tmp_path):
 def test_differences_are_printed_in_femtofarads(tmp_path):
     lines = side_differences(capacitor_sides(EXTRACTED, header(tmp_path)))
     assert "ci1 p-n -0.1000 fF of 8000.0336 fF" in lines
-    assert "cwire1 p-n +0.2000 fF of 5.2000 fF" in lines
+    assert "cwire1 p-n +0.9400 fF of 5.6300 fF" in lines
 
 
 def test_mim_units_that_differ_fail_though_totals_agree(tmp_path):

@@ -5,7 +5,9 @@
 # signoff runs ngspice with model checks off, so a geometry whose bin has an
 # invalid parameter at some corner (a negative Pclm at ss for W = 0.42 um
 # and L of 19 um or more) would simulate without a word. This test runs
-# every geometry used in circuits/ once with the checks on.
+# every geometry used in circuits/ once with the checks on, and every unit
+# of the drawn blocks' device tables, which their extractions hold one
+# finger at a time.
 
 import itertools
 import os
@@ -17,11 +19,24 @@ import pytest
 
 ROOT     = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
+LAYOUT   = ROOT / "layout"
 LIBRARY  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 DEVICE = re.compile(r"^x\S+\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_01v8(?:_lvt)?)\s+"
                     r"w=([0-9.]+)\s+l=([0-9.]+)(?:\s+nf=(\d+))?", re.IGNORECASE)
 GATE   = re.compile(r"\btgate\s+wn=([0-9.]+)\s+wp=([0-9.]+)")
+UNIT   = re.compile(r"^\s*\w+\s+([np]fet_01v8(?:_lvt)?)\s+([0-9.]+)\s+([0-9.]+)\s+\d+\s+\d+\s")
+
+
+def unit_geometries():
+    found = set()
+    for path in LAYOUT.glob("*.tcl"):
+        for line in path.read_text().splitlines():
+            match = UNIT.match(line)
+            if match:
+                found.add(("sky130_fd_pr__" + match.group(1), float(match.group(2)),
+                           float(match.group(3)), 1))
+    return found
 
 
 def geometries():
@@ -36,7 +51,7 @@ def geometries():
             if match:
                 found.add(("sky130_fd_pr__nfet_01v8_lvt", float(match.group(1)), 0.15, 1))
                 found.add(("sky130_fd_pr__pfet_01v8_lvt", float(match.group(2)), 0.35, 1))
-    return sorted(found)
+    return sorted(found | unit_geometries())
 
 
 def test_geometries_found():
@@ -44,6 +59,7 @@ def test_geometries_found():
     names = {model for model, _, _, _ in geometries()}
     assert any(fingers > 1 for _, _, _, fingers in geometries())
     assert len(geometries()) > 20
+    assert ("sky130_fd_pr__nfet_01v8", 15.0, 16.0, 1) in unit_geometries()
     assert names == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
                      "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
 
