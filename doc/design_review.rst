@@ -11,8 +11,10 @@ A second reading of the plan against the specification added two more
 cases (R1 and R2 below). The first transistor design was then read as
 netlists and waveforms and run on copies, and the changes that followed
 (reset, the positive-feedback load) were reviewed again, which gave
-findings 11 to 19. Every finding changed the plan or the design. No limit
-of the specification was eased for any of them.
+findings 11 to 19. The plan for drawing the macro and for its modes was
+reviewed last, which gave findings 20 to 32. Every finding changed the
+plan or the design. No limit of the specification was eased for any of
+them.
 
 2. Findings
 ===========
@@ -219,3 +221,104 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - The modulator bench runs the transistors, the short block benches
        and the model once per corner and input.
      - The README's CI time table. In place.
+   * - 20
+     - With sc_integrator1 extracted, Ci1 holds Magic's coupling between
+       ota_inp and outn besides its MIM units, so an exact comparison of
+       the sides stops every modulator, model and trim run.
+     - serious
+     - The sides are compared on their MIM units, the model takes the mean
+       of the extracted totals, and the difference is printed.
+     - ``tests/test_capacitors.py``: coupling 0.1 fF apart between the
+       sides gives the mean and the difference by hand, and MIM units that
+       differ fail. The modulator rows run on the extracted integrator.
+       In place.
+   * - 21
+     - A half-rate mode at half the bench current raises alpha from 0.89
+       to about 0.98 at ff_cold and halves the tail's headroom.
+     - serious
+     - Not planned. A lower-power mode keeps every current density by
+       switching off units, and gets its own review.
+     - None until such a mode is designed.
+   * - 22
+     - At OSR 256 the resonator's NTF zeros at 9.0 kHz lie outside the
+       3.9 kHz band (about 78.6 dB against 99.6 dB with the zeros at DC).
+     - serious
+     - The high-resolution mode opens the resonator switches.
+     - The model's SNDR at OSR 256 in that mode's rows. Planned with the
+       mode.
+   * - 23
+     - A 19-bit sinc3 decimating by 256 wraps, so densities of 0.25, 0.5
+       and 0.75 all read zero.
+     - serious
+     - 25-bit registers and word and an 8-bit phase counter in that mode.
+     - The decimator bench at both ratios. Planned with the mode.
+   * - 24
+     - About 236 CPU minutes of rows and 9 minutes of faults put the run
+       near 42 minutes once more blocks are drawn.
+     - serious
+     - Faults aimed at the shortest bench that their slip moves, the
+       longest runs started first, shorter project windows.
+     - The README's CI time table on a clean clone (design notes, 2.40).
+       In place.
+   * - 25
+     - A configuration that lists the summer or the comparator alone
+       cannot run a modulator row, because the modulator bench reads
+       sc_integrator1's capacitors from the run's netlist.
+     - serious
+     - The summer and the comparator get short benches of their own.
+     - Their configurations, when they are drawn. Planned.
+   * - 26
+     - LVS of sc_integrator1 alone does not find the transmission gate's
+       subcircuit.
+     - minor
+     - The transmission gate's schematic is the second schematic file of
+       the sc_integrator1 cell. Listed as a cell of its own it held
+       ``int1_settling_drawn`` to the schematic, because the other blocks
+       of the bench use it too (design notes, 2.43).
+     - LVS in ``signoff/sc_integrator1.toml``. In place.
+   * - 27
+     - int1_step's and reset_leak's replicas of the input pair were
+       180/3 devices while ota1's pair is 240/4.
+     - minor
+     - Every replica names the device that it copies and copies its size.
+     - ``tests/test_benches.py`` compares every bench replica with its
+       device in ``circuits/``. In place.
+   * - 28
+     - At the specification's three DC inputs the loop falls into short
+       limit cycles, so transistors and model read 0 or one decision.
+     - minor
+     - Four DC inputs away from simple fractions of full scale are run on
+       both at tt.
+     - ``make dc-points``, outside CI, recorded in the design notes
+       (2.47).
+   * - 29
+     - Near -94 % of full scale ota2's output common mode swings by about
+       30 mV with the slow part of x2, and the start-up figure reads the
+       run length.
+     - minor
+     - Cause found: the proportional SC CMFB against the loads' square law
+       at large swing. ota2 leaves saturation near full scale at tt and
+       ss_cold.
+     - Record outside CI (design notes, 2.42).
+   * - 30
+     - The model's first integrator settled ideally.
+     - serious
+     - A short mode of ``int1_step`` at the model's corner gives tau1 and
+       slew1 to every model run.
+     - ``tests/test_model.py`` moves x1 by a settling error worked out by
+       hand in a slewing and a linear case, ``tests/test_model_blocks.py``
+       fits known waveforms, and every ``model_params.txt`` holds the
+       measured settling. In place.
+   * - 31
+     - ota1's extraction was not mirrored: the CMFB's flying nodes carried
+       64 and 54 fF, and ph1 coupled 0.30 fF into outp against 0.02 fF.
+     - minor
+     - The halves of every drawn block are placed as mirror images.
+     - The table of p and n node capacitances in the design notes (2.48).
+       In place.
+   * - 32
+     - The resonator leaves the NTF at 0.0008 at DC, so near ±0.85 V the
+       DC transfer error reaches about 0.45 % FS.
+     - serious for the product, no row missed
+     - A DC mode pin opens the resonator switches.
+     - The DC mode's rows. Planned with the mode.
