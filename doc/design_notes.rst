@@ -974,3 +974,135 @@ by the first integrator's gain. The limit cycle near full scale is a property of
 a single-bit loop, so the record is kept here and no row was added
 (``signoff sim signoff/modulator.toml modulator --corner tt --at
 vin=-0.846`` and the same at ss_cold, on commit 3c5ec2e).
+
+2.43 Drawing the first integrator
+---------------------------------
+
+``layout/sc_integrator1.tcl`` draws the 20 pF array and the 22 switches of
+``sc_integrator1``. Each half holds an edge row of dummies and two rows of
+``dummy Ci Ci Cs Ci Ci dummy``, with Cs1 in the middle column of both rows,
+so that a half's Cs1 and Ci1 share one centroid. The n half is the p half
+mirrored about the array's centre line with every net taken to its twin.
+The summing nodes run on metal4 in the channel between a half's two rows,
+Cg sits at the array's edge with a dummy of its own size beyond it, and the
+switches stand in one row a half. The reset shorts between the halves are
+drawn as two half-size switches, one in each half, which LVS merges. The
+block measures 214.1 x 216.3 um (46299 um2).
+
+Five slips were met on the way.
+
+- Minimum-length NMOS devices with two fingers shorted, because the
+  generator places their gate contacts alternately at the top and the
+  bottom, where the strip wires landed. Every switch NMOS is now drawn with
+  one finger, which also keeps the extracted widths equal to the
+  schematic's.
+- The resonator nodes were shorted to vss where Cg's and its dummy's
+  connections landed at the same x. The dummy now sits beside Cg and
+  connects in the same direction.
+- The joined PMOS wells left a notch, since the script's ring height was
+  5 nm short of the generator's. The PMOS contact offset is 0.325 um, not
+  0.32. ``layout/ota1.tcl`` keeps 0.32, where no notch appears.
+- Other metal3 must keep 1.2 um from a MIM bottom plate and 1.34 um from
+  the MIM layer. The plates are 1.4 um apart and the first track 2.1 um
+  from a plate.
+- The two resonator tracks first ran side by side and coupled 2.08 fF,
+  which adds to the 12.8 fF of Cg. They now run at opposite sides of the
+  array channel, and couple 0.97 fF.
+
+The transmission gate's schematic is the second schematic file of the
+``sc_integrator1`` cell in ``signoff/sc_integrator1.toml``, where LVS finds
+its subcircuit for the flat extraction. Listed as a cell of its own without
+a layout, as section 10 of the plan has it, the transmission gate held
+``int1_settling_drawn`` to the schematic ("tgate has no layout yet"),
+because the second integrator and the summer in the same bench use it too.
+
+Once the modulator's configuration runs the first integrator from its
+extraction, a fault that patches only the schematic changes nothing that
+is simulated, and its LVS fails in the fault's copy instead. The DAC select
+and resonator unit faults therefore patch ``layout/sc_integrator1.tcl``
+too and rebuild the layout, so that LVS matches and the row that each
+guards catches it (the DAC select fault reads -147.6 mV on
+``int1_step_size``). The block's own fault takes one sampling unit of each
+half into Ci1, which LVS reports as a Cs1 of half its area.
+
+Magic extracts coupling between the metal4 over every MIM unit and its
+metal3 bottom plate, beside the MIM model's own capacitance. It adds about
+373 fF to Ci1 (4.6 %), 98 fF to Cs1 (4.9 %) and 0.97 fF to Cg (7.6 %). The
+top plate lies between the two, so this is likely counted twice. It moves
+Cs1 and Ci1 alike and leaves a1 within 0.3 %, while g rises by about 3 %.
+The extraction is taken as it stands, and the capacitor reader gives the
+model the same totals that the transistors simulate.
+
+2.44 Mirrored halves of ota1
+----------------------------
+
+ota1's first drawing placed its CMFB switches and capacitors in one order
+from left to right, so the flying nodes carried 64 and 54 fF (flyap,
+flyan) and 59 and 49 fF (flybp, flybn), and ph1 coupled 0.30 fF into outp
+against 0.02 fF into outn. The row, channel and trunk code moved to
+``layout/rows.tcl``, which ``layout/ota2.tcl`` shares, and the halves are
+now mirror images about the centre line. Each script lists its twin nets.
+A pair shares one metal2 track where each net stays in its own half, twin
+trunks sit in mirrored columns, and every other net has a trunk on each
+side. The CMFB switches and the trim steering form one mirrored row, and
+the trim inverters one of their own.
+
+Four asymmetries were found and removed on the way.
+
+- The capacitor row was 0.75 um off centre, because its width counted the
+  gap after its last capacitor.
+- The MIM generator's cell is not symmetric left to right (about 1.5 um),
+  which coupled flyap to flybn by 0.58 fF against none on the other side.
+  The right-hand capacitors are flipped.
+- Nets with a trunk on one side only ran their tracks along one half, so
+  sink0 coupled 5.4 fF into outn against 0.4 fF into outp.
+- The trim code tracks, paired with their complements, shielded one half,
+  so ph1b coupled 0.44 fF into flyan against 0.07 fF into flyap. The code
+  nets got trunks on both sides.
+
+The mirroring costs wiring. ctrl rose from 118 to 172 fF, tail from 530 to
+571 fF, and the area from 26166 to 29184 um2 (143.8 x 203.0 um). The
+nominal gain moved from 53.14 to 52.88 dB at tt and from 43.40 to
+43.40 dB at ss_hot, and the phase margins from 80.69 to 81.01 deg
+(differential, ff_cold) and from 96.28 to 97.46 deg (common mode,
+ss_hot). The load reference nref still couples 9.3 fF into outp against
+5.4 fF into outn, because row nl1 keeps its common-centroid order, which
+puts outp's units beside the reference.
+
+2.45 Drawing ota2
+-----------------
+
+``layout/ota2.tcl`` follows ota1's recipe at ota2's sizes. The input
+pair is ABBA in 6/2 units with four dummies, the load current sources
+cross over two rows of 3/8 units with a dummy at the centre of the second,
+and the CMFB half circuits are mirrored. With one unit each, the diode
+and cross-coupled devices of one output cannot share a centroid, so the
+two diodes share the row's centre and the two cross-coupled devices
+likewise (``mdio1 mcross1 mcross2 mdio2``). The block measures 92.1 x
+97.8 um (9008 um2). outp carries 91 fF of wiring against the 15 fF that
+the schematic estimated, so the differential unity frequency fell by about
+15 %, and the phase margins rose a little.
+
+2.46 Settling of the model's first integrator
+---------------------------------------------
+
+The model's first integrator settled ideally, because no bench gave it a
+time constant or a slew rate. ``int1_step`` has a short mode that the
+``modulator`` and ``model_sndr`` benches run at their own corner. It
+releases the reset at 7.25 us instead of 10.25 us and saves x1 alone, which
+costs about 51 s of CPU at ss_hot against about 100 s. The step is then
+293.72 mV against 294.04 mV, within 0.1 %, while a release at 3.25 us gave
+286.75 mV, because the common modes are still settling then.
+``benches/model_blocks.py`` fits tau1 from the logarithm of the tail
+between 20 % and 1 % of the step, and slew1 from the steepest slope in the
+step's direction, and fails on a fit that does not hold.
+
+At the start of the transfer x1 first moves about 0.26 V away from its
+final value, 4 to 8 ns after ph2 rises, because the bottom plate of Cs1
+couples through the summing node and Ci1. The model does not hold this
+kick, and the fit counts slope in the step's direction only, so that the
+kick is not read as the slew rate. The nominal model runs gave tau1 =
+13.9 ns and slew1 = 28.2 V/us at tt, and 16.7 ns and 22.8 V/us at ss_hot
+(schematic first integrator). The error left after the 235 ns window is
+about exp(-235/16.7), a millionth of the step, so the SNDR did not move
+(73.08 and 72.61 dB).
