@@ -305,23 +305,40 @@ the code of greatest gain, which must give one output for each input.
 7. Layout
 =========
 
-The drawn core is ota1 with its CMFB and trim array, made by
-``layout/ota1.tcl`` from Magic's device generators. The input pair is
-common-centroid (ABBA across two rows with dummies), and the diode and
-cross-coupled load units are interleaved so that the positive-feedback
-ratio holds under gradients. Guard rings tie the wells and substrate
-inside the block.
+Three blocks are drawn from Magic's device generators, each by one script
+in ``layout/``, and every transistor bench that holds them simulates their
+extraction (capacitance only). The p and n halves of each block are
+mirror images about its centre line, and guard rings tie the wells and
+substrate inside each block.
 
-=====================  =========================================
-Parameter              Value
-=====================  =========================================
-Area, bounding box     26166 um2 (about 131 x 200 um)
-DRC, LVS               clean, in ``signoff/ota1.toml``
-Extraction             capacitance only, used by every ota1 bench
-=====================  =========================================
+ota1 carries its CMFB and trim array. Its input pair is common-centroid
+(ABBA across two rows with dummies), and the diode and cross-coupled load
+units are interleaved so that the positive-feedback ratio holds under
+gradients. ota2 follows the same recipe at its own sizes. The first
+integrator holds Cs1 and Ci1 as 1 pF MIM units, with each half's Cs1 and
+Ci1 on one centroid, dummy units on the array's edges, Cg beside the array
+with a dummy of its own, the summing nodes on metal4 over the array, and
+its 22 transmission gates in one row a half.
+
+The table below gives each block's bounding box. DRC and LVS are clean in
+the block's own configuration in ``signoff/``.
+
+================  =====================  ==========  ===========================
+Block             Bounding box           Area        Configuration
+================  =====================  ==========  ===========================
+ota1              143.8 x 203.0 um       29184 um2   ``signoff/ota1.toml``
+sc_integrator1    214.1 x 216.3 um       46299 um2   ``signoff/sc_integrator1.toml``
+ota2              92.1 x 97.8 um         9008 um2    ``signoff/ota2.toml``
+================  =====================  ==========  ===========================
 
 .. image:: ota1_layout.png
-   :width: 60 %
+   :width: 45 %
+
+.. image:: sc_integrator1_layout.png
+   :width: 45 %
+
+.. image:: ota2_layout.png
+   :width: 30 %
 
 8. Decimator
 ============

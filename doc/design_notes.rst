@@ -1062,8 +1062,8 @@ Four asymmetries were found and removed on the way.
 
 The mirroring costs wiring. ctrl rose from 118 to 172 fF, tail from 530 to
 571 fF, and the area from 26166 to 29184 um2 (143.8 x 203.0 um). The
-nominal gain moved from 53.14 to 52.88 dB at tt and from 43.40 to
-43.40 dB at ss_hot, and the phase margins from 80.69 to 81.01 deg
+nominal gain moved from 53.14 to 52.88 dB at tt and stayed at 43.40 dB
+at ss_hot, and the phase margins from 80.69 to 81.01 deg
 (differential, ff_cold) and from 96.28 to 97.46 deg (common mode,
 ss_hot). The load reference nref still couples 9.3 fF into outp against
 5.4 fF into outn, because row nl1 keeps its common-centroid order, which
@@ -1106,3 +1106,30 @@ kick is not read as the slew rate. The nominal model runs gave tau1 =
 (schematic first integrator). The error left after the 235 ns window is
 about exp(-235/16.7), a millionth of the step, so the SNDR did not move
 (73.08 and 72.61 dB).
+
+2.47 DC inputs away from simple fractions
+-----------------------------------------
+
+At the specification's DC inputs (0 and ±0.5 of full scale) the loop falls
+into short limit cycles, so the transistors and the model read an error of
+0 or a few decisions there. ``make dc-points`` runs the ``modulator`` bench
+at tt at four inputs away from simple fractions of full scale and prints
+the sinc2-weighted means of the transistors and of the model. The table
+below gives its run on commit 4ba7543, with ota1, sc_integrator1 and ota2
+extracted. The means are in units of full scale, and the error is the
+transistors' against the ideal mean.
+
+==========  ========  ===========  ========  =================  ===========
+vin (V)     Ideal     Transistors  Model     Model less trans.  Error, % FS
+==========  ========  ===========  ========  =================  ===========
+-0.7371     -0.8190   -0.8173      -0.8178   -0.0005            0.169
+-0.2903     -0.3226   -0.3226      -0.3226   0.0000             0.004
+0.4142      0.4602    0.4591       0.4596    +0.0005            0.109
+0.8117      0.9019    0.8981       0.8962    -0.0019            0.381
+==========  ========  ===========  ========  =================  ===========
+
+The model follows the transistors within 0.19 % FS, and both lose most
+near full scale, where the resonator's leak at DC (a2 g = 0.0008) lets the
+quantization error into the mean. The same inputs on the schematic first
+integrator and ota2 gave -0.8178 and 0.8976 on the transistors at -0.7371
+and 0.8117 V, and the same model means.

@@ -25,12 +25,27 @@ state.
 
 Each block is one hand-written SPICE subcircuit in `circuits/`. The top
 level `circuits/modulator.spice` joins them with estimated wire loads and is
-included by the testbenches. ota1, with its CMFB and trim array, is drawn
-by one Magic script (`layout/ota1.tcl`) and simulated from its extracted
-netlist in every bench that holds it. The picture below is made by
-`make layout-png` (`layout/layout_png.py`).
+included by the testbenches. Three blocks are drawn, each by one Magic
+script in `layout/`, and simulated from their extracted netlists
+(capacitance only) in every bench that holds them: ota1 with its CMFB and
+trim array (`layout/ota1.tcl`), the first integrator's 20 pF capacitor
+array and its switches (`layout/sc_integrator1.tcl`) and ota2
+(`layout/ota2.tcl`). The two OTAs share the row, channel and trunk code of
+`layout/rows.tcl`, and every script takes its rectangles and vias from
+`layout/geometry.tcl`. The p and n halves of every drawn block are mirror
+images. The second integrator, the summer, the comparator, the clock
+generator and the bias are schematics with estimated wire loads. The
+pictures below are made by `make layout-png` (`layout/layout_png.py`).
+
+| Block | Drawn size | Area |
+|---|---|---|
+| ota1 | 143.8 x 203.0 um | 29184 um2 |
+| sc_integrator1 | 214.1 x 216.3 um | 46299 um2 |
+| ota2 | 92.1 x 97.8 um | 9008 um2 |
 
 ![ota1 layout](doc/ota1_layout.png)
+![sc_integrator1 layout](doc/sc_integrator1_layout.png)
+![ota2 layout](doc/ota2_layout.png)
 
 Each OTA load is a diode and a cross-coupled device built from one
 0.5/8 um unit (2 and 3 units in ota1, 1 and 1 in ota2), beside current
@@ -152,15 +167,16 @@ Magic, Netgen, KLayout and `signoff`.
 
 | Command | What it does | In CI |
 |---|---|---|
-| `make test` | pytest, the drawn core's sign-off, the modulator's sign-off, the pending list | yes |
-| `make layout` | `build/layout/ota1.gds` from `layout/ota1.tcl` | yes |
+| `make test` | pytest, the sign-off of every configuration in `signoff/`, the pending list | yes |
+| `make layout` | `build/layout/CELL.gds` of ota1, sc_integrator1 and ota2 from `layout/CELL.tcl` | yes |
 | `make run` | the modulator at tt for the three DC inputs | no |
 | `make alpha` | `ota1_dc` at tt and ss_hot with and without the cross-coupled pair | no |
 | `make trim-loop` | the modulator at tt and vin = 0 for all 32 trim codes, beside `ota1_dc`'s trip points | no |
 | `make trim-ends` | codes 00000 and 11111 at -40, 27 and 125 C on two samples, with gm1 of the input pair | no |
 | `make crossings` | each block's shortest bench at the crossings in `benches/crossings.toml` | no |
 | `make reset-leak` | leakage of the open reset switches at 125 C | no |
-| `make layout-png` | `doc/ota1_layout.png` | no |
+| `make dc-points` | the modulator and the model at tt at four DC inputs away from simple fractions of full scale (`make dc-table` prints the table again) | no |
+| `make layout-png` | `doc/CELL_layout.png` of the three drawn blocks | no |
 | `make sweep` | model SNDR against amplitude (-80 to 0 dBFS) and DC transfer error (-0.9 to +0.9 V) at tt and ss_hot, from `model_sndr`'s block runs | no |
 | `make plots` | the datasheet's curves (`doc/plots.py`), after `make sweep` and an `ota1_dc` run at tt | no |
 | `make decimator-flow` | the decimator through the OpenROAD flow, as `decimator_flow` runs it | no |
@@ -252,7 +268,7 @@ verdicts and every figure of the modulator's rows identical.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit for each block, and the top level |
-| `layout/` | the Magic script of the drawn ota1 and its picture generator |
+| `layout/` | the Magic scripts of the drawn blocks, their shared geometry and row code, and the picture generator |
 | `benches/` | ngspice testbenches, the command benches, their post scripts and the records outside CI |
 | `measure/` | bitstream, transfer-curve, loop-gain, noise, capacitor, spectrum and flow-report measurement |
 | `model/` | real-number SystemVerilog model of the modulator, its testbench and its Python runner |
