@@ -567,32 +567,44 @@ run instead of passing unseen.
 crossings of the ranges in ``benches/crossings.toml``: ss_cold_lowrc (ss,
 1.62 V, -40 C, low resistance and capacitance) and ff_hot_low (ff, 1.62 V,
 125 C, high resistance and capacitance). The modulator bench stands for
-the summer, comparator, clock generator and bias. ota1 is the extracted
-core. Every row that the benches feed was met at both crossings. The
-target exits non-zero because ``model_agreement`` has no figure until the
-model is built.
-
-The table below gives the figures of that run.
+the summer, comparator, clock generator and bias. The table below gives
+its run on commit 4ba7543, with ota1, sc_integrator1 and ota2 extracted.
 
 ===========================  ==================  ==================
 Figure                       ss_cold_lowrc       ff_hot_low
 ===========================  ==================  ==================
-ota1 gain, least of 32       51.7 dB             42.1 dB
+ota1 gain, least of 32       51.33 dB            42.09 dB
 ota1 hysteresis              0.009 mV            0.009 mV
-ota1 sweep difference        0.51 mV             2.1 mV
-ota1 tail, pair margins      77, 231 mV          122, 53 mV
-int1 settling                93.9 ns             145.0 ns
-ota1 phase margin, dm, cm    82.4, 108.9 deg     82.9, 98.4 deg
-ota2 phase margin, dm, cm    100.3, 87.7 deg     91.8, 88.2 deg
-DC error, 3 inputs           0 to 0.14 % FS      0 % FS
-Power                        0.336 mW            0.374 mW
+ota1 sweep difference        0.63 mV             2.54 mV
+ota1 tail, pair margins      77, 230 mV          121, 44 mV
+int1 settling                104.0 ns            158.3 ns
+ota1 phase margin, dm, cm    83.4, 111.8 deg     83.4, 99.8 deg
+ota2 phase margin, dm, cm    99.2, 91.4 deg      92.1, 91.8 deg
+DC error, 3 inputs           0 % FS              0 to 0.048 % FS (2)
+Model against transistors    0 % FS              0 to 0.048 % FS (2)
+Power                        0.343 mW            0.381 mW
 Start-up                     5.6 us              5.6 us
 ===========================  ==================  ==================
 
-No block stopped working and no row was missed, so no crossing became a
-row of its own. The least margin is the input pair's 53 mV at ff_hot_low,
-where cmi is highest against the output common mode.
+Every figure that was read met its row. The least margin is the input
+pair's 44 mV at ff_hot_low in ``ota1_dc``, where cmi is highest against
+the output common mode (53 mV in the first crossings run, before the
+blocks were drawn). The ``modulator`` run at ff_hot_low and vin = -0.45 V
+gave no figure, because its internal reset rose again at 17.51 us and the
+bench refuses a run whose reset falls twice, so the target exits
+non-zero.
 
+Saved node voltages of that run show both master latches of the reset
+synchronizer (f1_m1 and f2_m1) jump from 0 to 1.5 V within one 0.9 ns time
+step, 8.9 ns after a rising CLK edge, while RST, rst_t, the clocks and VDD
+stay where they were. Each master node is then held at ground by a
+conducting keeper and an open switch to ground, so no current in the
+circuit can move it, and the nodes ring by ±0.1 V on alternate time
+points afterwards, which is the trapezoidal rule's signature. The same
+deck to 17.6 us with the step limit at 5 ns, or with Gear integration,
+shows no second rise. This is the event of 2.29, a jump of the Newton
+solution of a bistable latch, not a state that the circuit can reach. It
+fails the run, as a repeat of 2.29 must, and no row was read from it.
 2.31 Settling of the held output with the unit loads
 ----------------------------------------------------
 
@@ -1133,3 +1145,76 @@ near full scale, where the resonator's leak at DC (a2 g = 0.0008) lets the
 quantization error into the mean. The same inputs on the schematic first
 integrator and ota2 gave -0.8178 and 0.8976 on the transistors at -0.7371
 and 0.8117 V, and the same model means.
+
+2.48 What extraction moved
+--------------------------
+
+The table below compares each figure that the drawn first integrator and
+ota2 can move, at the corner where it is worst, between the clean-clone
+run of commit 77f42cd (ota1 extracted as first drawn, the other blocks
+schematics with estimated wire loads) and that of commit ac2e6ad (ota1
+mirrored, sc_integrator1 and ota2 extracted as well).
+
+==================================  ======================  ======================
+Figure                              Schematic blocks        Extracted blocks
+==================================  ======================  ======================
+int1 settling, ss_hot               139.96 ns               152.8 ns
+int1 time constant, ss_hot          not measured            18.4 ns (model fit)
+ota1 phase margin, dm               80.69 deg (ff_cold)     82.27 deg (tt)
+ota1 phase margin, cm               96.28 deg (ss_hot)      97.70 deg (ss_hot)
+ota2 phase margin, dm               89.93 deg (ff_cold)     90.31 deg (ff_cold)
+ota2 phase margin, cm               87.18 deg (ss_cold)     90.36 deg (ss_cold)
+DC error at vin = 0                 0.048 % FS (ff_cold)    0.048 % FS (ff_cold)
+Model SNDR, ss_hot                  72.61 dB                73.32 dB
+Model SNDR, least                   72.61 dB (ss_hot)       72.61 dB (ff_cold)
+Power, tt                           0.401 mW                0.409 mW
+Start-up                            6.10 us (ss_hot)        6.10 us (ss_hot)
+==================================  ======================  ======================
+
+The settling slowed by 13 ns. The summing nodes carry 113 fF of wiring
+against the 5 fF that the schematic estimated, which lowers the feedback
+factor, and Ci1's bottom plates and wiring load ota1's outputs with about
+550 fF a side against 96 fF. The extracted Ci1, Cs1 and Cg also hold
+Magic's metal4 coupling over the MIM units (2.43), so Cg rose by 7.6 %
+and g with it. The model's SNDR moved by -0.67 to +0.75 dB at the four
+corners, and its least stays at 72.61 dB. The DC error
+at tt and +0.45 V went from 0.048 to 0.288 % FS, six decisions of the
+sinc2 window in a limit cycle of that input, with the model's mean at the
+ideal value. The power rose by 8 uW at tt, which was not traced to one
+block.
+
+The table below gives each p and n pair of nodes' extracted wiring
+capacitance in the three blocks, read from the extracted netlists of
+their own sign-off runs. The first integrator's figures leave out the MIM
+units.
+
+=============================  ==================  ==================  ============
+Pair, block                    p (fF)              n (fF)              Difference
+=============================  ==================  ==================  ============
+ota_inp, ota_inn, int1         486.2               486.6               -0.09 %
+outp, outn, int1               554.5               551.4               +0.57 %
+sample_top, int1               160.4               160.4               0.00 %
+sample_bottom, int1            194.9               194.9               0.00 %
+resonator_top, int1            40.65               40.64               +0.04 %
+resonator_bottom, int1         46.35               46.38               -0.07 %
+outp, outn, ota1 first drawn   217.0               224.4               -3.3 %
+outp, outn, ota1               214.7               212.1               +1.2 %
+flyap, flyan, ota1 first       64.1                53.7                +17.7 %
+flyap, flyan, ota1             56.05               56.05               0.0 %
+flybp, flybn, ota1 first       58.9                48.5                +19.2 %
+flybp, flybn, ota1             53.24               53.24               0.0 %
+inp, inn, ota1 first           92.1                84.1                +9.1 %
+inp, inn, ota1                 84.71               84.71               0.0 %
+outp, outn, ota2               91.5                93.5                -2.2 %
+flyap, flyan, ota2             49.6                49.6                0.0 %
+flybp, flybn, ota2             46.6                46.6                0.0 %
+inp, inn, ota2                 21.58               21.58               0.0 %
+=============================  ==================  ==================  ============
+
+Every clock couples equally into the two summing nodes of the first
+integrator (ph2 151 aF, ph2b 517 aF, reset 94 aF and resetb 230 aF into
+each), and the other clocks couple none. In ota1, ph1 now couples 0.069 fF
+into each output against 0.304 and 0.019 fF in the first drawing. ota2's
+outputs differ by 2.2 %, because its second load row puts outp's unit on
+the left, so that their two tracks run the row's full width instead of
+sharing one.
