@@ -92,14 +92,13 @@ the differential input range is ±0.9 V. The input common mode is VCM.
 The table below gives every row of the specification and of the project
 with its worst figure over the corners and samples that the row names.
 Every figure comes from one run of ``.ci/run`` on a clean clone of commit
-77f42cd (2026-12-23, 8 cores, 1337 s), in which both ``signoff run
-signoff/ota1.toml`` and ``signoff run signoff/modulator.toml`` gave
-SIGNOFF PASS. The bench column names the bench of that run and where the
-worst figure fell. The source says whether a figure comes from the
-real-number model, from the schematic or from the extracted layout of
-ota1. Every transistor bench that holds ota1 simulates its extraction
-(capacitance only), and the other blocks are schematics with estimated
-wire loads.
+ac2e6ad (2026-12-23, 8 cores, 1819 s), in which ``signoff run`` gave
+SIGNOFF PASS on ``signoff/modulator.toml``, ``signoff/ota1.toml``,
+``signoff/sc_integrator1.toml`` and ``signoff/ota2.toml``. The bench column
+names the bench of that run and where the worst figure fell. The source
+names the model and the blocks that the run simulated from their extracted
+layout (capacitance only), where int1 is the first integrator. The other
+blocks of each bench are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -113,141 +112,147 @@ wire loads.
      - Source
    * - ota1 DC gain, least of 32 codes
      - 40 dB least
-     - 41.90 dB
-     - 1.90 dB
-     - ``ota1_dc``, ss_hot sample 3; 4 corners x 8 samples
-     - extracted
+     - 42.16 dB
+     - 2.16 dB
+     - ``ota1_dc``, ss_hot sample 2; 4 corners x 8 samples
+     - extracted ota1
    * - ota1 DC gain, drawn core alone
      - 40 dB least
-     - 43.39 dB
-     - 3.39 dB
+     - 43.40 dB
+     - 3.40 dB
      - ``ota1_dc`` in ``ota1.toml``, ss_hot; 4 corners
-     - extracted
+     - extracted ota1
    * - ota1 hysteresis, largest of 32 codes
      - 0.1 mV most
      - 0.0094 mV
      - 0.091 mV
      - ``ota1_dc``, one bisection step; 4 corners x 8 samples
-     - extracted
+     - extracted ota1
    * - ota1 rising and falling sweeps, difference
      - 10 mV most
-     - 2.94 mV
-     - 7.06 mV
-     - ``ota1_dc``, ss_hot sample 3; 4 corners x 8 samples
-     - extracted
+     - 2.91 mV
+     - 7.09 mV
+     - ``ota1_dc``, ss_hot sample 1; 4 corners x 8 samples
+     - extracted ota1
    * - First integrator settling to 0.1 %, 0.3 V step
      - 200 ns most
-     - 139.96 ns
-     - 60.0 ns
+     - 152.8 ns
+     - 47.2 ns
      - ``int1_step``, ss_hot
-     - extracted
+     - extracted ota1, int1, ota2
+   * - Drawn first integrator settling alone
+     - 200 ns most
+     - 140.13 ns
+     - 59.9 ns
+     - ``int1_step`` in ``sc_integrator1.toml``, ss_hot
+     - extracted int1
    * - First integrator step from the reset, D held low
      - 250 to 350 mV
-     - 294.05 mV
-     - 44.0 mV
+     - 294.13 mV
+     - 44.1 mV
      - ``int1_step``, ss_hot
-     - extracted
+     - extracted ota1, int1, ota2
    * - ota1 phase margin, differential
      - 55 deg least
-     - 80.69 deg
-     - 25.7 deg
-     - ``ota1_loop``, ff_cold; 4 corners
-     - extracted
+     - 82.27 deg
+     - 27.3 deg
+     - ``ota1_loop``, tt; 4 corners
+     - extracted ota1, int1
    * - ota1 phase margin, common mode
      - 45 deg least
-     - 96.28 deg
-     - 51.3 deg
+     - 97.70 deg
+     - 52.7 deg
      - ``ota1_loop``, ss_hot; 4 corners
-     - extracted
+     - extracted ota1, int1
    * - ota2 phase margin, differential
      - 55 deg least
-     - 89.93 deg
-     - 34.9 deg
-     - ``ota2_loop``, ff_cold; 4 corners
-     - schematic
+     - 90.30 deg
+     - 35.3 deg
+     - ``ota2_loop``, ff_cold; 4 corners, here and in ``ota2.toml``
+     - extracted ota2, int1
    * - ota2 phase margin, common mode
      - 45 deg least
-     - 87.18 deg
-     - 42.2 deg
+     - 90.36 deg
+     - 45.4 deg
      - ``ota2_loop``, ss_cold; 4 corners
-     - schematic
+     - extracted ota2, int1
    * - Offset after the 27 C trim, -40 to 125 C
      - 2.5 mV most (1.0 mV stretch)
-     - 0.328 mV
-     - 2.17 mV (0.67 mV)
-     - ``trim``, tt sample 1; tt x 20 samples
-     - extracted
+     - 0.337 mV
+     - 2.16 mV (0.66 mV)
+     - ``trim``, tt sample 18; tt x 20 samples
+     - extracted ota1, int1
    * - Untrimmed offset over trim half-range, sigma
      - 0.25 most
-     - 0.058
-     - 0.192
+     - 0.057
+     - 0.193
      - ``trim``; tt x 20 samples
-     - extracted
+     - extracted ota1, int1
    * - Untrimmed offset, sigma
      - reported
-     - 0.400 mV
+     - 0.387 mV
      -
      - ``trim``; tt x 20 samples
-     - extracted
+     - extracted ota1, int1
    * - Trim step at 27 C
      - reported
-     - 0.34 to 0.54 mV
+     - 0.38 to 0.53 mV
      -
      - ``trim``; tt x 20 samples
-     - extracted
+     - extracted ota1, int1
    * - Trim code on the model against transistors
      - 1 code most
-     - 0 codes
      - 1 code
-     - ``trim``; tt x 20 samples
-     - model, extracted
+     - 0 codes
+     - ``trim``, tt sample 18, two codes equal within 6 uV; tt x 20 samples
+     - model, extracted ota1, int1
    * - DC error, sinc2 mean over 128 decisions after 16
      - 2 % FS most
-     - 0.048 % FS
-     - 1.95 % FS
+     - 0.288 % FS
+     - 1.71 % FS
      - ``modulator``, tt +0.45 V; 4 corners x 3 inputs
-     - extracted
+     - extracted ota1, int1, ota2
    * - DC error at vin = 0
      - 0.15 % FS most
      - 0.048 % FS
      - 0.10 % FS
      - ``modulator``, ff_cold; 4 corners
-     - extracted
+     - extracted ota1, int1, ota2
    * - Analog power, 1.8 V, 27 C
      - 0.75 mW most
-     - 0.401 mW
-     - 0.349 mW
+     - 0.409 mW
+     - 0.341 mW
      - ``modulator``, tt 0 V; tt x 3 inputs
-     - extracted
+     - extracted ota1, int1, ota2
    * - Start-up of both output common modes
      - 8 us most
      - 6.10 us
      - 1.90 us
      - ``modulator``, ss_hot; 4 corners x 3 inputs
-     - extracted
+     - extracted ota1, int1, ota2
    * - Summer start state, differing decisions 0 to 31
      - 0
      - 0
      -
      - ``summer_start``, tt
-     - extracted
+     - extracted ota1, int1, ota2
    * - SNDR at -6 dBFS, 1 kHz
      - 70 dB least (74 dB stretch)
      - 72.61 dB
      - 2.61 dB (stretch missed by 1.39 dB)
-     - ``model_sndr``, ss_hot; 4 corners
-     - model
+     - ``model_sndr``, ff_cold; 4 corners
+     - model, extracted ota1, int1, ota2
    * - Model against transistors, weighted mean
      - 1 % FS most
-     - 0.048 % FS
-     - 0.95 % FS
+     - 0.288 % FS
+     - 0.71 % FS
      - ``modulator``, tt +0.45 V; 4 corners x 3 inputs
-     - model, extracted
-   * - Drawn core area
+     - model, extracted ota1, int1, ota2
+   * - Drawn areas
      - reported
-     - 26166 um2
+     - 29184, 46299 and 9008 um2
      -
-     - ``ota1.toml``, bounding box
+     - bounding boxes of ota1, sc_integrator1 and ota2 in their configurations
      - layout
 
 5. Offset trim
@@ -258,15 +263,15 @@ units, each to one output node of ota1 or the other, so the total load
 current does not depend on the code. Code c corrects (2c - 31) units. The
 offset before trim is the mean of the offsets at codes 01111 and 10000.
 The ``trim`` figures below come from the run of section 4, on the
-extracted ota1.
+extracted ota1 and first integrator.
 
 ======================================  =================================  ======================
 Parameter                               Value                              Run
 ======================================  =================================  ======================
-Trim step at 27 C                       0.34 to 0.54 mV, input-referred    ``trim``, 20 samples
+Trim step at 27 C                       0.38 to 0.53 mV, input-referred    ``trim``, 20 samples
 Range at tt, codes 00000 to 11111       -6.82 to +6.82 mV trip point       design notes 2.18
-Untrimmed offset, sigma                 0.40 mV                            ``trim``, 20 samples
-Trimmed offset, -40 to 125 C            0.33 mV largest                    ``trim``, 20 samples
+Untrimmed offset, sigma                 0.39 mV                            ``trim``, 20 samples
+Trimmed offset, -40 to 125 C            0.34 mV largest                    ``trim``, 20 samples
 ======================================  =================================  ======================
 
 The production procedure is ``trim/trim.tcl``. It shorts the input and
@@ -277,8 +282,9 @@ settled input bisection. On the model the sign comes from the bitstream
 mean over 8192 decisions. The resonator leaves a dead band of a few tenths
 of a millivolt at DC, where the mean reads zero, so the model search adds
 a pedestal of 1 mV to the shorted input and removes it from each reading.
-Both searches run on every mismatch sample of the ``trim`` bench and find
-the same code.
+Both searches run on every mismatch sample of the ``trim`` bench. They
+find the same code on 19 of the 20 samples, and on the other two
+neighbouring codes whose offsets are equal within 6 uV.
 
 6. Integrator amplifier
 =======================
@@ -416,7 +422,7 @@ sweeps at the code of greatest gain.
 ===============
 
 The SNDR stretch row of 74 dB is not met: ``model_sndr`` gives 72.61 dB
-at ss_hot and 73.81 dB at best, at ss_cold, in the run of section 4. The
+at ff_cold and 73.83 dB at best, at tt, in the run of section 4. The
 ideal loop of section 1 gives 72.95 dB at bin 33 by itself, so no block
 improvement can reach it without a change to the loop. Every other row of
 section 4 is met.

@@ -1118,6 +1118,10 @@ kick is not read as the slew rate. The nominal model runs gave tau1 =
 (schematic first integrator). The error left after the 235 ns window is
 about exp(-235/16.7), a millionth of the step, so the SNDR did not move
 (73.08 and 72.61 dB).
+With the three blocks extracted, the clean-clone run of commit ac2e6ad
+fitted tau1 = 15.4, 18.4, 13.0 and 13.2 ns and slew1 = 25.0, 20.6, 26.5
+and 30.0 V/us at tt, ss_hot, ss_cold and ff_cold, which every
+``model_params.txt`` of that run holds.
 
 2.47 DC inputs away from simple fractions
 -----------------------------------------

@@ -58,70 +58,82 @@ raises the gain by 15.9 dB at tt and 8.6 dB at ss_hot (`make alpha` on commit 77
 The table below lists every row of the specification and of the project
 with its worst figure over the corners and samples that the row names.
 Every figure comes from one run of `.ci/run` on a clean clone of commit
-77f42cd, beside a read-only copy of the shared folder, with an empty HOME
-and CI=true, on 8 cores (2026-12-23, 1337 s). In that run every bench that
-holds ota1 simulated its extracted layout (capacitance only), and the other
-blocks ran as schematics with estimated wire loads. The SNDR rows come
-from the real-number model with the block parameters measured in the same
-run at each corner. The margin is the distance of the worst figure from
-the limit. `signoff/pending` lists what is not built or not met, and CI
-prints it.
+ac2e6ad, beside a read-only copy of the shared folder, with an empty HOME
+and CI=true, on 8 cores (2026-12-23, 1819 s). The source column names the
+blocks that the run simulated from their extraction (capacitance only),
+where int1 is sc_integrator1. Every other block of the bench ran as a
+schematic with estimated wire loads. The SNDR rows come from the
+real-number model with the block parameters measured in the same run at
+each corner, extracted capacitors and the measured settling included. The
+margin is the distance of the worst figure from the limit.
+`signoff/pending` lists what is not built or not met, and CI prints it.
 
 | Row | Limit | Worst figure | Margin | Bench, where the worst fell | Source |
 |---|---|---|---|---|---|
-| ota1 DC gain, least of 32 codes, drawn core (`ota1.toml`) | at least 40 dB | 43.39 dB | 3.39 dB | `ota1_dc`, ss_hot (tt 53.14, ss_cold 49.24, ff_cold 56.53) | extracted |
-| ota1 DC gain, least of 32 codes | at least 40 dB | 41.90 dB | 1.90 dB | `ota1_dc`, ss_hot sample 3 (least tt 51.95, ss_cold 47.70, ff_cold 54.80; 8 samples each) | extracted |
-| ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.0094 mV | 0.091 mV | `ota1_dc`, one bisection step, 4 corners x 8 samples | extracted |
-| ota1 single-valued sweep (own row) | at most 10 mV | 2.94 mV | 7.06 mV | `ota1_dc`, ss_hot sample 3 | extracted |
-| First integrator within 0.1 % of its final value | at most 200 ns | 139.96 ns | 60.0 ns | `int1_step`, ss_hot (tail and pair margins 117.5 and 109.9 mV) | extracted |
-| First integrator step from the reset (own row) | 250 to 350 mV | 294.05 mV | 44.0 mV | `int1_step`, ss_hot | extracted |
-| ota1 phase margin, differential | at least 55 deg | 80.69 deg | 25.7 deg | `ota1_loop`, ff_cold (4 corners) | extracted |
-| ota1 phase margin, common mode | at least 45 deg | 96.28 deg | 51.3 deg | `ota1_loop`, ss_hot (4 corners) | extracted |
-| ota2 phase margin, differential | at least 55 deg | 89.93 deg | 34.9 deg | `ota2_loop`, ff_cold (4 corners) | schematic |
-| ota2 phase margin, common mode | at least 45 deg | 87.18 deg | 42.2 deg | `ota2_loop`, ss_cold (4 corners) | schematic |
-| Offset after the 27 C trim, -40 to 125 C | at most 2.5 mV | 0.328 mV | 2.17 mV | `trim`, tt sample 1 (20 samples) | extracted |
-| Offset after trim, stretch | at most 1.0 mV | 0.328 mV | 0.67 mV | `trim`, tt sample 1 (20 samples) | extracted |
-| Untrimmed offset over half-range, sigma | at most 0.25 | 0.058 | 0.192 | `trim`, tt, 20 samples | extracted |
-| Untrimmed offset, sigma (reported) | none | 0.400 mV | | `trim`, tt, 20 samples | extracted |
-| Trim step at 27 C (reported) | none | 0.34 to 0.54 mV | | `trim`, tt, 20 samples | extracted |
-| Trim code on the model against transistors (own row) | at most 1 code | 0 | 1 code | `trim`, tt, 20 samples | model, extracted |
-| DC error, typical | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, tt vin +0.45 V (one decision of the 128) | extracted |
-| DC error, every corner | at most 2 % FS | 0.048 % FS | 1.95 % FS | `modulator`, 4 corners x 3 inputs | extracted |
-| DC error at vin = 0 (own row) | at most 0.15 % FS | 0.048 % FS | 0.10 % FS | `modulator`, ff_cold (0 at the other corners) | extracted |
-| Analog power | at most 0.75 mW | 0.401 mW | 0.349 mW | `modulator`, tt vin 0 V | extracted |
-| Start-up | at most 8 us | 6.10 us | 1.90 us | `modulator`, ss_hot (tt and ff_cold 5.10, ss_cold 5.60) | extracted |
-| Summer start state (own row) | 0 differing decisions | 0 | | `summer_start`, tt, decisions 0 to 31 | extracted |
-| SNDR at -6 dBFS, 1 kHz | at least 70 dB | 72.61 dB | 2.61 dB | `model_sndr`, ss_hot (tt 73.08, ss_cold 73.81, ff_cold 73.28) | model |
-| SNDR, stretch | at least 74 dB | 72.61 dB | missed by 1.39 dB | `model_sndr`, ss_hot; best 73.81 at ss_cold (design notes, 2.35) | model |
-| Model against transistors, weighted mean | at most 1 % FS | 0.048 % FS | 0.95 % FS | `modulator`, tt vin +0.45 V (4 corners x 3 inputs) | model, extracted |
+| ota1 DC gain, least of 32 codes, drawn core (`ota1.toml`) | at least 40 dB | 43.40 dB | 3.40 dB | `ota1_dc`, ss_hot (tt 52.88, ss_cold 49.15, ff_cold 55.86) | extracted ota1 |
+| ota1 DC gain, least of 32 codes | at least 40 dB | 42.16 dB | 2.16 dB | `ota1_dc`, ss_hot sample 2 (least tt 52.16, ss_cold 47.81, ff_cold 55.12; 8 samples each) | extracted ota1 |
+| ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.0094 mV | 0.091 mV | `ota1_dc`, one bisection step, 4 corners x 8 samples | extracted ota1 |
+| ota1 single-valued sweep (own row) | at most 10 mV | 2.91 mV | 7.09 mV | `ota1_dc`, ss_hot sample 1 | extracted ota1 |
+| First integrator within 0.1 % of its final value | at most 200 ns | 152.8 ns | 47.2 ns | `int1_step`, ss_hot (tail and pair margins 117.0 and 113.9 mV) | extracted ota1, int1, ota2 |
+| Drawn first integrator within 0.1 % (`sc_integrator1.toml`) | at most 200 ns | 140.13 ns | 59.9 ns | `int1_step`, ss_hot | extracted int1 |
+| First integrator step from the reset (own row) | 250 to 350 mV | 294.13 mV | 44.1 mV | `int1_step`, ss_hot | extracted ota1, int1, ota2 |
+| ota1 phase margin, differential | at least 55 deg | 82.27 deg | 27.3 deg | `ota1_loop`, tt (4 corners) | extracted ota1, int1 |
+| ota1 phase margin, common mode | at least 45 deg | 97.70 deg | 52.7 deg | `ota1_loop`, ss_hot (4 corners) | extracted ota1, int1 |
+| ota2 phase margin, differential | at least 55 deg | 90.31 deg | 35.3 deg | `ota2_loop`, ff_cold (4 corners) | extracted ota2, int1 |
+| Drawn ota2 phase margin, differential (`ota2.toml`) | at least 55 deg | 90.30 deg | 35.3 deg | `ota2_loop`, ff_cold (4 corners) | extracted ota2 |
+| ota2 phase margin, common mode | at least 45 deg | 90.36 deg | 45.4 deg | `ota2_loop`, ss_cold (4 corners) | extracted ota2, int1 |
+| Offset after the 27 C trim, -40 to 125 C | at most 2.5 mV | 0.337 mV | 2.16 mV | `trim`, tt sample 18 (20 samples) | extracted ota1, int1 |
+| Offset after trim, stretch | at most 1.0 mV | 0.337 mV | 0.66 mV | `trim`, tt sample 18 (20 samples) | extracted ota1, int1 |
+| Untrimmed offset over half-range, sigma | at most 0.25 | 0.057 | 0.193 | `trim`, tt, 20 samples | extracted ota1, int1 |
+| Untrimmed offset, sigma (reported) | none | 0.387 mV | | `trim`, tt, 20 samples | extracted ota1, int1 |
+| Trim step at 27 C (reported) | none | 0.38 to 0.53 mV | | `trim`, tt, 20 samples | extracted ota1, int1 |
+| Trim code on the model against transistors (own row) | at most 1 code | 1 | 0 codes | `trim`, tt sample 18, whose codes 10000 and 10001 leave +0.229 and -0.226 mV (0 on the other 19 samples) | model, extracted ota1, int1 |
+| DC error, typical | at most 2 % FS | 0.288 % FS | 1.71 % FS | `modulator`, tt vin +0.45 V (6 decisions of the window) | extracted ota1, int1, ota2 |
+| DC error, every corner | at most 2 % FS | 0.288 % FS | 1.71 % FS | `modulator`, tt vin +0.45 V (4 corners x 3 inputs) | extracted ota1, int1, ota2 |
+| DC error at vin = 0 (own row) | at most 0.15 % FS | 0.048 % FS | 0.10 % FS | `modulator`, ff_cold (0 at the other corners) | extracted ota1, int1, ota2 |
+| Analog power | at most 0.75 mW | 0.409 mW | 0.341 mW | `modulator`, tt vin 0 V | extracted ota1, int1, ota2 |
+| Start-up | at most 8 us | 6.10 us | 1.90 us | `modulator`, ss_hot (tt and ss_cold 5.60, ff_cold 5.10) | extracted ota1, int1, ota2 |
+| Summer start state (own row) | 0 differing decisions | 0 | | `summer_start`, tt, decisions 0 to 31 | extracted ota1, int1, ota2 |
+| SNDR at -6 dBFS, 1 kHz | at least 70 dB | 72.61 dB | 2.61 dB | `model_sndr`, ff_cold (tt 73.83, ss_hot 73.32, ss_cold 73.23) | model, extracted ota1, int1, ota2 |
+| SNDR, stretch | at least 74 dB | 72.61 dB | missed by 1.39 dB | `model_sndr`, ff_cold; best 73.83 at tt (design notes, 2.35) | model, extracted ota1, int1, ota2 |
+| Model against transistors, weighted mean | at most 1 % FS | 0.288 % FS | 0.71 % FS | `modulator`, tt vin +0.45 V (4 corners x 3 inputs) | model, extracted ota1, int1, ota2 |
 | Decimator, failed comparisons | 0 | 0 | | `decimator_sim` | logic |
 | Decimator, words compared | at least 256 | 300 | 44 | `decimator_sim` | logic |
 | Decimator, unknown output bits after reset | 0 | 0 | | `decimator_sim` | logic |
 | Decimator setup slack, slow Liberty (ss, 1.60 V, 100 C), 5 % derate | at least 0 | 227.19 ns | 227.19 ns | `decimator_flow` | routed |
 | Decimator hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate | at least 0 | 0.248 ns | 0.248 ns | `decimator_flow` | routed |
 | Decimator detailed-route violations | 0 | 0 | | `decimator_flow` | routed |
-| Drawn core area (reported) | none | 26166 um2 | | `ota1.toml`, bounding box, about 131 x 200 um | layout |
+| Drawn ota1 area (reported) | none | 29184 um2 | | `ota1.toml`, bounding box | layout |
+| Drawn first integrator area (reported) | none | 46299 um2 | | `sc_integrator1.toml`, bounding box | layout |
+| Drawn ota2 area (reported) | none | 9008 um2 | | `ota2.toml`, bounding box | layout |
 
-Three rows hold with small margins. The least ota1 gain keeps 1.90 dB
-at ss_hot, already on the extracted core with mismatch. The SNDR keeps
-2.61 dB at ss_hot on the model, whose noise is an estimate from .noise
-(datasheet, section 10); the ideal loop alone gives 72.95 dB at bin 33, so
-the blocks cost 0.3 dB at ss_hot. The decimator's hold slack is 0.248 ns at
-the fast corner with the derate applied. Every other row keeps more than
-a quarter of its limit.
+Three rows hold with small margins. The least ota1 gain keeps 2.16 dB
+at ss_hot, on the extracted core with mismatch. The SNDR keeps 2.61 dB at
+ff_cold on the model, whose noise is an estimate from .noise (datasheet,
+section 10). The decimator's hold slack is 0.248 ns at the fast corner
+with the derate applied. The trim agreement row reads 1, its limit, on
+one sample whose two neighbouring codes leave offsets of +0.229 and
+-0.226 mV on the transistors and +0.222 and -0.226 mV on the model, so
+each search picks the other of two codes that are equally good within
+6 uV. The row cannot read 2 unless the two offsets differ by half a trim
+step (about 0.2 mV). Every other row keeps more than a quarter of its
+limit.
 
-Three planted faults were caught in the same run: D and DB exchanged at
-the DAC select (`dac_select_swapped`, a first step of -147.6 mV on
-`int1_step_size`), one resonator capacitor unit drawn at the wrong size
-(`resonator_cap_unit`, SNDR 32.7 to 33.7 dB), and a one-bit short in the
-decimator's integrator (`integrator_one_bit_short`, 146 failed
-comparisons). The drawn core's layout fault (input pair gates exchanged)
-was caught by LVS in `ota1.toml`.
+Three planted faults were caught in the modulator's sign-off and two in
+the drawn blocks' own. D and DB exchanged at the DAC select
+(`dac_select_swapped`, in the schematic and the layout script) gave a
+first step of -147.8 mV on `int1_step_size`. One resonator capacitor unit
+drawn at the wrong size (`resonator_cap_unit`, schematic and layout
+script) gave an SNDR of 33.5 to 33.8 dB. A one-bit short in the
+decimator's integrator (`integrator_one_bit_short`) gave 146 failed
+comparisons. In `ota1.toml` the input pair's gates exchanged in the
+layout script, and in `sc_integrator1.toml` one sampling unit of each half
+drawn into Ci1 (`sampling_unit_missing`), were caught by LVS.
 
 `ota1_dc` also prints the tail and input-pair margins (Vds less Vdsat) at
 the x1 peak of ±0.4 V, from replica devices in the bench. Their least
-values over 8 samples in that run were 94.9 and 309.7 mV at tt, 103.4 and
-40.4 mV at ss_hot, 154.1 and 114.7 mV at ss_cold, and 79.5 and 552.4 mV at
+values over 8 samples in that run were 95.3 and 309.1 mV at tt, 103.8 and
+36.4 mV at ss_hot, 154.6 and 114.1 mV at ss_cold, and 79.9 and 552.0 mV at
 ff_cold. The common-mode margins come from current injected with the loop
 closed, in common mode at the outputs and at the CMFB node (design notes,
 2.27).
@@ -129,36 +141,45 @@ closed, in common mode at the outputs and at the CMFB node (design notes,
 ## 3. Sign-off
 
 The project needs the `signoff` tool, which is installed on the project's
-machines and is not part of this repository. `make test` starts `signoff
-run signoff/modulator.toml` (every modulator, model and decimator row),
-which holds the longest runs, and beside it `signoff run
-signoff/ota1.toml` (the drawn core: DRC, LVS, extraction and `ota1_dc` on
-the extracted netlist at four corners) and pytest. It prints both sign-off
-outputs after pytest's, and `signoff/pending` last. The last line of each
+machines and is not part of this repository. `make test` runs `signoff
+run` on every configuration in `signoff/` and pytest beside them. It
+starts `signoff/modulator.toml` (every modulator, model and decimator
+row) first, because it holds the longest runs, and beside it the drawn
+blocks' own configurations: `signoff/ota1.toml` (DRC, LVS, extraction and
+`ota1_dc` at four corners), `signoff/sc_integrator1.toml` (DRC, LVS,
+extraction and `int1_step` at ss_hot) and `signoff/ota2.toml` (DRC, LVS,
+extraction and `ota2_loop` at four corners). It prints every sign-off
+output after pytest's, and `signoff/pending` last. The last line of each
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, with its reason. In the run of section 2 both gave
-`SIGNOFF PASS`, with 296 pytest tests passed: `signoff/ota1.toml` (lock,
-extraction, LVS, DRC, the drawn gain and area, the layout fault) and
-`signoff/modulator.toml` (lock, 26 of 26 specification items, 3 of 3
-faults). The SNDR stretch row of 74 dB is printed as missed and gates
-nothing.
+`signoff/pending`, with its reason. In the run of section 2 all four gave
+`SIGNOFF PASS`, with 331 pytest tests passed: `signoff/modulator.toml`
+(lock, 26 of 26 specification items, 3 of 3 faults), `signoff/ota1.toml`
+(lock, DRC, LVS, extraction, the drawn gain and area, the layout fault),
+`signoff/sc_integrator1.toml` (lock, DRC, LVS, extraction, the drawn
+settling and area, the layout fault) and `signoff/ota2.toml` (lock, DRC,
+LVS, extraction, the drawn phase margin and area). The SNDR stretch row
+of 74 dB is printed as missed and gates nothing.
+
+The transmission gate's schematic is the second schematic file of the
+sc_integrator1 cell in its configuration, so that LVS of the flat
+extraction finds its subcircuit. Listed as a cell of its own without a
+layout, it held the drawn settling row to the schematic, because the
+other blocks of the bench use it too (design notes, 2.43).
 
 `signoff run --release`, which passes only with nothing open, was tried
-on a clean clone of earlier circuits and benches, after the datasheet was
-finished and its row left `signoff/pending` empty: `signoff/ota1.toml`
-gave `SIGNOFF PASS` on commit 5d6bc36 (2.2 minutes) and
-`signoff/modulator.toml` gave `SIGNOFF PASS` on commit 2f9f087 (25 of 25
-specification items, 3 of 3 faults, 45 minutes). The report of that run
-says `"release": true`. It was not run again on commit 77f42cd. Since the
-locked limits of the drawn first integrator and the drawn ota2 were added,
-`signoff/pending` lists those two blocks and the model's settling as parts
-not built yet, so no release is cut until they are.
+on a clean clone of earlier circuits and benches, when `signoff/pending`
+was last empty: `signoff/ota1.toml` gave `SIGNOFF PASS` on commit 5d6bc36
+(2.2 minutes) and `signoff/modulator.toml` gave `SIGNOFF PASS` on commit
+2f9f087 (25 of 25 specification items, 3 of 3 faults, 45 minutes). The
+report of that run says `"release": true`. It was not run on commit
+ac2e6ad. `signoff/pending` is empty again now that the first integrator
+and ota2 are drawn and the model takes its settling from `int1_step`.
 
 The locked limits are in `signoff/modulator.limits.toml`,
 `signoff/ota1.limits.toml`, `signoff/sc_integrator1.limits.toml` and
 `signoff/ota2.limits.toml`, equal copies of the lock that `signoff run`
-compares by itself. The last two have no configuration yet.
+compares by itself.
 
 ## 4. Use
 
@@ -182,7 +203,7 @@ Magic, Netgen, KLayout and `signoff`.
 | `make decimator-flow` | the decimator through the OpenROAD flow, as `decimator_flow` runs it | no |
 
 The results of the records outside CI are in `doc/design_notes.rst`
-(sections 2.18 to 2.39).
+(sections 2.18 to 2.48).
 
 ## 5. Pins
 
@@ -225,43 +246,38 @@ loop by the same step as `ota1_dc` (design notes, 2.18).
 
 ## 6. CI time
 
-The run of section 2 took 1337 s (22 minutes) on 8 cores: 11 s for the
-virtual environment and the layout, then 1169 s for the modulator's
-specification rows and 157 s for its three planted faults. pytest (125 s)
-and the drawn core's sign-off (about 3 minutes) ran beside the rows. The
-table below gives the time of each run, from the file times of its run
-folder. Every core was busy, so each time is close to its CPU time, and
-the `ota1_dc` runs at tt, which shared the cores with pytest and the drawn
-core's sign-off, took longer than those at the other corners.
+The run of section 2 took 1819 s (30 minutes) on 8 cores: the virtual
+environment and the three layouts, then 1471 s for the modulator's
+specification rows and 334 s for its three planted faults. pytest (154 s)
+and the three drawn blocks' sign-offs (4.1, 4.5 and 1.7 minutes for ota1,
+sc_integrator1 and ota2) ran beside the rows. The table below gives the
+time of each run of the modulator's configuration, from the file times of
+its run folder. Every core was busy, so each time is close to its CPU
+time.
 
 | Bench | Time of one run | Runs in CI |
 |---|---|---|
-| `ota1_dc` | 2.3 to 2.6 min (tt), 1.3 to 1.4 (ss_hot, ss_cold, ff_cold) | 4 corners x 8 samples, and 4 corners in `ota1.toml` (2.4 to 2.7 min) |
-| DRC, LVS and extraction of ota1 | 14 s | 1, and 1 more for the layout fault |
-| `int1_step` | 2.2 min (ss_hot) | 1, and 1 more for the DAC select fault |
-| `ota1_loop` | 0.6 to 0.7 min | 4 |
-| `ota2_loop` | 0.4 min | 4 |
-| `trim` | 1.0 to 1.1 min (tt, one sample) | 20 samples |
-| `modulator` | 3.7 to 4.4 min, 5.6 to 5.8 at ff_cold (transistor loop, `ota1_dc` short, `ota2_loop`, model) | 4 corners x 3 inputs |
-| `model_sndr` | 1.2 to 1.4 min | 4 corners, and 4 more for the resonator fault |
-| `summer_start` | 3.4 min (tt, two macros) | 1 |
+| `ota1_dc` | 1.3 to 3.3 min | 4 corners x 8 samples, and 4 corners in `ota1.toml` |
+| DRC, LVS and extraction | 31 s (ota1), 47 s (sc_integrator1), 17 s (ota2) | once in each block's configuration, again in each layout fault's copy, and the extraction once in the modulator's |
+| `int1_step` | 2.3 min (ss_hot) | 1, 1 more in `sc_integrator1.toml` and 1 more for the DAC select fault |
+| `ota1_loop` | 0.7 to 0.8 min | 4 |
+| `ota2_loop` | 0.4 to 0.5 min | 4, and 4 in `ota2.toml` |
+| `trim` | 1.0 to 1.2 min (tt, one sample) | 20 samples |
+| `modulator` | 5.8 to 7.3 min (transistor loop, then `ota1_dc` short, `ota2_loop`, `int1_step` short and the model) | 4 corners x 3 inputs |
+| `model_sndr` | 2.6 to 2.7 min | 4 corners, and 4 more for the resonator fault |
+| `summer_start` | 4.4 min (tt, two macros) | 1 |
 | `decimator_flow` | 3.2 min | 1 |
 | `decimator_sim` | under 10 s | 1, and 1 more for the logic fault |
 
-The rows took 144 CPU minutes in that run, against about 236 in the runs
-on commits 77bfa21 and b2326bf, which took 48 and 40 minutes. `ota1_dc`
-runs 20 start cycles and one refresh cycle a code, `summer_start` compares
-decisions 0 to 31 and stops at 27 us, the DAC select fault reruns
-`int1_step` instead of three `modulator` runs, and the modulator's
-sign-off no longer waits for pytest (design notes, 2.40). The limits file
-still sets the order of the runs, so the twelve `modulator` runs start
-after the 32 `ota1_dc` runs and the 20 `trim` runs, from 9.4 minutes on,
-and the last of them ended 51 s after every other run.
-
-A second clean-clone run, on commit 0b0ef5e (the same circuits and
-benches, with the documents of this section), took 1419 s (24 minutes):
-1236 s for the specification rows and 171 s for the faults, with the same
-verdicts and every figure of the modulator's rows identical.
+The rows took 184 CPU minutes, against 144 in the run on commit 77f42cd.
+The extracted blocks and the short `int1_step` run (about 50 s of CPU)
+that every `modulator` and `model_sndr` run now makes account for most of
+the rise. The limits file sets the order of the runs, so the twelve
+`modulator` runs start after the 32 `ota1_dc` runs and the 20 `trim`
+runs, from 10.7 minutes on, and the last of them ended at 24.8 minutes.
+The faults took 334 s, because two of them now rebuild the first
+integrator's layout and the resonator fault reruns `model_sndr` at four
+corners.
 
 ## 7. Contents
 
