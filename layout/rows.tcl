@@ -232,15 +232,7 @@ proc plan_channels {} {
 # A strip or stub of metal1 runs from y0 to the track of its net, where a
 # via to metal2 is placed.
 proc to_track {channel group net x y0} {
-    set key $channel,$group,$net
-    set y $::track($key)
-    if {$y < $y0} {
-        vline m1 $x [expr {$y - 0.16}] $y0 0.115
-    } else {
-        vline m1 $x $y0 [expr {$y + 0.16}] 0.115
-    }
-    via1 $x $y
-    if {$x ni $::vias($key)} { lappend ::vias($key) $x }
+    track_stub $channel,$group,$net $x $y0
 }
 
 # --------------------------------------------------------------------------
@@ -250,60 +242,33 @@ proc to_track {channel group net x y0} {
 # partner on the left, its strips and gate stub exchanged end for end.
 proc place_unit {inst name x0 rowbottom rowtop r gates bulk flip} {
     dict with ::device $name {}
-    set gpc [dict get $::polycont $model]
     if {$gates eq "top"} {
         set y0 $rowbottom
-        set params [list topc 1 botc 0]
         set gatechannel $r; set gategroup lower
         set stripchannel [expr {$r + 1}]; set stripgroup upper
     } else {
         set y0 [expr {$rowtop - [ring_height $name]}]
-        set params [list topc 0 botc 1]
         set gatechannel [expr {$r + 1}]; set gategroup upper
         set stripchannel $r; set stripgroup lower
     }
-    box values [i $x0] [i $y0] [i $x0] [i $y0]
-    magic::gencell sky130::sky130_fd_pr__$model $inst w $w l $l nf $nf guard 1 \
-        {*}$params viagl 100 viagr 100
-    set fixed [cellname property [instance list celldef $inst] FIXED_BBOX]
-    set ox [expr {$x0 - [lindex $fixed 0] / 200.0}]
-    set oy [expr {$y0 - [lindex $fixed 1] / 200.0}]
-    set rx1 $x0
-    set rx2 [expr {$ox + [lindex $fixed 2] / 200.0}]
-    set ry1 $y0
-    set ry2 [expr {$oy + [lindex $fixed 3] / 200.0}]
-
-    # diffusion centre, off the ring centre by half the one-sided contact
-    set shift [expr {($gpc + 0.035) / 2.0}]
     set p [finger_pitch $name]
-    if {$gates eq "top"} {
-        set yd [expr {$oy - $shift}]
-        set edge [expr {$yd - $w / 2.0 + 0.1}]
-        set gy [expr {$yd + $w / 2.0 + $gpc}]
-    } else {
-        set yd [expr {$oy + $shift}]
-        set edge [expr {$yd + $w / 2.0 - 0.1}]
-        set gy [expr {$yd - $w / 2.0 - $gpc}]
-    }
+    set placed [device_unit $inst $model $w $l $nf $p [dict get $::polycont $model] \
+                    $x0 $y0 $gates]
+    dict with placed {}
 
     # source and drain strips
     for {set j 0} {$j <= $nf} {incr j} {
-        set x [expr {$ox + ($j - $nf / 2.0) * $p}]
         set strip [expr {$flip ? $nf - $j : $j}]
-        to_track $stripchannel $stripgroup [expr {$strip % 2 ? $d : $s}] $x $edge
+        to_track $stripchannel $stripgroup [expr {$strip % 2 ? $d : $s}] \
+            [lindex $strips $j] $edge
     }
 
-    # gate contacts joined, one stub to the track
-    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
-    set first [expr {$ox - ($nf - 1) / 2.0 * $p}]
-    set last  [expr {$ox + ($nf - 1) / 2.0 * $p}]
-    hline m1 $gy [expr {$first - $half}] [expr {$last + $half}] 0.115
+    # one gate stub to the track
     set stub [expr {($nf % 2) ? 0.0 : ($flip ? -$p / 2.0 : $p / 2.0)}]
-    to_track $gatechannel $gategroup $g [expr {$ox + $stub}] $gy
+    to_track $gatechannel $gategroup $g [expr {$centre + $stub}] $gate
 
     # guard ring sides to the bulk track
-    foreach x [list $rx1 $rx2] {
-        set inner [expr {$gates eq "top" ? $ry1 + 0.3 : $ry2 - 0.3}]
+    foreach x $sides {
         to_track $stripchannel $stripgroup $bulk $x $inner
     }
 }

@@ -240,15 +240,7 @@ foreach sign {1 -1} half {p n} {
 # A strip or stub of metal1 runs from y0 to the track of its net, where a
 # via to metal2 is placed.
 proc to_track {channel net x y0} {
-    set key $channel,$net
-    set y $::track($key)
-    if {$y < $y0} {
-        vline m1 $x [expr {$y - 0.16}] $y0 0.115
-    } else {
-        vline m1 $x $y0 [expr {$y + 0.16}] 0.115
-    }
-    via1 $x $y
-    if {$x ni $::vias($key)} { lappend ::vias($key) $x }
+    track_stub $channel,$net $x $y0
 }
 
 # A plate tab leaves the plate edge at y0 towards dir (1 up, -1 down), and
@@ -279,51 +271,21 @@ box values 0 0 0 0
 
 proc place_device {inst spec x0 bottom top gates gatechannel stripchannel} {
     dict with spec {}
-    set gpc [dict get $::polycont $model]
-    if {$gates eq "top"} {
-        set y0 $bottom
-        set params [list topc 1 botc 0]
-    } else {
-        set y0 [expr {$top - $ringheight}]
-        set params [list topc 0 botc 1]
-    }
-    box values [i $x0] [i $y0] [i $x0] [i $y0]
-    magic::gencell sky130::sky130_fd_pr__$model $inst w $w l $l nf $nf guard 1 \
-        {*}$params viagl 100 viagr 100
-    set fixed [cellname property [instance list celldef $inst] FIXED_BBOX]
-    set ox [expr {$x0 - [lindex $fixed 0] / 200.0}]
-    set oy [expr {$y0 - [lindex $fixed 1] / 200.0}]
-    set rx2 [expr {$ox + [lindex $fixed 2] / 200.0}]
-    set ry2 [expr {$oy + [lindex $fixed 3] / 200.0}]
-
-    # diffusion centre, off the ring centre by half the one-sided contact
-    set shift [expr {($gpc + 0.035) / 2.0}]
-    if {$gates eq "top"} {
-        set yd [expr {$oy - $shift}]
-        set edge [expr {$yd - $w / 2.0 + 0.1}]
-        set gy [expr {$yd + $w / 2.0 + $gpc}]
-    } else {
-        set yd [expr {$oy + $shift}]
-        set edge [expr {$yd + $w / 2.0 - 0.1}]
-        set gy [expr {$yd - $w / 2.0 - $gpc}]
-    }
+    set y0 [expr {$gates eq "top" ? $bottom : $top - $ringheight}]
+    set placed [device_unit $inst $model $w $l $nf $pitch [dict get $::polycont $model] \
+                    $x0 $y0 $gates]
+    dict with placed {}
 
     # source and drain strips
     for {set j 0} {$j <= $nf} {incr j} {
-        set x [expr {$ox + ($j - $nf / 2.0) * $pitch}]
-        to_track $stripchannel [expr {$j % 2 ? $d : $s}] $x $edge
+        to_track $stripchannel [expr {$j % 2 ? $d : $s}] [lindex $strips $j] $edge
     }
 
-    # gate contacts joined, one stub to the track
-    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
-    set first [expr {$ox - ($nf - 1) / 2.0 * $pitch}]
-    set last  [expr {$ox + ($nf - 1) / 2.0 * $pitch}]
-    hline m1 $gy [expr {$first - $half}] [expr {$last + $half}] 0.115
-    to_track $gatechannel $g [expr {($nf % 2) ? $ox : $ox + $pitch / 2.0}] $gy
+    # one gate stub to the track
+    to_track $gatechannel $g [expr {($nf % 2) ? $centre : $centre + $pitch / 2.0}] $gate
 
     # guard ring sides to the bulk track
-    foreach x [list $x0 $rx2] {
-        set inner [expr {$gates eq "top" ? $y0 + 0.3 : $ry2 - 0.3}]
+    foreach x $sides {
         to_track $stripchannel $bulk $x $inner
     }
 }

@@ -31,7 +31,8 @@ script in `layout/`, and simulated from their extracted netlists
 trim array (`layout/ota1.tcl`), the first integrator's 20 pF capacitor
 array and its switches (`layout/sc_integrator1.tcl`) and ota2
 (`layout/ota2.tcl`). The two OTAs share the row, channel and trunk code of
-`layout/rows.tcl`, and every script takes its rectangles and vias from
+`layout/rows.tcl`, and every script takes its rectangles, vias, track
+stubs and generator units from
 `layout/geometry.tcl`. The p and n halves of every drawn block are mirror
 images. The second integrator, the summer, the comparator, the clock
 generator and the bias are schematics with estimated wire loads. The
