@@ -32,8 +32,7 @@ trim array (`layout/ota1.tcl`), the first integrator's 20 pF capacitor
 array and its switches (`layout/sc_integrator1.tcl`) and ota2
 (`layout/ota2.tcl`). The two OTAs share the row, channel and trunk code of
 `layout/rows.tcl`, and every script takes its rectangles, vias, track
-stubs and generator units from
-`layout/geometry.tcl`. The p and n halves of every drawn block are mirror
+stubs and generator units from `layout/geometry.tcl`. The p and n halves of every drawn block are mirror
 images. The second integrator, the summer, the comparator, the clock
 generator and the bias are schematics with estimated wire loads. The
 pictures below are made by `make layout-png` (`layout/layout_png.py`).
