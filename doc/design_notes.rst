@@ -1024,7 +1024,8 @@ Five slips were met on the way.
 The transmission gate's schematic is the second schematic file of the
 ``sc_integrator1`` cell in ``signoff/sc_integrator1.toml``, where LVS finds
 its subcircuit for the flat extraction. Listed as a cell of its own without
-a layout, as section 10 of the plan has it, the transmission gate held
+a layout, as the architecture has it (Architecture of the telemetry
+modulator, section 10), the transmission gate held
 ``int1_settling_drawn`` to the schematic ("tgate has no layout yet"),
 because the second integrator and the summer in the same bench use it too.
 

@@ -35,7 +35,9 @@ array and its switches (`layout/sc_integrator1.tcl`) and ota2
 stubs and generator units from `layout/geometry.tcl`. The p and n halves of every drawn block are mirror
 images. The second integrator, the summer, the comparator, the clock
 generator and the bias are schematics with estimated wire loads. The
-pictures below are made by `make layout-png` (`layout/layout_png.py`).
+pictures below are made by `make layout-png` (`layout/layout_png.py`). The
+table gives each drawn block's bounding box, whose area its own
+configuration's sign-off reported in the run of section 2.
 
 | Block | Drawn size | Area |
 |---|---|---|
