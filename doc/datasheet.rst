@@ -380,20 +380,21 @@ and no cold slow corner was timed.
 The curves below come from the real-number model with the block
 parameters that ``model_sndr`` measured at each corner (``make sweep``),
 and from ``ota1_dc`` on the extracted ota1 at tt. ``doc/plots.py`` draws
-them. They come from ``make plots`` on commit 77f42cd, whose circuits and
-benches are those of the run of section 4; the sweep's block parameters
-come from its own ``model_sndr`` runs. The table below gives the figures
-of that sweep that the curves show.
+them. They come from ``make plots`` on commit f612c3f, whose circuits and
+benches are those of the run of section 4, with ota1, sc_integrator1 and
+ota2 extracted. The sweep's block parameters come from its own
+``model_sndr`` runs. The table below gives the figures of that sweep that
+the curves show.
 
-==========================================  ==============  ==============
-Figure of ``make sweep``                    tt              ss_hot
-==========================================  ==============  ==============
-SNDR at -6 dBFS                             73.22 dB        72.95 dB
-Peak SNDR, at -4 dBFS                       73.43 dB        74.23 dB
-Least amplitude with 70 dB or more          -9 dBFS         -9 dBFS
-DC error, largest within ±0.75 V            0.21 % FS       0.21 % FS
-DC error, largest at ±0.8 and ±0.85 V       0.69 % FS       0.65 % FS
-==========================================  ==============  ==============
+==========================================  ==================  ==================
+Figure of ``make sweep``                    tt                  ss_hot
+==========================================  ==================  ==================
+SNDR at -6 dBFS                             73.32 dB            73.80 dB
+Peak SNDR                                   73.32 dB, -6 dBFS   73.80 dB, -6 dBFS
+Least amplitude with 70 dB or more          -9 dBFS             -9 dBFS
+DC error, largest within ±0.75 V            0.21 % FS           0.21 % FS
+DC error, largest at ±0.8 and ±0.85 V       0.74 % FS           0.65 % FS
+==========================================  ==================  ==================
 
 .. image:: spectrum.png
    :width: 70 %
