@@ -594,17 +594,19 @@ gave no figure, because its internal reset rose again at 17.51 us and the
 bench refuses a run whose reset falls twice, so the target exits
 non-zero.
 
-Saved node voltages of that run show both master latches of the reset
-synchronizer (f1_m1 and f2_m1) jump from 0 to 1.5 V within one 0.9 ns time
-step, 8.9 ns after a rising CLK edge, while RST, rst_t, the clocks and VDD
-stay where they were. Each master node is then held at ground by a
-conducting keeper and an open switch to ground, so no current in the
-circuit can move it, and the nodes ring by ±0.1 V on alternate time
-points afterwards, which is the trapezoidal rule's signature. The same
-deck to 17.6 us with the step limit at 5 ns, or with Gear integration,
-shows no second rise. This is the event of 2.29, a jump of the Newton
-solution of a bistable latch, not a state that the circuit can reach. It
-fails the run, as a repeat of 2.29 must, and no row was read from it.
+The same deck, rerun to 17.6 us with the synchronizer's nodes saved,
+shows both master latches of the reset synchronizer (f1_m1 and f2_m1)
+jump from 0 to 1.5 V within one 0.9 ns time step, 8.9 ns after a rising
+CLK edge, while RST, rst_t, the clocks and VDD stay where they were.
+Before the jump each master node is held at ground by its conducting
+keeper, with its input switch open, so no current in the circuit can move
+it, and the nodes ring by ±0.1 V on alternate time points afterwards,
+which is the trapezoidal rule's signature. The same deck to 17.6 us with
+the step limit at 5 ns, or with Gear integration, shows no second rise.
+This is the event of 2.29, a jump of the Newton solution of a bistable
+latch, not a state that the circuit can reach. It fails the run, as a
+repeat of 2.29 must, and no row was read from it.
+
 2.31 Settling of the held output with the unit loads
 ----------------------------------------------------
 
