@@ -53,7 +53,7 @@ VREFN      reference  0.45 V                                      50 ohm
 VCM        reference  0.9 V                                       50 ohm
 IBIAS      current    10 uA drawn out of the pin                  current sink with 1 MOhm
 CLK        input      2 MHz, 50 % duty                            1 ns edges, 50 ohm
-TRIM[4:0]  input      static code, 10000 at mid-scale              1 kOhm each
+TRIM[4:0]  input      static code, 10000 at mid-scale             1 kOhm each
 RST        input      high resets the integrators and holds D low  1 ns edges, 50 ohm
 D          output     bitstream, 1 for a positive decision         20 fF load
 =========  =========  ==========================================  ===============================
@@ -74,14 +74,14 @@ the same synchronizer, so its input sample 0 is decision 0.
 The macro is specified over the conditions below. Each row of section 4
 holds at the four corners listed here unless its row names fewer.
 
-============  =======  ======  ====  =================
-Corner        Process  VDD     Temp  Resistors, MIM
-============  =======  ======  ====  =================
-tt            tt       1.80 V  27 C  typical
-ss_hot        ss       1.62 V  125 C high
-ss_cold       ss       1.62 V  -40 C high
-ff_cold       ff       1.98 V  -40 C low
-============  =======  ======  ====  =================
+============  =======  ======  =====  =================
+Corner        Process  VDD     Temp   Resistors, MIM
+============  =======  ======  =====  =================
+tt            tt       1.80 V  27 C   typical
+ss_hot        ss       1.62 V  125 C  high
+ss_cold       ss       1.62 V  -40 C  high
+ff_cold       ff       1.98 V  -40 C  low
+============  =======  ======  =====  =================
 
 The reference inputs set the full scale: VREFP less VREFN is 0.9 V, and
 the differential input range is ±0.9 V. The input common mode is VCM.
