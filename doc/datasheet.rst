@@ -43,20 +43,20 @@ vin gives a bitstream mean of vin / 0.9 V.
 
 Every pin below is driven in the testbenches through the source given.
 
-=========  =========  ==========================================  ===============================
-Pin        Direction  Level                                       Bench source
-=========  =========  ==========================================  ===============================
-VDD, VSS   supply     1.62 to 1.98 V                              1 us ramp, 10 ohm
-INP, INN   analog in  VCM ± 0.45 V                                1 kOhm each
-VREFP      reference  1.35 V                                      50 ohm
-VREFN      reference  0.45 V                                      50 ohm
-VCM        reference  0.9 V                                       50 ohm
-IBIAS      current    10 uA drawn out of the pin                  current sink with 1 MOhm
-CLK        input      2 MHz, 50 % duty                            1 ns edges, 50 ohm
-TRIM[4:0]  input      static code, 10000 at mid-scale             1 kOhm each
+=========  =========  ===========================================  ========================
+Pin        Direction  Level                                        Bench source
+=========  =========  ===========================================  ========================
+VDD, VSS   supply     1.62 to 1.98 V                               1 us ramp, 10 ohm
+INP, INN   analog in  VCM ± 0.45 V                                 1 kOhm each
+VREFP      reference  1.35 V                                       50 ohm
+VREFN      reference  0.45 V                                       50 ohm
+VCM        reference  0.9 V                                        50 ohm
+IBIAS      current    10 uA drawn out of the pin                   current sink with 1 MOhm
+CLK        input      2 MHz, 50 % duty                             1 ns edges, 50 ohm
+TRIM[4:0]  input      static code, 10000 at mid-scale              1 kOhm each
 RST        input      high resets the integrators and holds D low  1 ns edges, 50 ohm
 D          output     bitstream, 1 for a positive decision         20 fF load
-=========  =========  ==========================================  ===============================
+=========  =========  ===========================================  ========================
 
 The first integrator samples while CLK is high (ph1), the comparator
 decides as ph1 falls, and D changes 1.3 to 3.0 ns after the falling edge
