@@ -281,6 +281,16 @@ The faults took 334 s, because two of them now rebuild the first
 integrator's layout and the resonator fault reruns `model_sndr` at four
 corners.
 
+A second clean-clone run, on commit aa04578 (the same circuits, benches and
+layouts, with the shared layout procedures and the documents of this
+section), gave the same verdicts and every figure of the four sign-offs
+identical, but took 2116 s (35 minutes): 1770 s for the specification rows
+and 328 s for the faults. Its runs were slower throughout, by 27 % for
+pytest (196 s), 37 % for the 32 `ota1_dc` runs (81 CPU minutes) and 15 %
+for the `modulator` runs, with no other work on the machine, so the time
+of a whole run varies by about a sixth from run to run at about 200 CPU
+minutes of rows.
+
 ## 7. Contents
 
 | Folder | Contents |
