@@ -84,17 +84,20 @@ alpha: venv
 # Tests and sign-off
 # --------------------------------------------------------------------------
 # The modulator's sign-off holds the longest runs, so it starts first, and
-# the drawn blocks' sign-offs and pytest run beside it. Their outputs follow
-# pytest's, and the pending list comes last whatever the verdicts.
+# the drawn blocks' sign-offs and pytest run beside it at a lower priority.
+# Its order of runs is fixed, and the side work then takes the cores that
+# it leaves idle instead of delaying it. Their outputs follow pytest's, and
+# the pending list comes last whatever the verdicts.
 BLOCK_CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
 
 test: venv layout
 	@mkdir -p build
 	@signoff run $(CONFIG) > build/signoff-modulator.log 2>&1 & pids=$$!; \
 	for config in $(BLOCK_CONFIGS); do \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  nice -n 5 signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
-	$(MAKE) --no-print-directory pytest; status=$$?; \
+	nice -n 5 $(MAKE) --no-print-directory pytest; status=$$?; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	cat build/signoff-modulator.log; \
 	for config in $(BLOCK_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
