@@ -281,15 +281,20 @@ The faults took 334 s, because two of them now rebuild the first
 integrator's layout and the resonator fault reruns `model_sndr` at four
 corners.
 
-A second clean-clone run, on commit aa04578 (the same circuits, benches and
-layouts, with the shared layout procedures and the documents of this
-section), gave the same verdicts and every figure of the four sign-offs
-identical, but took 2116 s (35 minutes): 1770 s for the specification rows
-and 328 s for the faults. Its runs were slower throughout, by 27 % for
-pytest (196 s), 37 % for the 32 `ota1_dc` runs (81 CPU minutes) and 15 %
-for the `modulator` runs, with no other work on the machine, so the time
-of a whole run varies by about a sixth from run to run at about 200 CPU
-minutes of rows.
+Two more clean-clone runs gave the same verdicts and every figure of the
+four sign-offs identical. The run on commit aa04578 (the same circuits,
+benches and layouts, with the shared layout procedures and the documents
+of this section) took 2116 s (35 minutes), with 1770 s for the
+specification rows and 328 s for the faults. Its runs were slower
+throughout, by 27 % for pytest (196 s), 37 % for the 32 `ota1_dc` runs
+(81 CPU minutes) and 15 % for the `modulator` runs, with no other work on
+the machine. `make test` then ran the drawn blocks' sign-offs and pytest at
+a lower priority (nice 5), so that they take the cores that the
+modulator's sign-off leaves idle in its last runs and faults. The run on
+commit 901603e took 1726 s (29 minutes): 1406 s for the specification
+rows, of 176 CPU minutes, and 307 s for the faults, while the drawn blocks'
+sign-offs took 3.0 to 9.8 minutes and pytest 329 s beside them. The time of
+a whole run thus varies by about a sixth from run to run.
 
 ## 7. Contents
 
