@@ -146,8 +146,8 @@ The project needs the `signoff` tool, which is installed on the project's
 machines and is not part of this repository. `make test` runs `signoff
 run` on every configuration in `signoff/` and pytest beside them. It
 starts `signoff/modulator.toml` (every modulator, model and decimator
-row) first, because it holds the longest runs, and beside it the drawn
-blocks' own configurations: `signoff/ota1.toml` (DRC, LVS, extraction and
+row) first, because it holds the longest runs, and beside it, at a lower
+priority, the drawn blocks' own configurations: `signoff/ota1.toml` (DRC, LVS, extraction and
 `ota1_dc` at four corners), `signoff/sc_integrator1.toml` (DRC, LVS,
 extraction and `int1_step` at ss_hot) and `signoff/ota2.toml` (DRC, LVS,
 extraction and `ota2_loop` at four corners). It prints every sign-off
