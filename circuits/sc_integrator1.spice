@@ -55,14 +55,16 @@ xci1n6 ota_inn         outp               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=2
 xci1n7 ota_inn         outp               sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ---------------------------------------------------------------------------
-* Resonator feedback, 12.8 fF per side
+* Resonator feedback, 2 x 12.8 fF unit per side
 * ---------------------------------------------------------------------------
 
 * Cgp lands on the opposite OTA input to Cs1p, so g x2 is subtracted
-xcgp   resonator_top_p resonator_bottom_p sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38
-xcgn   resonator_top_n resonator_bottom_n sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38
+xcgp0  resonator_top_p resonator_bottom_p sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38
+xcgp1  resonator_top_p resonator_bottom_p sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38
+xcgn0  resonator_top_n resonator_bottom_n sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38
+xcgn1  resonator_top_n resonator_bottom_n sky130_fd_pr__cap_mim_m3_1 w=2.38 l=2.38
 
-* Minimum 1/2 switches, ample for a 12.8 fF load
+* Minimum 1/2 switches, ample for a 25.6 fF load
 xres_x2_p  x2p             resonator_bottom_p ph1d ph1db vdd vss tgate wn=1 wp=2
 xres_x2_n  x2n             resonator_bottom_n ph1d ph1db vdd vss tgate wn=1 wp=2
 xres_cmo_p cmo             resonator_bottom_p ph2d ph2db vdd vss tgate wn=1 wp=2

@@ -6,13 +6,13 @@
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db reset resetb vdd vss
 
 * ---------------------------------------------------------------------------
-* Sampling capacitors, 1 x 0.25 pF unit per side
+* Sampling capacitors, 1 x 0.125 pF unit per side
 * ---------------------------------------------------------------------------
 
 * Cs2p lands on ota_inn (the input whose Ci drives outp) because the delaying
 * integrator is non-inverting. This makes x2 rise with x1.
-xcs2p  sample_top_p sample_bottom_p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcs2n  sample_top_n sample_bottom_n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs2p  sample_top_p sample_bottom_p sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcs2n  sample_top_n sample_bottom_n sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * Bottom-plate switches, 2/4 keep settling near 4 ns tau at ss -40 C
 xinput_p  x1p          sample_bottom_p ph1d ph1db vdd vss tgate wn=2 wp=4
@@ -27,14 +27,19 @@ xtop_vg_p sample_top_p ota_inn         ph2  ph2b  vdd vss tgate wn=2 wp=4
 xtop_vg_n sample_top_n ota_inp         ph2  ph2b  vdd vss tgate wn=2 wp=4
 
 * ---------------------------------------------------------------------------
-* Integrating capacitors, 2 x 0.25 pF unit per side
+* Integrating capacitors, 4 x 0.125 pF unit per side
 * ---------------------------------------------------------------------------
 
-* Bottom plates face the OTA outputs
-xci2p0 ota_inp      outn            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xci2p1 ota_inp      outn            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xci2n0 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xci2n1 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* a2 = 1/4 halves the swing of x2, and Ci2 stays 0.5 pF so that ota2 keeps
+* its load. Bottom plates face the OTA outputs.
+xci2p0 ota_inp      outn            sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xci2p1 ota_inp      outn            sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xci2p2 ota_inp      outn            sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xci2p3 ota_inp      outn            sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xci2n0 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xci2n1 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xci2n2 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xci2n3 ota_inn      outp            sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * ---------------------------------------------------------------------------
 * Differential reset
@@ -51,11 +56,11 @@ xreset_cmn ota_inn      cmi             reset resetb vdd vss tgate wn=1 wp=2
 * Estimated wire loads
 * ---------------------------------------------------------------------------
 
-* Bottom plates take 4 fF per 0.25 pF unit (met3 plate, not in the MIM model)
-cwire_sample_bottom_p    sample_bottom_p vss 5f
-cwire_sample_bottom_n    sample_bottom_n vss 5f
-cwire_integrate_bottom_p outn            vss 8f
-cwire_integrate_bottom_n outp            vss 8f
+* Bottom plates take 2 fF per 0.125 pF unit (met3 plate, not in the MIM model)
+cwire_sample_bottom_p    sample_bottom_p vss 3f
+cwire_sample_bottom_n    sample_bottom_n vss 3f
+cwire_integrate_bottom_p outn            vss 10f
+cwire_integrate_bottom_n outp            vss 10f
 
 * Top plates and summing nodes, routing only
 cwire_sample_top_p       sample_top_p    vss 3f

@@ -27,13 +27,13 @@ module modulator_model (
     // -----------------------------------------------------------------------
     real cs1           = 2.0e-12;
     real ci1           = 8.0e-12;
-    real cg            = 12.8e-15;
-    real cs2           = 0.25e-12;
+    real cg            = 25.6e-15;
+    real cs2           = 0.125e-12;
     real ci2           = 0.5e-12;
     real cp1           = 0.0;
     real cu            = 25.0e-15;
     real c1            = 200.0e-15;
-    real c2            = 8.0 * (1.0 - 0.5 * 0.0016) * 25.0e-15;
+    real c2            = 16.0 * (1.0 - 0.25 * 0.0032) * 25.0e-15;
     real vref          = 0.9;
     real temp          = 27.0;
     real ota2_gain     = 0.0;      // 0 is an ideal second OTA
