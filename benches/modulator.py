@@ -13,9 +13,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_blocks as blocks  # noqa: E402
-from measure.bitstream import (COUNT, SETTLE_TOLERANCE, SKIP, WaveformError,  # noqa: E402
-                               cycle_means, dc_error_pct, measure_run, read_waveforms,
-                               startup_edges, supply_points, weighted_mean)
+from measure.bitstream import (COUNT, D_WINDOW_S, SETTLE_TOLERANCE, SKIP,  # noqa: E402
+                               WaveformError, cycle_means, d_edge_timing, dc_error_pct,
+                               measure_run, read_waveforms, startup_edges, supply_points,
+                               weighted_mean)
 from model.run import ModelError, run_model  # noqa: E402
 
 WAVEFORM_FILE = "modulator.txt"
@@ -48,13 +49,21 @@ def warnings(figures):
             for name, result in figures.settling.items() if not result.settled]
 
 
-def cycle_common_modes(path):
+def cycle_common_modes(waves):
     """Each OTA's output common mode averaged over every clock cycle after
     the supply reaches 90 %."""
-    waves = read_waveforms(path)
     supply = supply_points(waves["time"], waves["supply"])
     edges = startup_edges(waves["time"], waves["clk"], supply.vdd, supply.t90)
     return {name: cycle_means(waves["time"], waves[name], edges) for name in ("cm1", "cm2")}
+
+
+def edge_report(waves):
+    """D edges from the supply's 90 % point against the falling CLK edges."""
+    supply = supply_points(waves["time"], waves["supply"])
+    timing = d_edge_timing(waves["time"], waves["clk"], waves["d"], supply.vdd, supply.t90)
+    return [f"d edges {timing.edges} from t90, latest {1e9 * timing.latest_s:.2f} ns "
+            f"after a falling clk edge, window {1e9 * D_WINDOW_S:g} ns",
+            f"late_d_edges = {timing.late}"]
 
 
 def report(figures, vin, model_mean):
@@ -90,7 +99,9 @@ def main():
                                 params={"vin": vin})
         blocks.simulate(env, "modulator", text)
         figures = measure_run(env.folder / WAVEFORM_FILE, vin)
-        common_modes = cycle_common_modes(env.folder / WAVEFORM_FILE)
+        waves = read_waveforms(env.folder / WAVEFORM_FILE)
+        common_modes = cycle_common_modes(waves)
+        edges = edge_report(waves)
 
         # block runs at the same corner
         ota1 = blocks.ota1_short(env)
@@ -118,6 +129,7 @@ def main():
         print(f"capacitor {line}")
     for name, means in common_modes.items():
         print(f"{name} per cycle from t90 (mV): " + " ".join(f"{1e3 * value:.1f}" for value in means))
+    print("\n".join(edges))
     print("\n".join(report(figures, vin, model_mean)))
     return 0
 

@@ -67,17 +67,17 @@ set striptracks  {ota_inp ota_inn sample_top_p resonator_top_p outn outp
                   vrefn vrefp inp}
 
 # The resonator's tracks lie at opposite sides of the array channel, since
-# any coupling between them adds to the 12.8 fF of Cg.
+# any coupling between them adds to the 25.6 fF of Cg.
 set arraytracks  {resonator_top_p vss sample_bottom_p sample_top_p ota_inp outn
                   resonator_bottom_p}
 set edgetracks   {vss}
 
 # Trunk columns from the block outward; nets of one column never overlap.
-# The summing nodes run between the supplies, so that both see the same
-# neighbours.
+# Each summing node runs between vss and vdd, so vss takes two columns and
+# both nodes see the same supply neighbours.
 set left  {ph2 ph2b reset resetb ph1 ph1b ph2d ph2db ph1d ph1db
            selp selpb seln selnb}
-set right {vss ota_inp ota_inn vdd {sample_top_p sample_top_n}
+set right {vss ota_inp vdd ota_inn vss {sample_top_p sample_top_n}
            {resonator_top_p resonator_top_n} outn outp cmi cmo
            {resonator_bottom_p resonator_bottom_n} {x2p x2n}
            {sample_bottom_p sample_bottom_n} vrefn vrefp {inp inn}}
@@ -346,12 +346,12 @@ foreach sign {1 -1} half {p n} {
         }
     }
 
-    # Resonator capacitor beside the outer row, its dummy beyond it
+    # Resonator units beside the outer row, their dummy beyond them
     set y0 [expr {$sign > 0 ? $outerbottom : -$outerbottom - [dict get $unit cg height]}]
-    foreach name {cg cgdummy} step {0 1} {
+    foreach name {cg cg cgdummy} step {0 1 2} {
         set spec [half_spec $half [dict get $unit $name] {top bottom}]
         set x0 [expr {$arrayleft + $arraywidth + $cggap + $step * ([dict get $unit cg width] + $unitgap)}]
-        place_plate x$name$half $spec $x0 $y0 [expr {-$sign}] ${half}array $smalltabx
+        place_plate x$name$half$step $spec $x0 $y0 [expr {-$sign}] ${half}array $smalltabx
     }
 }
 set blockright [expr {max($rowleft + $rowwidth, $x0 + [dict get $unit cgdummy width])}]
@@ -369,7 +369,10 @@ foreach key [array names track] {
     dict lappend spans $net $track($key)
 }
 
+# A net named in two columns gets a trunk in each, both joined to every
+# track of the net; its port label sits on the first.
 set trunk [dict create]
+set extra {}
 foreach side {left right} {
     set column 0
     foreach group [set $side] {
@@ -387,7 +390,11 @@ foreach side {left right} {
                 set low [expr {$low - 1.0}]
                 set high [expr {$high + 1.0}]
             }
-            dict set trunk $net [list $x $low $high]
+            if {[dict exists $trunk $net]} {
+                lappend extra $net [list $x $low $high]
+            } else {
+                dict set trunk $net [list $x $low $high]
+            }
         }
         incr column
     }
@@ -404,8 +411,13 @@ foreach key [array names track] {
     if {[llength $xs] == 0} continue
     set y $track($key)
     set metal $layer($channel)
-    if {[dict exists $trunk $net]} {
-        set xt [lindex [dict get $trunk $net] 0]
+    set spansofnet {}
+    if {[dict exists $trunk $net]} { lappend spansofnet [dict get $trunk $net] }
+    foreach {name span} $extra {
+        if {$name eq $net} { lappend spansofnet $span }
+    }
+    foreach span $spansofnet {
+        set xt [lindex $span 0]
         if {$metal eq "m2"} { via2 $xt $y } else { via3 $xt $y }
         lappend xs $xt
     }
@@ -413,7 +425,7 @@ foreach key [array names track] {
     hline $metal $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $half
 }
 
-dict for {net span} $trunk {
+foreach span [concat [dict values $trunk] [lmap {name span} $extra {set span}]] {
     lassign $span x low high
     vline m3 $x [expr {$low - 0.3}] [expr {$high + 0.3}] 0.2
 }

@@ -24,6 +24,7 @@ SETTLE_CYCLES     = 4
 REFERENCE_CYCLES  = 32
 SETTLE_TOLERANCE  = 0.020
 MIN_ROWS          = 2
+D_WINDOW_S        = 10e-9
 
 
 class WaveformError(ValueError):
@@ -188,6 +189,29 @@ def decisions(time, clk, d, vdd, after, guard=GUARD_S):
     levels = np.interp(edges - guard, time, d)
     bits = np.where(levels > vdd / 2, 1, -1)
     return edges, bits
+
+
+@dataclass
+class EdgeTiming:
+    edges: int
+    late: int
+    latest_s: float
+
+
+def d_edge_timing(time, clk, d, vdd, start, window=D_WINDOW_S):
+    """D edges after start in both directions, and how many of them fall
+    more than window after the last falling clk edge, or before any."""
+    falls = crossings(time, clk, vdd / 2, rising=False)
+    if falls.size == 0:
+        raise WaveformError("clk never falls through half the supply")
+    edges = np.sort(np.concatenate((crossings(time, d, vdd / 2),
+                                    crossings(time, d, vdd / 2, rising=False))))
+    edges = edges[edges > start]
+    last_fall = np.searchsorted(falls, edges, side="right") - 1
+    delays = np.where(last_fall >= 0, edges - falls[np.maximum(last_fall, 0)], np.inf)
+    late = int(np.count_nonzero(~(delays <= window)))
+    latest = float(delays.max()) if delays.size else 0.0
+    return EdgeTiming(edges=int(edges.size), late=late, latest_s=latest)
 
 
 def sinc2_weights(count=COUNT):

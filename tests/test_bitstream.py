@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from measure.bitstream import (  # noqa: E402
     WaveformError,
     crossings,
+    d_edge_timing,
     decisions,
     dc_error_pct,
     first_reach,
@@ -543,7 +544,76 @@ def test_command_without_environment_fails():
 
 def test_cycle_common_modes_follow_the_run(tmp_path):
     make_run(tmp_path, cm1=[0.100] * 10, cm2=[-0.100] * 6)
-    means = bench.cycle_common_modes(tmp_path / "modulator.txt")
+    means = bench.cycle_common_modes(read_waveforms(tmp_path / "modulator.txt"))
     assert set(means) == {"cm1", "cm2"}
     assert len(means["cm1"]) == len(means["cm2"]) > 100
     assert means["cm1"][-1] == pytest.approx(CM_LEVEL, abs=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# D edges against the falling CLK edges
+# ---------------------------------------------------------------------------
+
+def edge_waves(d_changes, cycles=8, step=0.1e-9):
+    """CLK from 0 with 1 ns edges and D toggling at the times given."""
+    time = np.arange(0.0, cycles * PERIOD, step)
+    phase = np.mod(time, PERIOD)
+    clk = np.clip((phase + 0.5e-9) / 1e-9, 0, 1) * VDD
+    clk = np.where(phase > PERIOD / 2 - 0.5e-9,
+                   np.clip((PERIOD / 2 + 0.5e-9 - phase) / 1e-9, 0, 1) * VDD, clk)
+    level = np.zeros_like(time)
+    for change in d_changes:
+        level = np.where(time >= change, 1 - level, level)
+    return time, clk, level * VDD
+
+
+def fall(k):
+    return k * PERIOD + PERIOD / 2
+
+
+def test_d_edges_after_falls_are_on_time():
+    time, clk, d = edge_waves([fall(1) + 2e-9, fall(3) + 3e-9, fall(4) + 9e-9])
+    timing = d_edge_timing(time, clk, d, VDD, 0.0)
+    assert (timing.edges, timing.late) == (3, 0)
+    assert timing.latest_s == pytest.approx(9e-9, abs=0.2e-9)
+
+
+def test_d_edge_in_the_precharge_is_late():
+    # 12 ns after a rising edge, as the hold latch failed, and one 12 ns
+    # after a fall, just outside the window
+    time, clk, d = edge_waves([fall(1) + 2e-9, 2 * PERIOD + 12e-9, fall(3) + 12e-9])
+    timing = d_edge_timing(time, clk, d, VDD, 0.0)
+    assert (timing.edges, timing.late) == (3, 2)
+    assert timing.latest_s == pytest.approx(PERIOD / 2 + 12e-9, abs=0.2e-9)
+
+
+def test_d_edges_after_rising_clk_are_all_late():
+    time, clk, d = edge_waves([k * PERIOD + 2e-9 for k in (1, 2, 3, 4)])
+    assert d_edge_timing(time, clk, d, VDD, 0.0).late == 4
+
+
+def test_d_edge_before_the_fall_is_late():
+    time, clk, d = edge_waves([fall(2) - 2e-9])
+    timing = d_edge_timing(time, clk, d, VDD, 0.0)
+    assert timing.late == 1
+    assert timing.latest_s == pytest.approx(PERIOD - 2e-9, abs=0.2e-9)
+
+
+def test_d_edges_before_start_are_not_counted():
+    time, clk, d = edge_waves([0.1e-6, fall(2) + 2e-9])
+    assert d_edge_timing(time, clk, d, VDD, 0.2e-6).edges == 1
+
+
+def test_d_edges_without_clock_fail():
+    time, _, d = edge_waves([fall(1) + 2e-9])
+    with pytest.raises(WaveformError, match="clk never falls"):
+        d_edge_timing(time, np.zeros_like(time), d, VDD, 0.0)
+
+
+def test_edge_report_prints_the_count(tmp_path):
+    make_run(tmp_path)
+    lines = bench.edge_report(read_waveforms(tmp_path / "modulator.txt"))
+    # the synthetic run moves D 60 ns after every falling edge
+    late = int(dict(figures_of(lines))["late_d_edges"])
+    assert late > 4
+    assert lines[0].startswith(f"d edges {late} from t90, latest 61.")
