@@ -8,7 +8,7 @@ VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
 .PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop trim-ends crossings sweep plots \
-        dc-points dc-table
+        dc-points dc-table sine
 
 all: test
 
@@ -225,3 +225,15 @@ plots: sweep
 
 clean:
 	rm -rf build $(VENV)
+
+# A -6 dBFS sine on the transistors and on the model with the same run's
+# block parameters, both through the sinc3 decimator, at tt. Each run takes
+# about an hour of one core.
+SINE_BINS := 7
+SINE_RUNS := build/sine
+
+sine: venv layout
+	signoff sim $(CONFIG) sine --corner tt --at bin=$(SINE_BINS) -j $(or $(JOBS),2) --out $(SINE_RUNS)
+	@for log in $(SINE_RUNS)/spec/sine/tt*/command.log; do \
+	  echo "$$(dirname $$log):"; grep -h '^tone\| = ' $$log || exit 1; \
+	done

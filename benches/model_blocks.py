@@ -28,6 +28,7 @@ TOP_LEVEL      = "modulator"
 NOISE_FILE     = "ota1_noise.txt"
 SHORT_CODES    = (15, 16)
 CURVE_POINTS   = 4
+CURVE2_POINTS  = 5
 
 # int1_step fit: step bounds, tail band as fractions of the step, slope span
 STEP_FILE      = "int1_short.txt"
@@ -319,6 +320,40 @@ def settling_line(settling):
 # Loop benches
 # ---------------------------------------------------------------------------
 
+# ---------------------------------------------------------------------------
+# ota2_dc: settled curve of the second OTA
+# ---------------------------------------------------------------------------
+
+def ota2_curve(env):
+    log = simulate(env, "ota2_dc", deck_text("benches/ota2_dc.sp", env))
+    if "ota2_dc done" not in log:
+        raise BlockError("the ota2_dc run stopped before its end")
+    return read_ota2(log)
+
+
+def read_ota2(log):
+    """ota2's input (V) against x2 (V), in order of x2."""
+    curve = [(number(inputmv, "curve2 input") / 1e3, number(target, "curve2 output"))
+             for target, inputmv in re.findall(r"^curve2 x2_v (\S+) input_mv (\S+)", log, re.M)]
+    if len(curve) != CURVE2_POINTS:
+        raise BlockError(f"{len(curve)} ota2 curve points, not {CURVE2_POINTS}")
+    curve.sort(key=lambda point: point[1])
+    inputs = [point[0] for point in curve]
+    if any(b <= a for a, b in zip(inputs, inputs[1:])):
+        raise BlockError(f"the ota2 curve is not monotonic: {curve}")
+    return curve
+
+
+def curve_gain_db(curve):
+    """Gain of the curve's middle segments, from the points next to x2 = 0."""
+    outputs = [point[1] for point in curve]
+    middle = min(range(len(curve)), key=lambda index: abs(outputs[index]))
+    if not 0 < middle < len(curve) - 1:
+        raise BlockError(f"the curve has no points on both sides of zero: {curve}")
+    low, high = curve[middle - 1], curve[middle + 1]
+    return 20 * math.log10((high[1] - low[1]) / (high[0] - low[0]))
+
+
 def loop_figures(env, source, name):
     log = simulate(env, name, deck_text(source, env))
     gain_db = figure(log, r"^ota gain at 1 kHz in dB (\S+)", f"{name} OTA gain")
@@ -326,11 +361,6 @@ def loop_figures(env, source, name):
     if unity <= 0:
         raise BlockError(f"{name}: unity frequency {unity} is not positive")
     return 10 ** (gain_db / 20), unity
-
-
-def ota2_gain(env):
-    gain, _ = loop_figures(env, "benches/ota2_loop.sp", "ota2_loop")
-    return gain
 
 
 def ota1_unity(env):
@@ -342,7 +372,7 @@ def ota1_unity(env):
 # Parameter file
 # ---------------------------------------------------------------------------
 
-def model_parameters(env, ota1, ota2_gain_value, settling, unity=None, seed=1):
+def model_parameters(env, ota1, settling, unity=None, seed=1):
     """Keys and values of the model's parameter file, and lines giving the
     difference between the two sides of each capacitor."""
     try:
@@ -356,7 +386,6 @@ def model_parameters(env, ota1, ota2_gain_value, settling, unity=None, seed=1):
         "cp1": caps["cwire1"] + ota1.input_capacitance,
         "cu": caps["cu"], "c1": caps["c1"], "c2": caps["c2"],
         "vref": 0.9, "temp": env.temp,
-        "ota2_gain": ota2_gain_value,
         "offset_mid": ota1.offset_mid, "trim_slope": ota1.trim_slope,
         "noise_inband": ota1.noise_inband,
         "noise_other": NOISE_OTHER_V, "seed": seed,
@@ -370,7 +399,7 @@ def model_parameters(env, ota1, ota2_gain_value, settling, unity=None, seed=1):
     return values, side_differences(sides)
 
 
-def write_parameters(path, values, curve, source, notes=()):
+def write_parameters(path, values, curve, source, notes=(), curve2=()):
     lines = [f"# model parameters at {source}"]
     if notes:
         lines.append("# capacitors, mean of the sides and p side less n side")
@@ -382,5 +411,7 @@ def write_parameters(path, values, curve, source, notes=()):
             lines.append(f"{key:<14s} {value:.6e}")
     for inputv, outputv in curve:
         lines.append(f"curve {inputv:.6e} {outputv:.6e}")
+    for inputv, outputv in curve2:
+        lines.append(f"curve2 {inputv:.6e} {outputv:.6e}")
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)

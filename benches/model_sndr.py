@@ -25,13 +25,13 @@ def main():
     try:
         env = blocks.environment()
         ota1 = blocks.ota1_short(env)
-        gain2 = blocks.ota2_gain(env)
+        curve2 = blocks.ota2_curve(env)
         unity = blocks.ota1_unity(env)
         settling = blocks.int1_short(env)
-        values, differences = blocks.model_parameters(env, ota1, gain2, settling, unity)
+        values, differences = blocks.model_parameters(env, ota1, settling, unity)
         params = blocks.write_parameters(env.folder / "model_params.txt", values, ota1.curve,
                                          f"{env.corner}, -6 dBFS at bin {SIGNAL_BIN}",
-                                         differences)
+                                         differences, curve2)
         bits = run_model(env.folder / "model", params, amplitude=AMPLITUDE_V,
                          signal_bin=SIGNAL_BIN, points=POINTS, settle=SETTLE, bits=POINTS,
                          trim=TRIM_CODE, name="bits")
@@ -44,7 +44,8 @@ def main():
           f"{1e3 * (ota1.offset_mid + ota1.trim_slope * (TRIM_CODE - 15.5)):.4f} mV, "
           f"in-band noise {1e6 * ota1.noise_inband:.2f} uV, "
           f"white {1e9 * math.sqrt(ota1.noise_white):.2f} nV/rtHz")
-    print(f"ota2 gain {20 * math.log10(gain2):.2f} dB, ota1 loop unity {unity / 1e6:.3f} MHz")
+    print(f"ota2 gain {blocks.curve_gain_db(curve2):.2f} dB within ±0.3 V, "
+          f"ota1 loop unity {unity / 1e6:.3f} MHz")
     print(blocks.settling_line(settling))
     for line in differences:
         print(f"capacitor {line}")

@@ -105,12 +105,12 @@ def main():
 
         # block runs at the same corner
         ota1 = blocks.ota1_short(env)
-        gain2 = blocks.ota2_gain(env)
+        curve2 = blocks.ota2_curve(env)
         settling = blocks.int1_short(env)
-        values, differences = blocks.model_parameters(env, ota1, gain2, settling)
+        values, differences = blocks.model_parameters(env, ota1, settling)
         params = blocks.write_parameters(env.folder / "model_params.txt", values, ota1.curve,
                                          f"{env.corner}, vin {vin:g} V, code {code}",
-                                         differences)
+                                         differences, curve2)
 
         # model from the same reset
         bits = run_model(env.folder / "model", params, dc=vin, trim=code,
@@ -123,7 +123,7 @@ def main():
         print(f"modulator: {line}", file=sys.stderr)
     print(f"ota1 offset at code {code} "
           f"{1e3 * (ota1.offset_mid + ota1.trim_slope * (code - 15.5)):.4f} mV, "
-          f"ota2 gain {20 * math.log10(gain2):.2f} dB")
+          f"ota2 gain {blocks.curve_gain_db(curve2):.2f} dB within ±0.3 V")
     print(blocks.settling_line(settling))
     for line in differences:
         print(f"capacitor {line}")

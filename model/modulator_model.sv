@@ -49,10 +49,13 @@ module modulator_model (
     int  seed          = 1;
     int  noise         = 0;        // 1 draws the noise terms
 
-    real curve_in  [0:MAX_POINTS-1];
-    real curve_out [0:MAX_POINTS-1];
-    int  curve_points = 0;
-    real curve_zero   = 0.0;
+    // settled curves of ota1 (0) and ota2 (1), input against output
+    localparam int OTA1 = 0;
+    localparam int OTA2 = 1;
+    real curve_in  [0:1][0:MAX_POINTS-1];
+    real curve_out [0:1][0:MAX_POINTS-1];
+    int  curve_points [0:1] = '{0, 0};
+    real curve_zero   [0:1] = '{0.0, 0.0};
 
     // coefficients and noise per sample
     real a1, a2, g, b1, b2;
@@ -65,6 +68,7 @@ module modulator_model (
     real    x1 = 0.0;      // first integrator output, V differential
     real    x2 = 0.0;      // second integrator output, V differential
     real    e1 = 0.0;      // ota1 differential input
+    real    e2 = 0.0;      // ota2 differential input
     real    y  = 0.0;      // summer output seen by the comparator
     real    drawn = 0.0;   // input-referred noise of the last sample, V
     logic   decision = 1'b0;
@@ -194,6 +198,7 @@ module modulator_model (
         int    line = 0;
         int    count;
         string text, key, first, second, extra;
+        int    which;
         bit    given [0:KEYS-1];
 
         for (int index = 0; index < KEYS; index++) given[index] = 1'b0;
@@ -212,15 +217,16 @@ module modulator_model (
             count = $sscanf(text, "%s %s %s %s", key, first, second, extra);
             if (count <= 0) continue;
 
-            if (key == "curve") begin
+            if (key == "curve" || key == "curve2") begin
+                which = (key == "curve") ? OTA1 : OTA2;
                 if (count != 3)
-                    $fatal(1, "modulator_model: %s line %0d: curve needs an input and an output voltage",
-                           path, line);
-                if (curve_points == MAX_POINTS)
-                    $fatal(1, "modulator_model: %s: more than %0d curve points", path, MAX_POINTS);
-                curve_in[curve_points]  = to_real(path, line, first);
-                curve_out[curve_points] = to_real(path, line, second);
-                curve_points++;
+                    $fatal(1, "modulator_model: %s line %0d: %s needs an input and an output voltage",
+                           path, line, key);
+                if (curve_points[which] == MAX_POINTS)
+                    $fatal(1, "modulator_model: %s: more than %0d %s points", path, MAX_POINTS, key);
+                curve_in[which][curve_points[which]]  = to_real(path, line, first);
+                curve_out[which][curve_points[which]] = to_real(path, line, second);
+                curve_points[which]++;
                 continue;
             end
 
@@ -276,46 +282,62 @@ module modulator_model (
         if (noise_inband < 0.0 || noise_white < 0.0 || unity1 < 0.0 || noise_other < 0.0)
             $fatal(1, "modulator_model: noise figures must not be negative");
 
-        if (curve_points > 0 && curve_points < 5)
-            $fatal(1, "modulator_model: the curve has %0d points, at least 5 are needed", curve_points);
-        for (int index = 1; index < curve_points; index++) begin
-            if (curve_in[index] <= curve_in[index-1])
-                $fatal(1, "modulator_model: curve inputs must rise (point %0d: %g after %g)",
-                       index, curve_in[index], curve_in[index-1]);
-            if (curve_out[index] <= curve_out[index-1])
-                $fatal(1, "modulator_model: the curve is not monotonic (point %0d: %g V after %g V)",
-                       index, curve_out[index], curve_out[index-1]);
+        if (curve_points[OTA2] > 0 && ota2_gain != 0.0)
+            $fatal(1, "modulator_model: ota2 takes ota2_gain or a curve2, not both");
+        for (int which = OTA1; which <= OTA2; which++) begin
+            if (curve_points[which] > 0 && curve_points[which] < 5)
+                $fatal(1, "modulator_model: the %s has %0d points, at least 5 are needed",
+                       curve_name(which), curve_points[which]);
+            for (int index = 1; index < curve_points[which]; index++) begin
+                if (curve_in[which][index] <= curve_in[which][index-1])
+                    $fatal(1, "modulator_model: %s inputs must rise (point %0d: %g after %g)",
+                           curve_name(which), index, curve_in[which][index],
+                           curve_in[which][index-1]);
+                if (curve_out[which][index] <= curve_out[which][index-1])
+                    $fatal(1, "modulator_model: the %s is not monotonic (point %0d: %g V after %g V)",
+                           curve_name(which), index, curve_out[which][index],
+                           curve_out[which][index-1]);
+            end
         end
     endtask
 
     // -----------------------------------------------------------------------
-    // ota1 curve, inverse with end slopes extrapolated
+    // OTA curves, inverse with end slopes extrapolated
     // -----------------------------------------------------------------------
-    function automatic int segment(input real output_v);
+    function automatic string curve_name(input int which);
+        return (which == OTA1) ? "curve" : "curve2";
+    endfunction
+
+    function automatic int segment(input int which, input real output_v);
         int index = 0;
-        while (index < curve_points - 2 && output_v > curve_out[index+1]) index++;
+        while (index < curve_points[which] - 2 && output_v > curve_out[which][index+1]) index++;
         return index;
     endfunction
 
-    function automatic real ota1_input(input real output_v);
+    function automatic real ota_input(input int which, input real output_v);
         int index;
-        if (curve_points == 0) return 0.0;
-        index = segment(output_v);
-        return curve_in[index] + (output_v - curve_out[index]) *
-               (curve_in[index+1] - curve_in[index]) / (curve_out[index+1] - curve_out[index]);
+        if (curve_points[which] == 0) return 0.0;
+        index = segment(which, output_v);
+        return curve_in[which][index] + (output_v - curve_out[which][index]) *
+               (curve_in[which][index+1] - curve_in[which][index]) /
+               (curve_out[which][index+1] - curve_out[which][index]);
     endfunction
 
-    // ci1 x + ctot1 ota1_input(x) = charge rises piecewise-linearly in x, so
+    // ci x + ctot ota_input(x) = charge rises piecewise-linearly in x, so
     // the segment is found first and the balance is then solved exactly.
-    function automatic real solve_x1(input real charge);
+    function automatic real solve_output(input int which, input real charge,
+                                         input real ci, input real ctot);
         real slope;
         int  index = 0;
-        if (curve_points == 0) return charge / ci1;
-        while (index < curve_points - 2 &&
-               ci1 * curve_out[index+1] + ctot1 * ota1_input(curve_out[index+1]) < charge)
+        if (curve_points[which] == 0) return charge / ci;
+        while (index < curve_points[which] - 2 &&
+               ci * curve_out[which][index+1] + ctot * ota_input(which, curve_out[which][index+1])
+               < charge)
             index++;
-        slope = (curve_in[index+1] - curve_in[index]) / (curve_out[index+1] - curve_out[index]);
-        return (charge - ctot1 * (curve_in[index] - slope * curve_out[index])) / (ci1 + ctot1 * slope);
+        slope = (curve_in[which][index+1] - curve_in[which][index]) /
+                (curve_out[which][index+1] - curve_out[which][index]);
+        return (charge - ctot * (curve_in[which][index] - slope * curve_out[which][index]))
+               / (ci + ctot * slope);
     endfunction
 
     // -----------------------------------------------------------------------
@@ -382,13 +404,14 @@ module modulator_model (
         b2 = c2 / cu;
         ctot1 = cs1 + cg + ci1 + cp1;
 
-        // The curve carries gain only. Its own zero-output input is removed
+        // The curves carry gain only. Their own zero-output inputs are removed
         // because the offset enters through offset_mid and trim_slope.
-        if (curve_points > 0) begin
-            curve_zero = ota1_input(0.0);
-            for (int index = 0; index < curve_points; index++)
-                curve_in[index] -= curve_zero;
-        end
+        for (int which = OTA1; which <= OTA2; which++)
+            if (curve_points[which] > 0) begin
+                curve_zero[which] = ota_input(which, 0.0);
+                for (int index = 0; index < curve_points[which]; index++)
+                    curve_in[which][index] -= curve_zero[which];
+            end
 
         // noise per sample, input-referred
         // The OTA noise is sampled by Cs1 and Cg as ph2 ends, and Ci1 and cp1
@@ -434,14 +457,18 @@ module modulator_model (
         $display("model g            %g", g);
         $display("model b1           %g", b1);
         $display("model b2           %g", b2);
-        if (curve_points == 0)
+        if (curve_points[OTA1] == 0)
             $display("model curve        ideal ota1");
-        else begin
-            $display("model curve        %0d points, zero-output input %g V removed",
-                     curve_points, curve_zero);
-            for (int index = 0; index < curve_points; index++)
-                $display("model curve        %g %g", curve_in[index], curve_out[index]);
-        end
+        if (curve_points[OTA2] == 0 && ota2_gain == 0.0)
+            $display("model curve2       ideal ota2");
+        for (int which = OTA1; which <= OTA2; which++)
+            if (curve_points[which] > 0) begin
+                $display("model %-12s %0d points, zero-output input %g V removed",
+                         curve_name(which), curve_points[which], curve_zero[which]);
+                for (int index = 0; index < curve_points[which]; index++)
+                    $display("model %-12s %g %g", curve_name(which), curve_in[which][index],
+                             curve_out[which][index]);
+            end
         if (noise)
             $display("model noise        estimate from .noise and from the capacitors, rms in band:");
         else
@@ -464,6 +491,7 @@ module modulator_model (
         x1 = 0.0;
         x2 = 0.0;
         e1 = 0.0;
+        e2 = 0.0;
         decision = 1'b0;
     end
 
@@ -477,6 +505,7 @@ module modulator_model (
             x1 = 0.0;
             x2 = 0.0;
             e1 = 0.0;
+            e2 = 0.0;
             decision <= #(DECIDE_NS) 1'b0;
         end else begin
             if ($isunknown(trim))
@@ -494,11 +523,13 @@ module modulator_model (
             sampled = u + offset_at(trim) + drawn;
             charge  = ci1 * x1 + cs1 * (sampled - (y >= 0.0 ? vref : -vref)) - cg * x2
                     + (ci1 + cp1) * e1;
-            target  = solve_x1(charge);
+            target  = solve_output(OTA1, charge, ci1, ctot1);
             x1_next = settled(x1, target);
 
-            // second integrator
-            if (ota2_gain == 0.0)
+            // second integrator, the same balance on its summing node
+            if (curve_points[OTA2] > 0)
+                x2_next = solve_output(OTA2, ci2 * x2 + cs2 * x1 + ci2 * e2, ci2, cs2 + ci2);
+            else if (ota2_gain == 0.0)
                 x2_next = x2 + a2 * x1;
             else
                 x2_next = (ci2 * x2 * (1.0 + 1.0 / ota2_gain) + cs2 * x1)
@@ -508,7 +539,8 @@ module modulator_model (
             // with Ci1 alone in ph1 is left out.
             x1 = x1_next;
             x2 = x2_next;
-            e1 = ota1_input(x1);
+            e1 = ota_input(OTA1, x1);
+            e2 = ota_input(OTA2, x2);
         end
     end
 

@@ -51,8 +51,9 @@ _lock = threading.Lock()
 # Params file
 # ---------------------------------------------------------------------------
 
-def write_params(path, values, curve=()):
-    """Write "name value" lines and "curve INPUT OUTPUT" lines to path."""
+def write_params(path, values, curve=(), curve2=()):
+    """Write "name value" lines, and "curve INPUT OUTPUT" lines of ota1 and
+    "curve2 INPUT OUTPUT" lines of ota2, to path."""
     lines = []
     for name, value in values.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -60,8 +61,9 @@ def write_params(path, values, curve=()):
         if not math.isfinite(value):
             raise ModelError(f"params value of {name} is not finite: {value!r}")
         lines.append(f"{name} {value:d}" if isinstance(value, int) else f"{name} {value:.12g}")
-    for input_v, output_v in curve:
-        lines.append(f"curve {float(input_v):.12g} {float(output_v):.12g}")
+    for key, points in (("curve", curve), ("curve2", curve2)):
+        for input_v, output_v in points:
+            lines.append(f"{key} {float(input_v):.12g} {float(output_v):.12g}")
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
     return path

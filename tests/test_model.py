@@ -114,7 +114,7 @@ def test_params_are_printed(folder):
     log = (folder / "printed.log").read_text()
     assert "model ota2_gain    250" in log
     assert "model seed         7" in log
-    assert "model g            0.0016" in log
+    assert "model g            0.0032" in log
 
 
 # ---------------------------------------------------------------------------
@@ -143,12 +143,78 @@ def test_ota2_gain_leaks(folder):
 
 
 # ---------------------------------------------------------------------------
+# Scaled second state
+# ---------------------------------------------------------------------------
+
+# a2 = 1/2, b2 = 8 (1 - a2 g), g = 0.0016: the loop before x2 was halved
+UNSCALED = {"cs2": 0.25e-12, "cg": 12.8e-15, "c2": 199.84e-15}
+
+
+@pytest.mark.parametrize("dc, amplitude", [(0.0, AMPLITUDE), (-0.7371, 0.0), (0.4142, 0.0)])
+def test_scaled_loop_gives_the_same_bits(folder, dc, amplitude):
+    scaled = run_model(folder, params(folder, "scaled"), dc=dc, amplitude=amplitude, bits=4096)
+    unscaled = run_model(folder, params(folder, "unscaled", **UNSCALED), dc=dc,
+                         amplitude=amplitude, bits=4096)
+    assert np.array_equal(scaled, unscaled)
+
+
+def test_scaled_coefficients_are_printed(folder):
+    run_model(folder, params(folder, "coefficients"), settle=0, bits=8, name="coefficients")
+    log = (folder / "coefficients.log").read_text()
+    assert "model a2           0.25" in log
+    assert "model b2           15.9872" in log
+
+
+# ---------------------------------------------------------------------------
+# ota2 curve
+# ---------------------------------------------------------------------------
+
+def linear_curve2(gain, offset=0.0):
+    return [(offset + x2 / gain, x2) for x2 in (-0.6, -0.3, 0.0, 0.3, 0.6)]
+
+
+def test_linear_curve2_is_a_constant_gain(folder):
+    # the curve's own offset is removed, so 1 mV of it changes nothing
+    gain = write_params(folder / "gain2.params", dict(IDEAL, ota2_gain=60.0))
+    curve = write_params(folder / "curve2.params", IDEAL, curve2=linear_curve2(60.0, 1e-3))
+    by_gain = run_model(folder, gain, amplitude=AMPLITUDE, bits=4096)
+    by_curve = run_model(folder, curve, amplitude=AMPLITUDE, bits=4096)
+    assert np.count_nonzero(by_gain != by_curve) <= 2
+
+
+def test_curve2_leaks_more_than_an_ideal_ota2(folder):
+    ideal = run_model(folder, params(folder, "ideal2"), dc=-0.7371, bits=4096)
+    low = write_params(folder / "low2.params", IDEAL, curve2=linear_curve2(20.0))
+    leaky = run_model(folder, low, dc=-0.7371, bits=4096)
+    assert np.count_nonzero(ideal != leaky) > 100
+
+
+@pytest.mark.parametrize("curve2, extra, message", [
+    (linear_curve2(60.0)[:4], {}, "curve2 has 4 points"),
+    (linear_curve2(60.0)[::-1], {}, "curve2 inputs must rise"),
+    ([(x, -y) for x, y in linear_curve2(60.0)], {}, "curve2 is not monotonic"),
+    (linear_curve2(60.0), {"ota2_gain": 60.0}, "not both"),
+])
+def test_bad_curve2_fails(folder, curve2, extra, message):
+    path = write_params(folder / "bad2.params", dict(IDEAL, **extra), curve2=curve2)
+    with pytest.raises(ModelError, match=message):
+        run_model(folder, path, settle=0, bits=8)
+
+
+def test_short_curve2_line_fails(folder):
+    path = folder / "short2.params"
+    path.write_text("curve2 0.1\n")
+    with pytest.raises(ModelError, match="curve2 needs"):
+        run_model(folder, path, settle=0, bits=8)
+
+
+# ---------------------------------------------------------------------------
 # Finding 1: resonator coefficient swept by 25 % either way
 # ---------------------------------------------------------------------------
 
 def test_resonator_sweep(folder, record_property):
     least = {}
-    for g in (0.0012, 0.0016, 0.0020):
+    for g in (0.0024, 0.0032, 0.0040):
         path = params(folder, f"g{g}", cg=g * IDEAL["ci1"])
         least[g] = min(bitstream_sndr_db(run_model(folder, path, amplitude=AMPLITUDE,
                                                    signal_bin=signal_bin),
@@ -157,7 +223,7 @@ def test_resonator_sweep(folder, record_property):
         record_property(f"least_sqnr_db_g{g}", round(least[g], 2))
         print(f"g {g}: least SQNR over bins 29 to 39 {least[g]:.2f} dB")
     assert min(least.values()) > 70.0
-    assert least[0.0016] == pytest.approx(73.0, abs=1.0)
+    assert least[0.0032] == pytest.approx(73.0, abs=1.0)
 
 
 # ---------------------------------------------------------------------------

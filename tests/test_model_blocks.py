@@ -12,8 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model_blocks import (BlockError, Environment, deck_text, read_ota1, read_step,  # noqa: E402
-                          simulate)
+from model_blocks import (BlockError, Environment, curve_gain_db, deck_text,  # noqa: E402
+                          read_ota1, read_ota2, read_step, simulate)
 
 # lines printed by ota1_dc in short mode at tt (command bench model_sndr)
 LOG = (ROOT / "tests" / "cases" / "ota1_short.log").read_text()
@@ -197,3 +197,54 @@ def test_simulate_keeps_printed_lines_whole(tmp_path):
         r"^reading (\d+) of a block run with a line long enough to reach a buffer edge$", log, re.M)]
     assert found == list(range(400))
     assert "condition met" in log
+
+
+# ---------------------------------------------------------------------------
+# ota2_dc readings
+# ---------------------------------------------------------------------------
+
+# lines printed by ota2_dc at tt
+LOG2 = (ROOT / "tests" / "cases" / "ota2_dc_tt.log").read_text()
+
+
+def test_ota2_curve_in_order_of_x2():
+    curve = read_ota2(LOG2)
+    assert [point[1] for point in curve] == [-0.6, -0.3, 0.0, 0.3, 0.6]
+    assert curve[0][0] == pytest.approx(-10.6489e-3)
+    assert curve[3][0] == pytest.approx(2.67617e-3)
+
+
+def test_ota2_curve_lines_in_any_order():
+    lines = LOG2.splitlines()
+    assert read_ota2("\n".join(reversed(lines))) == read_ota2(LOG2)
+
+
+def test_ota2_curve_gain():
+    # 0.6 V over 2 x 2.67617 mV, the gain that the bench printed
+    assert curve_gain_db(read_ota2(LOG2)) == pytest.approx(40.9922, abs=1e-3)
+    halved = [(2 * x, y) for x, y in read_ota2(LOG2)]
+    assert curve_gain_db(halved) == pytest.approx(40.9922 - 6.0206, abs=1e-3)
+
+
+def test_ota2_curve_gain_needs_both_sides():
+    with pytest.raises(BlockError, match="both sides"):
+        curve_gain_db([(x, y) for x, y in read_ota2(LOG2) if y >= 0])
+
+
+def test_ota2_curve_folded_fails():
+    with pytest.raises(BlockError, match="not monotonic"):
+        read_ota2(LOG2.replace("input_mv -2.67617", "input_mv 5.0"))
+
+
+@pytest.mark.parametrize("line", [
+    "curve2 x2_v 0.6 input_mv 10.6489",
+    "curve2 x2_v 0 input_mv -3.79135E-11",
+])
+def test_ota2_missing_point_fails(line):
+    with pytest.raises(BlockError, match="4 ota2 curve points"):
+        read_ota2(LOG2.replace(line, ""))
+
+
+def test_ota2_garbled_point_fails():
+    with pytest.raises(BlockError, match="no number"):
+        read_ota2(LOG2.replace("input_mv 10.6489", "input_mv 10.6x89"))

@@ -124,8 +124,8 @@ def test_step_block_has_one_form():
 # ---------------------------------------------------------------------------
 
 # ideal loop capacitors, farads
-CAPACITORS = ("cs1 2e-12 ci1 8e-12 cg 12.8e-15 cs2 0.25e-12 ci2 0.5e-12 "
-              "cu 25e-15 c1 200e-15 c2 199.68e-15")
+CAPACITORS = ("cs1 2e-12 ci1 8e-12 cg 25.6e-15 cs2 0.125e-12 ci2 0.5e-12 "
+              "cu 25e-15 c1 200e-15 c2 399.68e-15")
 
 MODEL_HARNESS = r"""
 source {%(trim)s}
