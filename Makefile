@@ -8,7 +8,7 @@ VENV    := .venv
 CONFIG  := signoff/modulator.toml
 
 .PHONY: all run alpha test pytest signoff pending reset-leak venv clean trim-loop trim-ends crossings sweep plots \
-        dc-points dc-table sine
+        dc-points dc-table sine x2-record
 
 all: test
 
@@ -143,7 +143,7 @@ layout-png: $(LAYOUTS)
 
 # The modulator's configuration simulates the drawn blocks from their
 # extraction, so every target that runs it needs the GDS.
-signoff run trim-loop crossings reset-leak sweep dc-points: layout
+signoff run trim-loop crossings reset-leak sweep dc-points sine x2-record: layout
 
 $(DRAWN:%=signoff-%): signoff-%: layout
 	signoff run signoff/$*.toml
@@ -237,3 +237,12 @@ sine: venv layout
 	@for log in $(SINE_RUNS)/spec/sine/tt*/command.log; do \
 	  echo "$$(dirname $$log):"; grep -h '^tone\| = ' $$log || exit 1; \
 	done
+
+# x2's swing, ota2's output common mode and the least margin of its devices
+# near full scale, at the corner where the headroom is least.
+X2_CORNER := ss_cold
+X2_INPUT  := -0.85
+
+x2-record: venv layout
+	signoff sim $(CONFIG) x2_headroom --corner $(X2_CORNER) --at vin=$(X2_INPUT) --out build/x2_record
+	@grep -h 'x2 from\|common mode\|margin\| = ' build/x2_record/spec/x2_headroom/*/command.log

@@ -64,6 +64,10 @@ module sinc3_decimator (
   // -------------------------------------------------------------------------
   // Combs at the output rate
   // -------------------------------------------------------------------------
+  // The first two words after a release hold 17.5 % and 84.1 % of the
+  // kernel, the rest of it reading the reset's zeros, so valid rises with
+  // the third word.
+  logic [1:0]  filled;
   logic [18:0] delay1;
   logic [18:0] delay2;
   logic [18:0] delay3;
@@ -82,13 +86,15 @@ module sinc3_decimator (
       delay3 <= '0;
       word   <= '0;
       valid  <= 1'b0;
+      filled <= '0;
     end else begin
-      valid <= last;
+      valid <= last && filled == 2'd2;
       if (last) begin
         delay1 <= next3;
         delay2 <= comb1;
         delay3 <= comb2;
         word   <= comb3;
+        if (filled != 2'd2) filled <= filled + 2'd1;
       end
     end
 

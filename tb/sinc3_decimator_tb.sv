@@ -18,10 +18,18 @@ module sinc3_decimator_tb;
   localparam real    PI          = 3.14159265358979;
   localparam integer RATIO       = 64;
   localparam integer TAPS        = 3 * (RATIO - 1) + 1;
-  localparam integer WORDS       = 300;
-  localparam integer SAMPLES     = RATIO * WORDS;
+  localparam integer PARTIAL     = 2;
+  localparam integer WORDS_FIRST = 160;
+  localparam integer WORDS_AGAIN = 150;
+  localparam integer SAMPLES     = RATIO * WORDS_FIRST;
   localparam integer SYNC_EDGES  = 2;
-  localparam integer EDGE_LIMIT  = SAMPLES + 100;
+  localparam integer EDGE_LIMIT  = RATIO * (WORDS_FIRST + WORDS_AGAIN) + 200;
+
+  // The second reset rises between clock edges, 17 samples into the word
+  // after the first run's last, and falls at a falling edge.
+  localparam integer AGAIN_SAMPLE = RATIO * WORDS_FIRST + 17;
+  localparam real    AGAIN_DELAY  = 120.0;
+  localparam integer AGAIN_CYCLES = 6;
 
   // -------------------------------------------------------------------------
   // Model and decimator
@@ -87,6 +95,8 @@ module sinc3_decimator_tb;
       $fatal(1, "sinc3 kernel sums to %0d, not %0d", kernel_sum, RATIO ** 3);
   end
 
+  // Each run starts from zero, so a word of index PARTIAL or more covers a
+  // full kernel of that run's samples.
   function automatic longint expected_word(input int index);
     longint sum = 0;
     int     last = RATIO * index + RATIO - 1;
@@ -109,11 +119,13 @@ module sinc3_decimator_tb;
   // synchronizer and the next one reads decision 0.
   int     edges               = 0;
   int     edges_after_release = 0;
+  int     releases            = 0;
   int     failures            = 0;
   int     checked             = 0;
   int     unknown_outputs     = 0;
   int     unknown_before      = 0;
   bit     released            = 1'b0;
+  bit     again               = 1'b0;
   bit     done                = 1'b0;
   longint expected;
 
@@ -122,8 +134,23 @@ module sinc3_decimator_tb;
     unknown_before = unknown_bits({word, valid});
   end
 
-  always @(negedge rst)
+  always @(posedge rst) begin
+    released = 1'b0;
+    edges_after_release = 0;
+  end
+
+  always @(negedge rst) begin
     released = 1'b1;
+    releases++;
+  end
+
+  initial begin
+    wait (again);
+    #(AGAIN_DELAY);
+    rst = 1'b1;
+    repeat (AGAIN_CYCLES) @(negedge clk);
+    rst = 1'b0;
+  end
 
   always @(posedge clk) begin
     int sample;
@@ -146,21 +173,23 @@ module sinc3_decimator_tb;
     #1;
     unknown_outputs += unknown_bits({word, valid});
 
-    if (sample >= 0 && sample < SAMPLES && sample % RATIO == RATIO - 1) begin
+    if (sample >= RATIO * PARTIAL && sample < SAMPLES && sample % RATIO == RATIO - 1) begin
       expected = expected_word(sample / RATIO);
       checked++;
       if (valid !== 1'b1 || word !== expected[18:0]) begin
         failures++;
         if (failures <= 10)
-          $display("word %0d: got %0d valid %b, expected %0d", sample / RATIO, word, valid, expected);
+          $display("run %0d word %0d: got %0d valid %b, expected %0d",
+                   releases, sample / RATIO, word, valid, expected);
       end
     end else if (valid !== 1'b0) begin
       failures++;
       if (failures <= 10)
-        $display("valid %b at sample %0d", valid, sample);
+        $display("run %0d: valid %b at sample %0d", releases, valid, sample);
     end
 
-    if (sample == SAMPLES + 2) done = 1'b1;
+    if (releases == 1 && sample == AGAIN_SAMPLE) again = 1'b1;
+    if (releases == 2 && sample == RATIO * WORDS_AGAIN + 2) done = 1'b1;
   end
 
   // -------------------------------------------------------------------------

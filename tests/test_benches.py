@@ -15,7 +15,8 @@ BENCH = ROOT / "benches" / "ota1_dc.sp"
 PATCH = ROOT / "benches" / "no_cross_pair.patch"
 
 # Decks and deck-writing scripts that may hold replicas
-BENCH_FILES = sorted([*ROOT.glob("benches/*.sp"), *ROOT.glob("trim/*.tcl")])
+BENCH_FILES = sorted([*ROOT.glob("benches/*.sp"), *ROOT.glob("benches/*.inc"),
+                      *ROOT.glob("trim/*.tcl")])
 LINK        = re.compile(r"^\*\s*replica of (circuits/\w+\.spice) (\w+)\s*$")
 SIZES       = ("w", "l", "as", "ad", "ps", "pd")
 
@@ -68,7 +69,7 @@ def test_replicas_are_found():
     names = {(path.name, replica) for path, replica, _, _ in replicas()}
     assert {("int1_step.sp", "xrin1"), ("int1_step.sp", "xrtail"), ("reset_leak.sp", "xpair"),
             ("reset_leak.sp", "xreset_out"), ("ota1_dc.sp", "xrepin2"),
-            ("ends.tcl", "xrepin1")} <= names
+            ("ends.tcl", "xrepin1"), ("ota2_replicas.inc", "xrcross2")} <= names
 
 
 @pytest.mark.parametrize("entry", replicas(), ids=replica_id)

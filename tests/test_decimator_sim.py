@@ -49,7 +49,7 @@ def edit(path, old, new):
 def test_clean_filter_passes(copy):
     result = run_bench(copy)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["failures = 0", "checked = 300",
+    assert result.stdout.splitlines() == ["failures = 0", "checked = 306",
                                           "unknown_outputs = 0"]
 
 
@@ -59,7 +59,7 @@ def test_planted_fault_is_counted(copy):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert int(figures["failures"]) > 0
-    assert figures["checked"] == "300"
+    assert figures["checked"] == "306"
 
 
 def test_unreset_output_is_counted(copy):
@@ -68,6 +68,21 @@ def test_unreset_output_is_counted(copy):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert int(figures["unknown_outputs"]) > 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("      valid <= last && filled == 2'd2;", "      valid <= last;"),
+    ("      valid <= last && filled == 2'd2;", "      valid <= last && filled != 2'd0;"),
+    ("      filled <= '0;\n", ""),
+])
+def test_partial_words_flagged_fail(copy, old, new):
+    # the first two words after each release, or the second alone, flagged
+    # valid; or the count kept across the second reset
+    edit(copy / RTL, old, new)
+    result = run_bench(copy)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert int(figures["failures"]) > 0
 
 
 SYNCHRONIZERS = {
