@@ -88,20 +88,4 @@ xx2_cm_n    cmo  x2_bottom_n    ph2d ph2db vdd vss tgate wn=2 wp=4
 xreset_p    outp vcm            ph2  ph2b  vdd vss tgate wn=2 wp=4
 xreset_n    outn vcm            ph2  ph2b  vdd vss tgate wn=2 wp=4
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-
-* Bottom plates take 1 fF per 25 fF unit plus 2 fF routing (met3 plate, not in the MIM model)
-cwire_input_bottom_p input_bottom_p vss 3f
-cwire_input_bottom_n input_bottom_n vss 3f
-cwire_x1_bottom_p    x1_bottom_p    vss 10f
-cwire_x1_bottom_n    x1_bottom_n    vss 10f
-cwire_x2_bottom_p    x2_bottom_p    vss 18f
-cwire_x2_bottom_n    x2_bottom_n    vss 18f
-
-* Top plates, routing to the comparator
-cwire_top_p          outp           vss 5f
-cwire_top_n          outn           vss 5f
-
 .ends summer
