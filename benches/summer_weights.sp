@@ -238,11 +238,11 @@ echo "weights p side: u $&wu_p x1 $&w1_p x2 $&w2_p"
 echo "weights n side: u $&wu_n x1 $&w1_n x2 $&w2_n"
 echo "ratios p side: x1 $&r1_p x2 $&r2_p, n side: x1 $&r1_n x2 $&r2_n"
 echo "p-n differences: u $&du % x1 $&d1 % x2 $&d2 %"
+echo "offset at zero input $&offset_mv mV, referred to u"
 echo "x1_weight = $&x1_weight"
 echo "x2_weight = $&x2_weight"
 echo "u_gain_pct = $&u_gain_pct"
 echo "pn_difference_pct = $&pn_difference_pct"
-echo "offset_mv = $&offset_mv"
 .endc
 
 .end
