@@ -53,19 +53,10 @@ xreset_cmp ota_inp      cmi             reset resetb vdd vss tgate wn=1 wp=2
 xreset_cmn ota_inn      cmi             reset resetb vdd vss tgate wn=1 wp=2
 
 * ---------------------------------------------------------------------------
-* Estimated wire loads
+* Dummies of the drawn array
 * ---------------------------------------------------------------------------
 
-* Bottom plates take 2 fF per 0.125 pF unit (met3 plate, not in the MIM model)
-cwire_sample_bottom_p    sample_bottom_p vss 3f
-cwire_sample_bottom_n    sample_bottom_n vss 3f
-cwire_integrate_bottom_p outn            vss 10f
-cwire_integrate_bottom_n outp            vss 10f
-
-* Top plates and summing nodes, routing only
-cwire_sample_top_p       sample_top_p    vss 3f
-cwire_sample_top_n       sample_top_n    vss 3f
-cwire_summing_p          ota_inp         vss 3f
-cwire_summing_n          ota_inn         vss 3f
+* Edge units keep the etch of every active unit alike, both plates on vss
+xdummy     vss          vss             sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 m=18
 
 .ends sc_integrator2
