@@ -16,7 +16,7 @@
 .include circuits/bias.spice
 .include circuits/clockgen.spice
 .include circuits/ota1.spice
-.include circuits/sc_integrator2.spice
+.include circuits/sc_integrator1.spice
 .include circuits/ota2.spice
 .include circuits/summer.spice
 .include circuits/comparator.spice

@@ -58,7 +58,7 @@ set striptracks  {ota_inp ota_inn sample_top_p outn outp vdd vss cmi cmo
 
 # One channel between the inner row and the edge row, the dummies' vss next
 # to the edge row and the summing node next to the inner row.
-set arraytracks  {vss sample_bottom_p sample_top_p outn ota_inp}
+set arraytracks  {vss sample_bottom_p outn sample_top_p ota_inp}
 
 # Trunk columns from the block outward; nets of one column never overlap.
 # vss takes two columns, so that each summing node has vss on one side and
