@@ -22,8 +22,9 @@
 .include circuits/comparator.spice
 
 * The 0.1% band is 75 uV, under the default relative tolerance on these
-* nodes, so this bench tightens it.
-.options reltol=1e-5
+* nodes, so this bench tightens it. A tenth of this tolerance moves the
+* settling time by under 1 ns and doubles the run time.
+.options reltol=1e-4
 
 * --------------------------------------------------------------------------
 * Supplies and bench sources
@@ -51,8 +52,9 @@ vrstunit rstunit 0     pwl(0 1 {reset_end} 1 {reset_end + 1n} 0)
 brst     rstsrc 0      v = v(supply)*v(rstunit)
 rrst     rstsrc rst    50
 
-* time grid of 0.5 ns from grid_start, past the run's end unless moved
-.param grid_start = 1
+* The time step is held to 0.5 ns from just before the first integrating
+* phase, so that the run can take 10 ns steps while the reset is held.
+.param grid_start = 11.2u
 vgrid    grid   0      pulse(0 1 {grid_start} 0.5n 0.5n 0 1n)
 rgrid    grid   0      1meg
 
@@ -128,7 +130,7 @@ set num_threads=1
 save v(x2p) v(x2n) v(x1p) v(x1n) v(ph2) v(reset) v(supply)
 
 * release at 11.0 us, x2 integrates from 11.75 to 12.0 us
-tran 0.2n 12.05u 0 1n
+tran 0.2n 12.05u 0 10n
 
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
