@@ -61,11 +61,11 @@ set striptracks  {ota_inp ota_inn sample_top_p outn outp vdd vss cmi cmo
 set arraytracks  {vss sample_bottom_p outn sample_top_p ota_inp}
 
 # Trunk columns from the block outward; nets of one column never overlap.
-# vss takes two columns, so that each summing node has vss on one side and
-# vdd on the other.
+# vss takes three columns, so that each summing node has vss on one side
+# and vdd on the other, and each output has vss and the top plates.
 set left  {ph2 ph2b reset resetb ph1 ph1b ph2d ph2db ph1d ph1db}
-set right {vss ota_inp vdd ota_inn vss {sample_top_p sample_top_n} outn outp
-           cmi cmo {sample_bottom_p sample_bottom_n} {x1p x1n}}
+set right {vss ota_inp vdd ota_inn vss outn {sample_top_p sample_top_n} outp
+           vss cmi cmo {sample_bottom_p sample_bottom_n} {x1p x1n}}
 
 set ports {x1p x1n cmi cmo ota_inp ota_inn outp outn
            ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db reset resetb vdd vss}
@@ -371,6 +371,13 @@ dict for {net ys} $spans {
     }
 }
 
+# Every summing-node track reaches the outer of the two summing-node
+# trunks, so that both nodes run the same lengths beside their neighbours
+# and cross the same trunks.
+set summing {ota_inp ota_inn}
+set summingreach [tcl::mathfunc::max {*}[lmap net $summing {
+    lindex [dict get $trunk $net] 0 0}]]
+
 foreach key [array names track] {
     lassign [split $key ,] channel net
     set xs $vias($key)
@@ -384,6 +391,7 @@ foreach key [array names track] {
             lappend xs $xt
         }
     }
+    if {$net in $summing} { lappend xs $summingreach }
     set half [expr {$metal eq "m2" ? 0.13 : 0.15}]
     hline $metal $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $half
 }
