@@ -12,8 +12,9 @@ cases (R1 and R2 below). The first transistor design was then read as
 netlists and waveforms and run on copies, and the changes that followed
 (reset, the positive-feedback load) were reviewed again, which gave
 findings 11 to 19. The plan for drawing the macro and for its modes was
-reviewed last, which gave findings 20 to 32. Every finding changed the
-plan or the design. No limit of the specification was eased for any of
+reviewed next, which gave findings 20 to 32. The drawn signal path, the
+DC mode and the top level were reviewed last, which gave findings 33 to
+39. Every finding changed the plan or the design. No limit of the specification was eased for any of
 them.
 
 2. Findings
@@ -322,3 +323,58 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - serious for the product, no row missed
      - A DC mode pin opens the resonator switches.
      - The DC mode's rows. Planned with the mode.
+   * - 33
+     - The decimator flagged the first two words after every release valid,
+       although they hold 17.5 % and 84.1 % of the kernel (22880 and 110240
+       at vin = 0, against 131072 settled).
+     - serious
+     - valid rises with the third word after each synchronized release.
+     - ``tb/sinc3_decimator_tb.sv`` resets the filter again in mid-run and
+       checks that every word flagged valid equals a full-kernel
+       convolution and that no partial word is flagged;
+       ``tests/test_decimator_sim.py`` flags them on copies and sees the
+       failures. In place.
+   * - 34
+     - On the top level's flat extraction no leaf subcircuit is left for
+       the capacitor reader or the block benches.
+     - serious
+     - The macro's row is a plain deck with a post of its own.
+     - Planned with the top level.
+   * - 35
+     - The rows and faults of the drawn blocks put the run's floor past
+       30 minutes.
+     - serious
+     - The modulator and model rows start first, new rows are short decks
+       and layout faults are caught by LVS.
+     - The CPU budget and CI time table of the README. In place.
+   * - 36
+     - Near full scale x2 reached 1.2 V differential, and ota2 left
+       saturation for 8 to 32 % of the time.
+     - serious
+     - x2 is scaled by one half (a2 = 1/4, b2 = 16, g = 0.0032), and the
+       model's second integrator takes ota2's settled curve from
+       ``ota2_dc`` at its corner.
+     - ``tests/test_model.py`` gives the scaled and the unscaled ideal loop
+       the same bitstream; ``make x2-record`` before and after (design
+       notes). In place.
+   * - 37
+     - The drawn first integrator's summing nodes coupled 5.7 and 42.8 fF
+       to vdd and vss on one side and 21.9 and 26.7 fF on the other.
+     - minor
+     - Each summing node's trunk runs between a vss and a vdd trunk.
+     - The p and n pair table of the design notes. In place.
+   * - 38
+     - At ss_hot the comparator's output changed as the precharge began, in
+       11 of 79 edges at vin = -0.45 V.
+     - serious
+     - The comparator's hold latch keeps the decision through the
+       precharge.
+     - The row ``d_edges_late`` on every modulator run, and the
+       comparator's own deck at every corner. In place.
+   * - 39
+     - With a -6 dBFS sine, the extracted transistors left a residual 7 to
+       8 dB above the model's.
+     - serious for the model
+     - The run is repeated after the x2 scaling with ota2's curve in the
+       model, and the remaining gap traced.
+     - ``make sine``, outside CI, recorded in the design notes.
