@@ -33,9 +33,11 @@ macro by the sinc3 filter delivered with it.
      CLK, RST --> [clockgen] --> ph1, ph1d, ph2, ph2d, strobe, DAC select, integrator reset
      IBIAS --> [bias] --> OTA currents, cmi, cmo
 
-The loop uses two delaying integrators with a1 = 1/4, a2 = 1/2, summer
-weights 1 : 8 : 8 and a resonator coefficient g = 0.0016, which places the
-noise-transfer zeros at 9.0 kHz. The signal transfer is one, so a DC input
+The loop uses two delaying integrators with a1 = 1/4, a2 = 1/4, summer
+weights 1 : 8 : 16 and a resonator coefficient g = 0.0032, which places
+the noise-transfer zeros at 9.0 kHz. The second state is scaled by one half
+against a2 = 1/2, b2 = 8 and g = 0.0016, which gives the same decisions
+with half the swing on ota2. The signal transfer is one, so a DC input
 vin gives a bitstream mean of vin / 0.9 V.
 
 2. Pins
@@ -352,22 +354,25 @@ ota2              92.1 x 97.8 um         9008 um2    ``signoff/ota2.toml``
 ``rtl/sinc3_decimator.sv`` is a sinc3 decimate-by-64 filter with 19-bit
 registers: three integrators at the clock rate and three combs at the
 output rate. It captures D on the rising edge of CLK and gives one word
-every 64 decisions with a one-cycle valid strobe. The word is offset
+every 64 decisions with a one-cycle valid strobe. The first two words
+after each release of RST cover only part of the kernel, so valid rises
+with the third word, 192 decisions after decision 0. The word is offset
 binary, from 0 to 262144, and the signed value is 2 x word - 262144 in
 units of 1/262144 of full scale.
 
 The table below gives the decimator's figures, from its own testbench in
 Icarus around the model's bitstream and from the OpenROAD flow on
-sky130hd.
+sky130hd. The testbench resets the filter a second time in mid-run and
+compares every word flagged valid in both runs.
 
 ==================================================  ===============  =========
 Parameter                                           Value            Limit
 ==================================================  ===============  =========
-Words compared with a direct convolution            300              256 least
+Words compared with a direct convolution            306              256 least
 Failed comparisons                                  0                0
 Output bits unknown after reset                     0                0
-Setup slack, ss 1.60 V 100 C, 5 % derate            227.19 ns        0 least
-Hold slack, ff 1.95 V -40 C, 5 % derate             0.248 ns         0 least
+Setup slack, ss 1.60 V 100 C, 5 % derate            224.90 ns        0 least
+Hold slack, ff 1.95 V -40 C, 5 % derate             0.242 ns         0 least
 Detailed-route violations                           0                0
 ==================================================  ===============  =========
 

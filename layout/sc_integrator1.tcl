@@ -73,12 +73,15 @@ set arraytracks  {resonator_top_p vss sample_bottom_p sample_top_p ota_inp outn
 set edgetracks   {vss}
 
 # Trunk columns from the block outward; nets of one column never overlap.
-# Each summing node runs between vss and vdd, so vss takes two columns and
-# both nodes see the same supply neighbours.
+# Each summing node and each output runs between vss and vdd, so the
+# supplies take more than one column and the twins of every pair see the
+# same neighbours. No output trunk lies beside a resonator or cmi trunk,
+# because the output that did coupled 16 fF into cmi against 0.3 fF from
+# its twin.
 set left  {ph2 ph2b reset resetb ph1 ph1b ph2d ph2db ph1d ph1db
            selp selpb seln selnb}
 set right {vss ota_inp vdd ota_inn vss {sample_top_p sample_top_n}
-           {resonator_top_p resonator_top_n} outn outp cmi cmo
+           {resonator_top_p resonator_top_n} vss outn vdd outp vss cmi cmo
            {resonator_bottom_p resonator_bottom_n} {x2p x2n}
            {sample_bottom_p sample_bottom_n} vrefn vrefp {inp inn}}
 
