@@ -109,6 +109,17 @@ def tone_lines(name, words, signal_bin):
 # Runs
 # ---------------------------------------------------------------------------
 
+def signal_bin_of(text):
+    """A whole bin inside the band, from SIGNOFF_BIN ('7' or '7.0')."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not value.is_integer() or not 0 < value < POINTS // (2 * RATIO):
+        raise blocks.BlockError(f"SIGNOFF_BIN {text!r} is not a whole bin inside the band")
+    return int(value)
+
+
 def transistor_bits(env, frequency):
     stop_us = 1e6 * (FIRST_S + DECISIONS / CLOCK_HZ) + 0.1
     text = blocks.deck_text("benches/modulator.sp", env,
@@ -142,9 +153,7 @@ def main():
     try:
         env = blocks.environment()
         text = os.environ.get("SIGNOFF_BIN", str(DEFAULT_BIN))
-        if not text.isdigit() or not 0 < int(text) < POINTS // (2 * RATIO):
-            raise blocks.BlockError(f"SIGNOFF_BIN {text!r} is not a bin inside the band")
-        signal_bin = int(text)
+        signal_bin = signal_bin_of(text)
         frequency = signal_bin * CLOCK_HZ / POINTS
         lines = [f"tone {frequency:.2f} Hz, bin {signal_bin} of {POINTS} decisions, "
                  f"{POINTS // RATIO} full sinc3 words"]

@@ -126,3 +126,14 @@ def test_partial_words_are_dropped(tmp_path):
     words = sine.read_words(path, sine.DECISIONS)
     assert words[0] == pytest.approx(3000 / 64 ** 3)
     assert len(words) == 33
+
+
+@pytest.mark.parametrize("text, value", [("7", 7), ("7.0", 7), ("5.0", 5)])
+def test_signal_bin_from_the_setting(text, value):
+    assert sine.signal_bin_of(text) == value
+
+
+@pytest.mark.parametrize("text", ["7.5", "0", "16", "-3", "seven", "nan", "inf"])
+def test_bad_signal_bin_fails(text):
+    with pytest.raises(sine.blocks.BlockError, match="whole bin"):
+        sine.signal_bin_of(text)
