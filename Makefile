@@ -130,7 +130,7 @@ layout: $(LAYOUTS)
 
 # Magic ends with status 0 after a script error, so the GDS is removed first
 # and its absence is the failure.
-build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/geometry.tcl
+build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/geometry.tcl layout/arrays.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
