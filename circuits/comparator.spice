@@ -5,16 +5,27 @@
 .subckt comparator inp inn strobe reset d db vdd vss
 
 * ----------------------------------------------------------------------------
+* Strobe buffer
+* ----------------------------------------------------------------------------
+
+* The latch runs on a buffered copy of the strobe, so that the hold latch
+* inputs close on the strobe pin before the precharge starts.
+Xstb_b_p   strobe_b strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ minimum 2:1
+Xstb_b_n   strobe_b strobe   vss      vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
+Xstb_i_p   strobe_i strobe_b vdd      vdd   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ edge of the clockgen strobe driver
+Xstb_i_n   strobe_i strobe_b vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ same
+
+* ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
 
 * tail switch
-Xtail      tail     strobe   vss      vss   sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ sets integration current
+Xtail      tail     strobe_i vss      vss   sky130_fd_pr__nfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ sets integration current
 
 * input pair
 * LVT devices keep enough overdrive at the 0.9 V common mode in the ss cold
 * corner. The width is held down because the drains swing rail to rail and
-* kick back into the 450 fF summing nodes.
+* kick back into the summer top plates.
 Xinput_p   integ_p  inp      tail     vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ gain against kickback
 Xinput_n   integ_n  inn      tail     vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ matches input_p
 
@@ -25,10 +36,10 @@ Xcross_pp  latch_p  latch_n  vdd      vdd   sky130_fd_pr__pfet_01v8     w=1    l
 Xcross_pn  latch_n  latch_p  vdd      vdd   sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ matches cross_pp
 
 * precharge
-Xreset_lp  latch_p  strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum, half a period to reset
-Xreset_ln  latch_n  strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
-Xreset_ip  integ_p  strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum, clears decision memory
-Xreset_in  integ_n  strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
+Xreset_lp  latch_p  strobe_i vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum, half a period to reset
+Xreset_ln  latch_n  strobe_i vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
+Xreset_ip  integ_p  strobe_i vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum, clears decision memory
+Xreset_in  integ_n  strobe_i vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
 
 * ----------------------------------------------------------------------------
 * Isolation buffers
@@ -42,30 +53,42 @@ Xwin_pn    win_p    latch_p  vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l
 Xwin_np    win_n    latch_n  vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ matches win_pp
 Xwin_nn    win_n    latch_n  vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches win_pn
 
-Xwinb_pp   win_pb   win_p    vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ balanced, one NAND input
-Xwinb_pn   win_pb   win_p    vss      vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ balanced
-Xwinb_np   win_nb   win_n    vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ balanced
-Xwinb_nn   win_nb   win_n    vss      vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ balanced
+* set_p = nand(win_p, strobe), set_n = nand(win_n, strobe)
+* At the start of the precharge the rising latch node pulls the other one
+* down through the cross-coupled NMOS while the integration nodes are still
+* low. That dip trips its isolation buffer, so the set inputs are gated by
+* the strobe pin, which falls one buffer ahead of the precharge.
+Xsetp_pa  set_p    win_p    vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ rise of the former inverter
+Xsetp_pb  set_p    strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ same
+Xsetp_na  set_p    win_p    set_ps   vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xsetp_nb  set_ps   strobe   vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xsetn_pa  set_n    win_n    vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches setp_pa
+Xsetn_pb  set_n    strobe   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches setp_pb
+Xsetn_na  set_n    win_n    set_ns   vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches setp_na
+Xsetn_nb  set_ns   strobe   vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches setp_nb
 
 * ----------------------------------------------------------------------------
-* NAND hold latch
+* Hold latch
 * ----------------------------------------------------------------------------
 
-* hold = not((win_pb and hold_b) or reset)
+* hold = not((set_p and hold_b) or reset)
 * Reset pulls hold low, which sets hold_b and so holds D low and DB high
 * while the latch itself goes on deciding.
 Xhold_pr   hold_u   reset    vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
-Xhold_pa   hold     win_pb   hold_u   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xhold_pa   hold     set_p    hold_u   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
 Xhold_pb   hold     hold_b   hold_u   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
-Xhold_na   hold     win_pb   hold_s   vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xhold_na   hold     set_p    hold_s   vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
 Xhold_nb   hold_s   hold_b   vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
 Xhold_nr   hold     reset    vss      vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
 
-* hold_b = nand(win_nb, hold)
-Xholdb_pa  hold_b   win_nb   vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
-Xholdb_pb  hold_b   hold     vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum
-Xholdb_na  hold_b   win_nb   holdb_s  vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
-Xholdb_nb  holdb_s  hold     vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+* hold_b = not((set_n and hold) or vss)
+* The grounded reset pair gives hold_b the same stack and load as hold.
+Xholdb_pr  holdb_u  vss      vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ always on, matches hold_pr
+Xholdb_pa  hold_b   set_n    holdb_u  vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches hold_pa
+Xholdb_pb  hold_b   hold     holdb_u  vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches hold_pb
+Xholdb_na  hold_b   set_n    holdb_s  vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches hold_na
+Xholdb_nb  holdb_s  hold     vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches hold_nb
+Xholdb_nr  hold_b   vss      vss      vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ always off, matches hold_nr
 
 * ----------------------------------------------------------------------------
 * Output drivers
@@ -87,11 +110,12 @@ Cw_latch_p latch_p  vss  2f
 Cw_latch_n latch_n  vss  2f
 Cw_win_p   win_p    vss  1f
 Cw_win_n   win_n    vss  1f
-Cw_win_pb  win_pb   vss  1f
-Cw_win_nb  win_nb   vss  1f
+Cw_set_p   set_p    vss  1f
+Cw_set_n   set_n    vss  1f
 Cw_hold    hold     vss  2f
 Cw_hold_b  hold_b   vss  2f
 Cw_hold_u  hold_u   vss  0.5f
+Cw_holdb_u holdb_u  vss  0.5f
 Cw_d       d        vss  3f
 Cw_db      db       vss  3f
 

@@ -1,0 +1,247 @@
+* comparator_decide: decision time, hold through the precharge and offset
+* ==========================================================================
+* comparator_decide.sp    comparator behind the summer, strobed by clockgen
+* ==========================================================================
+
+* The summer's top plates drive the comparator as in the macro. Only the
+* x2 branch carries a signal, 16 of the 25 units, so 1 mV at the comparator
+* takes about 1.6 mV of x2. The stimulus is written in volts at the
+* comparator input, and every figure uses the measured difference of the
+* top plates just before the strobe rises.
+
+* Schematics of the blocks around the comparator. A configuration that lists
+* them as cells replaces these copies with its own.
+.include circuits/tgate.spice
+.include circuits/bias.spice
+.include circuits/clockgen.spice
+.include circuits/summer.spice
+.include circuits/comparator.spice
+
+* A 1 mV decision turns within about 0.3 ns of the tail switching on. At
+* the default tolerance the steps there are 0.25 ns long and turned every
+* 1 mV decision at ss_hot the wrong way, so the tolerance is tightened.
+.options reltol=1e-4
+
+* summer gain from x2 to the comparator input, 16 units over about 660 fF
+.param x2_gain = 0.62
+
+* --------------------------------------------------------------------------
+* Supplies and bench sources
+* --------------------------------------------------------------------------
+vsupply  supply 0      pwl(0 0 1u {vdd})
+rsupply  supply vdd    10
+vramp    ramp   0      pwl(0 0 1u 1)
+ibench   ibias  0      pwl(0 0 1u 10u)
+rbench   ibias  0      1meg
+
+bcm      cmsrc  0      v = 0.9*v(ramp)
+rvcm     cmsrc  vcm    50
+
+vclkunit clkunit 0     pulse(0 1 0 1n 1n 249n 500n)
+bclk     clksrc 0      v = v(supply)*v(clkunit)
+rclk     clksrc clk    50
+
+* RST dropped at the falling CLK edge at 1.25 us, so the first decision
+* with the hold latch released is taken at 2.25 us
+vrstunit rstunit 0     pwl(0 1 1.25u 1 1.251u 0)
+brst     rstsrc 0      v = v(supply)*v(rstunit)
+rrst     rstsrc rst    50
+
+* Decision k is taken as CLK falls at 2.25 us + k 0.5 us, and its input is
+* set 125 ns after the previous decision. Decisions 1 to 5 alternate in
+* sign, with 1 mV after 250 mV, after 1 mV and before 250 mV. From decision
+* 6 on, the input ramps from -10 to +10 mV over 19 decisions.
+vstim    stim   0      pwl(0 -250m
++                          2.375u -250m 2.376u  1m    2.875u  1m    2.876u -1m
++                          3.375u -1m   3.376u  250m  3.875u  250m  3.876u -1m
++                          4.375u -1m   4.376u  1m    4.875u  1m    4.876u -10m
++                          5.25u  -10m  14.75u  10m)
+rstim    stim   0      1meg
+
+bx2p     x2psrc 0      v = v(cmo) + v(stim)/(2*x2_gain)
+bx2n     x2nsrc 0      v = v(cmo) - v(stim)/(2*x2_gain)
+rx2p     x2psrc x2p    1k
+rx2n     x2nsrc x2n    1k
+bx1      x1src  0      v = v(cmo)
+rx1p     x1src  x1p    1k
+rx1n     x1src  x1n    1k
+binput   insrc  0      v = v(vcm)
+rinp     insrc  inp    1k
+rinn     insrc  inn    1k
+
+* --------------------------------------------------------------------------
+* Blocks, as joined in the macro
+* --------------------------------------------------------------------------
+xbias    ibias ibias1 ibias2 cmi cmo vdd 0 bias
+xclk     clk rst d db ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe selp selpb seln selnb
++        reset resetb vdd 0 clockgen
+xsum     inp inn x1p x1n x2p x2n sp sn vcm cmo ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 summer
+xcmp     sp sn strobe reset d db vdd 0 comparator
+
+* D pin
+cpin     d      0      20f
+
+* OTA tails, which the bias currents feed in the macro
+rtail1   ibias1 vdd    60k
+rtail2   ibias2 vdd    120k
+
+* Loads of the blocks left out. Each phase drives about 250 fF in the
+* macro, of which the summer here takes about 30 fF. The selects drive the
+* first integrator's DAC switches.
+cph1     ph1    0      220f
+cph1b    ph1b   0      220f
+cph1d    ph1d   0      220f
+cph1db   ph1db  0      220f
+cph2     ph2    0      220f
+cph2b    ph2b   0      220f
+cph2d    ph2d   0      220f
+cph2db   ph2db  0      220f
+cselp    selp   0      100f
+cselpb   selpb  0      100f
+cseln    seln   0      100f
+cselnb   selnb  0      100f
+creset   reset  0      60f
+cresetb  resetb 0      60f
+
+* wire loads of the macro's top level
+cwsp     sp     0      10f
+cwsn     sn     0      10f
+cwstrobe strobe 0      10f
+cwd      d      0      10f
+cwdb     db     0      10f
+
+.control
+set num_threads=1
+save v(supply) v(strobe) v(d) v(db) v(sp) v(sn) v(reset)
+tran 0.1n 14.9u 0 2n
+
+let half = v(supply)[length(time) - 1]/2
+let first = 2.25u
+let period = 0.5u
+
+* --------------------------------------------------------------------------
+* Decision time at 1 mV
+* --------------------------------------------------------------------------
+* Decisions 1, 2, 4 and 5 are taken at 1 mV. Their D and DB edges
+* are timed from the strobe's rising edge.
+let decision = 0
+let worst_overdrive = 1
+let cases = vector(4)
+let cases[0] = 1
+let cases[1] = 2
+let cases[2] = 4
+let cases[3] = 5
+let index = 0
+while index < 4
+  let k = cases[index]
+  let tfall = first + k*period
+  let tfrom = tfall - 20n
+  let tto = tfall + 100n
+  let tstrobe = -1
+  let tdedge = -1
+  let tdbedge = -1
+  meas tran tstrobe when v(strobe)=half rise=1 from=$&tfrom to=$&tto
+  let tbefore = tstrobe - 0.5n
+  meas tran spin find v(sp) at=$&tbefore
+  meas tran snin find v(sn) at=$&tbefore
+  meas tran tdedge when v(d)=half cross=1 from=$&tstrobe to=$&tto
+  meas tran tdbedge when v(db)=half cross=1 from=$&tstrobe to=$&tto
+  if tstrobe < 0 | tdedge < 0 | tdbedge < 0
+    echo "decision $&k: no strobe, D or DB edge"
+    quit 1
+  end
+  let overdrive = (spin - snin)*1000
+  let dtime = (tdedge - tstrobe)*1e9
+  let dbtime = (tdbedge - tstrobe)*1e9
+  echo "decision $&k at $&overdrive mV: D after $&dtime ns, DB after $&dbtime ns"
+  if dtime > decision
+    let decision = dtime
+  end
+  if dbtime > decision
+    let decision = dbtime
+  end
+  if abs(overdrive) < worst_overdrive
+    let worst_overdrive = abs(overdrive)
+  end
+  let index = index + 1
+end
+if worst_overdrive < 0.8 | worst_overdrive > 1.2
+  echo "overdrive of $&worst_overdrive mV is off 1 mV by more than 20 %"
+  quit 1
+end
+echo "decision_ns = $&decision"
+
+* --------------------------------------------------------------------------
+* D changes during the precharge
+* --------------------------------------------------------------------------
+* Every crossing of D between two time points while the strobe is low and
+* the hold latch released counts.
+let points = length(time)
+let last = points - 1
+let before = last - 1
+let high = v(d) gt half
+let precharge = (v(strobe) lt half) & (time gt first - 100n)
+let later = high[1,$&last]
+let earlier = high[0,$&before]
+let during = precharge[1,$&last]
+let changes = abs(later - earlier)*during
+let precharge_changes = mean(changes)*length(changes)
+echo "precharge_changes = $&precharge_changes"
+
+* --------------------------------------------------------------------------
+* Input offset
+* --------------------------------------------------------------------------
+* Over the ramp, D must turn high once and stay high. The offset lies
+* halfway between the inputs of the last low and the first high decision.
+let low_input = 0
+let high_input = 0
+let turns = 0
+let previous = 0
+let k = 6
+while k < 26
+  let tfall = first + k*period
+  let tfrom = tfall - 20n
+  let tto = tfall + 100n
+  let tstrobe = -1
+  meas tran tstrobe when v(strobe)=half rise=1 from=$&tfrom to=$&tto
+  if tstrobe < 0
+    echo "decision $&k: no strobe edge"
+    quit 1
+  end
+  let tbefore = tstrobe - 0.5n
+  let tafter = tstrobe + 50n
+  meas tran spin find v(sp) at=$&tbefore
+  meas tran snin find v(sn) at=$&tbefore
+  meas tran dout find v(d) at=$&tafter
+  let input = spin - snin
+  let bit = dout gt half
+  if k = 6 & bit = 1
+    echo "offset below the ramp start, D high at $&input V"
+    quit 1
+  end
+  if bit = previous
+    if bit = 0
+      let low_input = input
+    end
+  else
+    let turns = turns + 1
+    if bit = 1 & turns = 1
+      let high_input = input
+    end
+  end
+  let previous = bit
+  let k = k + 1
+end
+if turns <> 1
+  echo "D turned $&turns times over the ramp, not once"
+  quit 1
+end
+let offset = (low_input + high_input)/2*1000
+let offset_step = (high_input - low_input)*1000
+let offset_abs = abs(offset)
+echo "offset $&offset mV, ramp step $&offset_step mV"
+echo "offset_mv = $&offset"
+echo "offset_abs_mv = $&offset_abs"
+.endc
+
+.end
