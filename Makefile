@@ -121,7 +121,7 @@ pending:
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN      := ota1 sc_integrator1 ota2
+DRAWN      := ota1 sc_integrator1 ota2 comparator
 LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout layout-png $(DRAWN:%=signoff-%)

@@ -17,10 +17,11 @@
 .include circuits/summer.spice
 .include circuits/comparator.spice
 
-* A 1 mV decision turns within about 0.3 ns of the tail switching on. At
-* the default tolerance the steps there are 0.25 ns long and turned every
-* 1 mV decision at ss_hot the wrong way, so the tolerance is tightened.
-.options reltol=1e-4
+* The default charge tolerance of 10 fC is more than the comparator's nodes
+* hold, so their truncation error never shortens a step. With it, a step of
+* 1.4 ns across the rise of ph1 put the regenerated latch into its other
+* state at ss_hot, and the 1 mV decisions came out the wrong way.
+.options chgtol=1e-16
 
 * summer gain from x2 to the comparator input, 16 units over about 660 fF
 .param x2_gain = 0.62

@@ -99,24 +99,4 @@ Xd_n       d        hold_b   vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l
 Xdb_p      db       hold     vdd      vdd   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ matches d so edges line up
 Xdb_n      db       hold     vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ same
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimated)
-* ----------------------------------------------------------------------------
-
-Cw_tail    tail     vss  1f
-Cw_integ_p integ_p  vss  1f
-Cw_integ_n integ_n  vss  1f
-Cw_latch_p latch_p  vss  2f
-Cw_latch_n latch_n  vss  2f
-Cw_win_p   win_p    vss  1f
-Cw_win_n   win_n    vss  1f
-Cw_set_p   set_p    vss  1f
-Cw_set_n   set_n    vss  1f
-Cw_hold    hold     vss  2f
-Cw_hold_b  hold_b   vss  2f
-Cw_hold_u  hold_u   vss  0.5f
-Cw_holdb_u holdb_u  vss  0.5f
-Cw_d       d        vss  3f
-Cw_db      db       vss  3f
-
 .ends comparator
