@@ -48,27 +48,38 @@ vrstunit rstunit 0     pwl(0 1 1.25u 1 1.251u 0)
 brst     rstsrc 0      v = v(supply)*v(rstunit)
 rrst     rstsrc rst    50
 
-* Decision k is taken as CLK falls at 2.25 us + k 0.5 us, and its input is
-* set 125 ns after the previous decision. Decisions 1 to 5 alternate in
-* sign, with 1 mV after 250 mV, after 1 mV and before 250 mV. From decision
-* 6 on, the input ramps from -10 to +10 mV over 19 decisions.
-vstim    stim   0      pwl(0 -250m
+* Two runs, each with decision k taken as CLK falls at 2.25 us + k 0.5 us.
+* The first ramps the input from -22 to +22 mV over decisions 1 to 23 to
+* find the trip point and the gain from the stimulus to the comparator. The
+* second starts again from the reset with the stimulus about that trip
+* point, so that 1 mV is 1 mV of overdrive on every sample. Decisions 1 to 5
+* of the second run alternate in sign, with 1 mV after 250 mV, after 1 mV
+* and before 250 mV. Each input is set 125 ns after the decision before it.
+.param second = 0
+.param trip   = 0
+.param slope  = 1
+vramp_in ramp_in 0     pwl(0 -250m 2.375u -250m 2.376u -22m 2.75u -22m 13.75u 22m)
+rramp_in ramp_in 0     1meg
+vcases   cases  0      pwl(0 -250m
 +                          2.375u -250m 2.376u  1m    2.875u  1m    2.876u -1m
 +                          3.375u -1m   3.376u  250m  3.875u  250m  3.876u -1m
-+                          4.375u -1m   4.376u  1m    4.875u  1m    4.876u -10m
-+                          5.25u  -10m  14.75u  10m)
++                          4.375u -1m   4.376u  1m)
+rcases   cases  0      1meg
+bstim    stim   0      v = (1 - second)*v(ramp_in) + second*(trip + v(cases)/slope)
 rstim    stim   0      1meg
 
-bx2p     x2psrc 0      v = v(cmo) + v(stim)/(2*x2_gain)
-bx2n     x2nsrc 0      v = v(cmo) - v(stim)/(2*x2_gain)
+* The x1 and x2 branches hang from cmo, x2 through a floating source, so
+* their bottom plates take no common-mode charge from it. Sources tied to
+* ground that followed cmo fed that charge back, and at ss_cold cmo ran
+* below ground.
+bx2p     x2psrc cmo    v = v(stim)/(2*x2_gain)
+bx2n     x2nsrc cmo    v = -v(stim)/(2*x2_gain)
 rx2p     x2psrc x2p    1k
 rx2n     x2nsrc x2n    1k
-bx1      x1src  0      v = v(cmo)
-rx1p     x1src  x1p    1k
-rx1n     x1src  x1n    1k
-binput   insrc  0      v = v(vcm)
-rinp     insrc  inp    1k
-rinn     insrc  inn    1k
+rx1p     cmo    x1p    1k
+rx1n     cmo    x1n    1k
+rinp     vcm    inp    1k
+rinn     vcm    inn    1k
 
 * --------------------------------------------------------------------------
 * Blocks, as joined in the macro
@@ -113,20 +124,108 @@ cwdb     db     0      10f
 
 .control
 set num_threads=1
-save v(supply) v(strobe) v(d) v(db) v(sp) v(sn) v(reset)
-tran 0.1n 14.9u 0 2n
-
-let half = v(supply)[length(time) - 1]/2
 let first = 2.25u
 let period = 0.5u
 
 * --------------------------------------------------------------------------
-* Decision time at 1 mV
+* Offset over the ramp
 * --------------------------------------------------------------------------
-* Decisions 1, 2, 4 and 5 are taken at 1 mV. Their D and DB edges
-* are timed from the strobe's rising edge.
+save v(supply) v(strobe) v(d) v(db) v(sp) v(sn) v(stim)
+tran 0.1n 13.85u 0 2n
+let half = v(supply)[length(time) - 1]/2
+
+* D must turn high once over the ramp and stay high. The trip point lies
+* halfway between the last low and the first high decision.
+let low_input = 0
+let high_input = 0
+let low_stim = 0
+let high_stim = 0
+let turns = 0
+let previous = 0
+let k = 1
+while k < 24
+  let tfall = first + k*period
+  let tfrom = tfall - 20n
+  let tto = tfall + 100n
+  let tstrobe = -1
+  meas tran tstrobe when v(strobe)=half rise=1 from=$&tfrom to=$&tto
+  if tstrobe < 0
+    echo "ramp decision $&k: no strobe edge"
+    quit 1
+  end
+  let tbefore = tstrobe - 0.5n
+  let tafter = tstrobe + 50n
+  meas tran spin find v(sp) at=$&tbefore
+  meas tran snin find v(sn) at=$&tbefore
+  meas tran stimin find v(stim) at=$&tbefore
+  meas tran dout find v(d) at=$&tafter
+  let input = spin - snin
+  let bit = dout gt half
+  if k = 1
+    let first_input = input
+    let first_stim = stimin
+    if bit = 1
+      echo "trip point below the ramp, D high at $&input V"
+      quit 1
+    end
+  end
+  if bit = previous
+    if bit = 0
+      let low_input = input
+      let low_stim = stimin
+    end
+  else
+    let turns = turns + 1
+    if turns = 1
+      let high_input = input
+      let high_stim = stimin
+    end
+  end
+  let previous = bit
+  let k = k + 1
+end
+if turns <> 1 | previous <> 1
+  echo "D turned $&turns times over the ramp, not once from low to high"
+  quit 1
+end
+let gain = (input - first_input)/(stimin - first_stim)
+let offset = (low_input + high_input)/2
+let offset_mv = offset*1000
+let offset_step = (high_input - low_input)*1000
+let offset_abs = abs(offset_mv)
+let trip_stim = (low_stim + high_stim)/2
+echo "offset $&offset_mv mV, ramp step $&offset_step mV, stimulus gain $&gain"
+echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs"
+
+* D changes during the precharge, counted as crossings of D between two time
+* points while the strobe is low and the hold latch released
+let last = length(time) - 1
+let before = last - 1
+let high = v(d) gt half
+let precharge = (v(strobe) lt half) & (time gt first - 100n)
+let later = high[1,$&last]
+let earlier = high[0,$&before]
+let during = precharge[1,$&last]
+let changes = abs(later - earlier)*during
+let ramp_changes = mean(changes)*length(changes)
+set ramp_changes = "$&ramp_changes"
+set offset_volts = "$&offset"
+
+* --------------------------------------------------------------------------
+* Decision time at 1 mV of overdrive
+* --------------------------------------------------------------------------
+alterparam second = 1
+alterparam trip = $&trip_stim
+alterparam slope = $&gain
+reset
+save v(supply) v(strobe) v(d) v(db) v(sp) v(sn)
+tran 0.1n 4.85u 0 2n
+let half = v(supply)[length(time) - 1]/2
+
+* Decisions 1, 2, 4 and 5 are taken at 1 mV. Their D and DB edges are timed
+* from the strobe's rising edge.
 let decision = 0
-let worst_overdrive = 1
 let cases = vector(4)
 let cases[0] = 1
 let cases[1] = 2
@@ -151,34 +250,25 @@ while index < 4
     echo "decision $&k: no strobe, D or DB edge"
     quit 1
   end
-  let overdrive = (spin - snin)*1000
+  let overdrive = (spin - snin - $offset_volts)*1000
   let dtime = (tdedge - tstrobe)*1e9
   let dbtime = (tdbedge - tstrobe)*1e9
-  echo "decision $&k at $&overdrive mV: D after $&dtime ns, DB after $&dbtime ns"
+  echo "decision $&k at $&overdrive mV of overdrive: D after $&dtime ns, DB after $&dbtime ns"
+  if abs(overdrive) < 0.8 | abs(overdrive) > 1.2
+    echo "overdrive is off 1 mV by more than 20 %"
+    quit 1
+  end
   if dtime > decision
     let decision = dtime
   end
   if dbtime > decision
     let decision = dbtime
   end
-  if abs(overdrive) < worst_overdrive
-    let worst_overdrive = abs(overdrive)
-  end
   let index = index + 1
-end
-if worst_overdrive < 0.8 | worst_overdrive > 1.2
-  echo "overdrive of $&worst_overdrive mV is off 1 mV by more than 20 %"
-  quit 1
 end
 echo "decision_ns = $&decision"
 
-* --------------------------------------------------------------------------
-* D changes during the precharge
-* --------------------------------------------------------------------------
-* Every crossing of D between two time points while the strobe is low and
-* the hold latch released counts.
-let points = length(time)
-let last = points - 1
+let last = length(time) - 1
 let before = last - 1
 let high = v(d) gt half
 let precharge = (v(strobe) lt half) & (time gt first - 100n)
@@ -186,63 +276,8 @@ let later = high[1,$&last]
 let earlier = high[0,$&before]
 let during = precharge[1,$&last]
 let changes = abs(later - earlier)*during
-let precharge_changes = mean(changes)*length(changes)
+let precharge_changes = mean(changes)*length(changes) + $ramp_changes
 echo "precharge_changes = $&precharge_changes"
-
-* --------------------------------------------------------------------------
-* Input offset
-* --------------------------------------------------------------------------
-* Over the ramp, D must turn high once and stay high. The offset lies
-* halfway between the inputs of the last low and the first high decision.
-let low_input = 0
-let high_input = 0
-let turns = 0
-let previous = 0
-let k = 6
-while k < 26
-  let tfall = first + k*period
-  let tfrom = tfall - 20n
-  let tto = tfall + 100n
-  let tstrobe = -1
-  meas tran tstrobe when v(strobe)=half rise=1 from=$&tfrom to=$&tto
-  if tstrobe < 0
-    echo "decision $&k: no strobe edge"
-    quit 1
-  end
-  let tbefore = tstrobe - 0.5n
-  let tafter = tstrobe + 50n
-  meas tran spin find v(sp) at=$&tbefore
-  meas tran snin find v(sn) at=$&tbefore
-  meas tran dout find v(d) at=$&tafter
-  let input = spin - snin
-  let bit = dout gt half
-  if k = 6 & bit = 1
-    echo "offset below the ramp start, D high at $&input V"
-    quit 1
-  end
-  if bit = previous
-    if bit = 0
-      let low_input = input
-    end
-  else
-    let turns = turns + 1
-    if bit = 1 & turns = 1
-      let high_input = input
-    end
-  end
-  let previous = bit
-  let k = k + 1
-end
-if turns <> 1
-  echo "D turned $&turns times over the ramp, not once"
-  quit 1
-end
-let offset = (low_input + high_input)/2*1000
-let offset_step = (high_input - low_input)*1000
-let offset_abs = abs(offset)
-echo "offset $&offset mV, ramp step $&offset_step mV"
-echo "offset_mv = $&offset"
-echo "offset_abs_mv = $&offset_abs"
 .endc
 
 .end

@@ -7,9 +7,9 @@
 # --------------------------------------------------------------------------
 #   device     model           w      l     nf  units  drain    gate      source
 set devices {
-    input_p    nfet_01v8_lvt   1      0.15  1   2      integ_p  inp       tail
-    input_n    nfet_01v8_lvt   1      0.15  1   2      integ_n  inn       tail
-    dpair      nfet_01v8_lvt   1      0.15  1   2      vss      vss       vss
+    input_p    nfet_01v8_lvt   1      0.3   1   4      integ_p  inp       tail
+    input_n    nfet_01v8_lvt   1      0.3   1   4      integ_n  inn       tail
+    dpair      nfet_01v8_lvt   1      0.3   1   2      vss      vss       vss
     tail       nfet_01v8       1      0.15  1   2      tail     strobe_i  vss
     dtail      nfet_01v8       1      0.15  1   2      vss      vss       vss
     cross_np   nfet_01v8       1      0.15  1   1      latch_p  latch_n   integ_p
@@ -21,10 +21,10 @@ set devices {
     reset_ln   pfet_01v8       0.42   0.15  1   1      latch_n  strobe_i  vdd
     reset_ip   pfet_01v8       0.42   0.15  1   1      integ_p  strobe_i  vdd
     reset_in   pfet_01v8       0.42   0.15  1   1      integ_n  strobe_i  vdd
-    win_pp     pfet_01v8       0.42   0.15  1   1      win_p    latch_p   vdd
-    win_np     pfet_01v8       0.42   0.15  1   1      win_n    latch_n   vdd
-    win_pn     nfet_01v8       0.84   0.15  1   1      win_p    latch_p   vss
-    win_nn     nfet_01v8       0.84   0.15  1   1      win_n    latch_n   vss
+    win_pp     pfet_01v8       0.84   0.15  1   1      win_p    latch_p   vdd
+    win_np     pfet_01v8       0.84   0.15  1   1      win_n    latch_n   vdd
+    win_pn     nfet_01v8       1.68   0.15  1   1      win_p    latch_p   vss
+    win_nn     nfet_01v8       1.68   0.15  1   1      win_n    latch_n   vss
     setp_na    nfet_01v8       0.84   0.15  1   1      set_p    win_p     set_ps
     setp_nb    nfet_01v8       0.84   0.15  1   1      set_ps   strobe    vss
     setn_na    nfet_01v8       0.84   0.15  1   1      set_n    win_n     set_ns
@@ -33,26 +33,26 @@ set devices {
     setp_pb    pfet_01v8       0.84   0.15  1   1      set_p    strobe    vdd
     setn_pa    pfet_01v8       0.84   0.15  1   1      set_n    win_n     vdd
     setn_pb    pfet_01v8       0.84   0.15  1   1      set_n    strobe    vdd
-    hold_pr    pfet_01v8       0.84   0.15  1   1      hold_u   reset     vdd
-    hold_pa    pfet_01v8       0.84   0.15  1   1      hold     set_p     hold_u
-    hold_pb    pfet_01v8       0.84   0.15  1   1      hold     hold_b    hold_u
-    holdb_pr   pfet_01v8       0.84   0.15  1   1      holdb_u  vss       vdd
-    holdb_pa   pfet_01v8       0.84   0.15  1   1      hold_b   set_n     holdb_u
-    holdb_pb   pfet_01v8       0.84   0.15  1   1      hold_b   hold      holdb_u
-    hold_na    nfet_01v8       0.84   0.15  1   1      hold     set_p     hold_s
-    hold_nb    nfet_01v8       0.84   0.15  1   1      hold_s   hold_b    vss
-    hold_nr    nfet_01v8       0.42   0.15  1   1      hold     reset     vss
-    holdb_na   nfet_01v8       0.84   0.15  1   1      hold_b   set_n     holdb_s
-    holdb_nb   nfet_01v8       0.84   0.15  1   1      holdb_s  hold      vss
-    holdb_nr   nfet_01v8       0.42   0.15  1   1      hold_b   vss       vss
+    hold_pr    pfet_01v8       1.68   0.15  1   1      hold_u   reset     vdd
+    hold_pa    pfet_01v8       1.68   0.15  1   1      hold     set_p     hold_u
+    hold_pb    pfet_01v8       1.68   0.15  1   1      hold     hold_b    hold_u
+    holdb_pr   pfet_01v8       1.68   0.15  1   1      holdb_u  vss       vdd
+    holdb_pa   pfet_01v8       1.68   0.15  1   1      hold_b   set_n     holdb_u
+    holdb_pb   pfet_01v8       1.68   0.15  1   1      hold_b   hold      holdb_u
+    hold_na    nfet_01v8       1.68   0.15  1   1      hold     set_p     hold_s
+    hold_nb    nfet_01v8       1.68   0.15  1   1      hold_s   hold_b    vss
+    hold_nr    nfet_01v8       0.84   0.15  1   1      hold     reset     vss
+    holdb_na   nfet_01v8       1.68   0.15  1   1      hold_b   set_n     holdb_s
+    holdb_nb   nfet_01v8       1.68   0.15  1   1      holdb_s  hold      vss
+    holdb_nr   nfet_01v8       0.84   0.15  1   1      hold_b   vss       vss
     d_n        nfet_01v8       0.84   0.15  1   1      d        hold_b    vss
     db_n       nfet_01v8       0.84   0.15  1   1      db       hold      vss
     d_p        pfet_01v8       1.68   0.15  1   1      d        hold_b    vdd
     db_p       pfet_01v8       1.68   0.15  1   1      db       hold      vdd
-    stb_b_p    pfet_01v8       0.42   0.15  1   2      strobe_b strobe    vdd
-    stb_i_p    pfet_01v8       0.84   0.15  1   2      strobe_i strobe_b  vdd
-    stb_b_n    nfet_01v8       0.42   0.15  1   1      strobe_b strobe    vss
-    stb_i_n    nfet_01v8       0.42   0.15  1   2      strobe_i strobe_b  vss
+    stb_b_p    pfet_01v8       0.84   0.15  1   2      strobe_b strobe    vdd
+    stb_i_p    pfet_01v8       1.68   0.15  1   2      strobe_i strobe_b  vdd
+    stb_b_n    nfet_01v8       0.84   0.15  1   1      strobe_b strobe    vss
+    stb_i_n    nfet_01v8       0.84   0.15  1   2      strobe_i strobe_b  vss
 }
 set capacitors {}
 
@@ -60,14 +60,16 @@ set capacitors {}
 # Floorplan
 # --------------------------------------------------------------------------
 # Rows from the top, which faces the summer plates. The input pair is ABBA
-# with a dummy at each end, and its gates leave on the top edge. The p half
+# twice over, on one centroid with a dummy at each end, and its gates leave
+# on the top edge. The p half
 # lies left of the centre line and the n half right, as its mirror image,
 # from the latch down to the output drivers. The strobe buffer and the
 # ports other than the inputs sit at the bottom edge.
 
 #   row   gates   bulk   units from left to right
 set rows {
-    pair  top     vss    {dpair input_p input_n input_n input_p dpair}
+    pair  top     vss    {dpair input_p input_n input_n input_p
+                          input_p input_n input_n input_p dpair}
     tail  bottom  vss    {dtail tail tail dtail}
     nx    top     vss    {dcross cross_np cross_nn dcross}
     px    top     vdd    {reset_ip reset_lp cross_pp cross_pn reset_ln reset_in}
