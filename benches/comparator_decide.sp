@@ -48,24 +48,36 @@ vrstunit rstunit 0     pwl(0 1 1.25u 1 1.251u 0)
 brst     rstsrc 0      v = v(supply)*v(rstunit)
 rrst     rstsrc rst    50
 
-* Two runs, each with decision k taken as CLK falls at 2.25 us + k 0.5 us.
-* The first ramps the input from -22 to +22 mV over decisions 1 to 23 to
-* find the trip point and the gain from the stimulus to the comparator. The
-* second starts again from the reset with the stimulus about that trip
-* point, so that 1 mV is 1 mV of overdrive on every sample. Decisions 1 to 5
-* of the second run alternate in sign, with 1 mV after 250 mV, after 1 mV
-* and before 250 mV. Each input is set 125 ns after the decision before it.
-.param second = 0
-.param trip   = 0
-.param slope  = 1
-vramp_in ramp_in 0     pwl(0 -250m 2.375u -250m 2.376u -22m 2.75u -22m 13.75u 22m)
-rramp_in ramp_in 0     1meg
-vcases   cases  0      pwl(0 -250m
+* Three runs, each from the reset, with decision k taken as CLK falls at
+* 2.25 us + k 0.5 us and its input set 125 ns after the decision before it.
+* Decision 0 is taken at -250 mV. The coarse run ramps the input from -27 to
+* +27 mV over decisions 1 to 12 and gives the gain from the stimulus to the
+* comparator input. The fine run ramps across the coarse step that holds
+* the trip point, again over decisions 1 to 12, to find it within 0.25 mV.
+* The decision run places its inputs about that trip point, so that 1 mV
+* is 1 mV of overdrive on every sample. Its decisions 1 to 5 alternate in
+* sign, with 1 mV after 250 mV, after 1 mV and before 250 mV.
+.param coarse    = 1
+.param fine      = 0
+.param cases     = 0
+.param fine_low  = 0
+.param fine_span = 0
+.param trip      = 0
+.param slope     = 1
+vstart   start_in 0    pwl(0 -250m 2.375u -250m 2.376u 0)
+rstart   start_in 0    1meg
+vcoarse  coarse_in 0   pwl(0 0 2.375u 0 2.376u -27m 2.75u -27m 8.25u 27m)
+rcoarse  coarse_in 0   1meg
+vfine    fine_in 0     pwl(0 0 2.75u 0 8.25u 1)
+rfine    fine_in 0     1meg
+vcases   cases_in 0    pwl(0 -250m
 +                          2.375u -250m 2.376u  1m    2.875u  1m    2.876u -1m
 +                          3.375u -1m   3.376u  250m  3.875u  250m  3.876u -1m
 +                          4.375u -1m   4.376u  1m)
-rcases   cases  0      1meg
-bstim    stim   0      v = (1 - second)*v(ramp_in) + second*(trip + v(cases)/slope)
+rcases   cases_in 0    1meg
+bstim    stim   0      v = (1 - cases)*v(start_in) + coarse*v(coarse_in)
++                          + fine*(fine_low + fine_span*v(fine_in))
++                          + cases*(trip + v(cases_in)/slope)
 rstim    stim   0      1meg
 
 * The x1 and x2 branches hang from cmo, x2 through a floating source, so
@@ -128,14 +140,14 @@ let first = 2.25u
 let period = 0.5u
 
 * --------------------------------------------------------------------------
-* Offset over the ramp
+* Coarse ramp
 * --------------------------------------------------------------------------
 save v(supply) v(strobe) v(d) v(db) v(sp) v(sn) v(stim)
-tran 0.1n 13.85u 0 2n
+tran 0.1n 8.35u 0 2n
 let half = v(supply)[length(time) - 1]/2
 
-* D must turn high once over the ramp and stay high. The trip point lies
-* halfway between the last low and the first high decision.
+* D must turn high once over a ramp and stay high. The trip point lies
+* between the last low and the first high decision.
 let low_input = 0
 let high_input = 0
 let low_stim = 0
@@ -143,14 +155,14 @@ let high_stim = 0
 let turns = 0
 let previous = 0
 let k = 1
-while k < 24
+while k < 13
   let tfall = first + k*period
   let tfrom = tfall - 20n
   let tto = tfall + 100n
   let tstrobe = -1
   meas tran tstrobe when v(strobe)=half rise=1 from=$&tfrom to=$&tto
   if tstrobe < 0
-    echo "ramp decision $&k: no strobe edge"
+    echo "coarse decision $&k: no strobe edge"
     quit 1
   end
   let tbefore = tstrobe - 0.5n
@@ -165,7 +177,7 @@ while k < 24
     let first_input = input
     let first_stim = stimin
     if bit = 1
-      echo "trip point below the ramp, D high at $&input V"
+      echo "coarse run: trip point below the ramp, D high at $&input V"
       quit 1
     end
   end
@@ -185,18 +197,12 @@ while k < 24
   let k = k + 1
 end
 if turns <> 1 | previous <> 1
-  echo "D turned $&turns times over the ramp, not once from low to high"
+  echo "coarse run: D turned $&turns times over the ramp, not once from low to high"
   quit 1
 end
 let gain = (input - first_input)/(stimin - first_stim)
-let offset = (low_input + high_input)/2
-let offset_mv = offset*1000
-let offset_step = (high_input - low_input)*1000
-let offset_abs = abs(offset_mv)
-let trip_stim = (low_stim + high_stim)/2
-echo "offset $&offset_mv mV, ramp step $&offset_step mV, stimulus gain $&gain"
-echo "offset_mv = $&offset_mv"
-echo "offset_abs_mv = $&offset_abs"
+let span = high_stim - low_stim
+echo "coarse trip between $&low_input and $&high_input V, stimulus gain $&gain"
 
 * D changes during the precharge, counted as crossings of D between two time
 * points while the strobe is low and the hold latch released
@@ -208,16 +214,101 @@ let later = high[1,$&last]
 let earlier = high[0,$&before]
 let during = precharge[1,$&last]
 let changes = abs(later - earlier)*during
-let ramp_changes = mean(changes)*length(changes)
-set ramp_changes = "$&ramp_changes"
+let changes = mean(changes)*length(changes)
+set coarse_changes = "$&changes"
+set stimulus_gain = "$&gain"
+
+* --------------------------------------------------------------------------
+* Fine ramp
+* --------------------------------------------------------------------------
+alterparam coarse = 0
+alterparam fine = 1
+alterparam fine_low = $&low_stim
+alterparam fine_span = $&span
+reset
+save v(supply) v(strobe) v(d) v(db) v(sp) v(sn) v(stim)
+tran 0.1n 8.35u 0 2n
+let half = v(supply)[length(time) - 1]/2
+
+let low_input = 0
+let high_input = 0
+let low_stim = 0
+let high_stim = 0
+let turns = 0
+let previous = 0
+let k = 1
+while k < 13
+  let tfall = first + k*period
+  let tfrom = tfall - 20n
+  let tto = tfall + 100n
+  let tstrobe = -1
+  meas tran tstrobe when v(strobe)=half rise=1 from=$&tfrom to=$&tto
+  if tstrobe < 0
+    echo "fine decision $&k: no strobe edge"
+    quit 1
+  end
+  let tbefore = tstrobe - 0.5n
+  let tafter = tstrobe + 50n
+  meas tran spin find v(sp) at=$&tbefore
+  meas tran snin find v(sn) at=$&tbefore
+  meas tran stimin find v(stim) at=$&tbefore
+  meas tran dout find v(d) at=$&tafter
+  let input = spin - snin
+  let bit = dout gt half
+  if k = 1
+    let first_input = input
+    let first_stim = stimin
+    if bit = 1
+      echo "fine run: trip point below the ramp, D high at $&input V"
+      quit 1
+    end
+  end
+  if bit = previous
+    if bit = 0
+      let low_input = input
+      let low_stim = stimin
+    end
+  else
+    let turns = turns + 1
+    if turns = 1
+      let high_input = input
+      let high_stim = stimin
+    end
+  end
+  let previous = bit
+  let k = k + 1
+end
+if turns <> 1 | previous <> 1
+  echo "fine run: D turned $&turns times over the ramp, not once from low to high"
+  quit 1
+end
+let offset = (low_input + high_input)/2
+let offset_mv = offset*1000
+let offset_step = (high_input - low_input)*1000
+let offset_abs = abs(offset_mv)
+let trip_stim = (low_stim + high_stim)/2
+echo "offset $&offset_mv mV, fine step $&offset_step mV"
+echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs"
+let last = length(time) - 1
+let before = last - 1
+let high = v(d) gt half
+let precharge = (v(strobe) lt half) & (time gt first - 100n)
+let later = high[1,$&last]
+let earlier = high[0,$&before]
+let during = precharge[1,$&last]
+let changes = abs(later - earlier)*during
+let changes = mean(changes)*length(changes)
+set fine_changes = "$&changes"
 set offset_volts = "$&offset"
 
 * --------------------------------------------------------------------------
 * Decision time at 1 mV of overdrive
 * --------------------------------------------------------------------------
-alterparam second = 1
+alterparam fine = 0
+alterparam cases = 1
 alterparam trip = $&trip_stim
-alterparam slope = $&gain
+alterparam slope = $stimulus_gain
 reset
 save v(supply) v(strobe) v(d) v(db) v(sp) v(sn)
 tran 0.1n 4.85u 0 2n
@@ -226,14 +317,14 @@ let half = v(supply)[length(time) - 1]/2
 * Decisions 1, 2, 4 and 5 are taken at 1 mV. Their D and DB edges are timed
 * from the strobe's rising edge.
 let decision = 0
-let cases = vector(4)
-let cases[0] = 1
-let cases[1] = 2
-let cases[2] = 4
-let cases[3] = 5
+let timed = vector(4)
+let timed[0] = 1
+let timed[1] = 2
+let timed[2] = 4
+let timed[3] = 5
 let index = 0
 while index < 4
-  let k = cases[index]
+  let k = timed[index]
   let tfall = first + k*period
   let tfrom = tfall - 20n
   let tto = tfall + 100n
@@ -276,7 +367,8 @@ let later = high[1,$&last]
 let earlier = high[0,$&before]
 let during = precharge[1,$&last]
 let changes = abs(later - earlier)*during
-let precharge_changes = mean(changes)*length(changes) + $ramp_changes
+let changes = mean(changes)*length(changes)
+let precharge_changes = changes + $coarse_changes + $fine_changes
 echo "precharge_changes = $&precharge_changes"
 .endc
 
