@@ -68,7 +68,7 @@ vstart   start_in 0    pwl(0 -250m 2.375u -250m 2.376u 0)
 rstart   start_in 0    1meg
 vcoarse  coarse_in 0   pwl(0 0 2.375u 0 2.376u -27m 2.75u -27m 8.25u 27m)
 rcoarse  coarse_in 0   1meg
-vfine    fine_in 0     pwl(0 0 2.75u 0 8.25u 1)
+vfine    fine_in 0     pwl(0 0 2.75u 0 9.25u 1)
 rfine    fine_in 0     1meg
 vcases   cases_in 0    pwl(0 -250m
 +                          2.375u -250m 2.376u  1m    2.875u  1m    2.876u -1m
@@ -201,7 +201,8 @@ if turns <> 1 | previous <> 1
   quit 1
 end
 let gain = (input - first_input)/(stimin - first_stim)
-let span = high_stim - low_stim
+let span = 1.2*(high_stim - low_stim)
+let low_stim = low_stim - 0.1*(high_stim - low_stim)
 echo "coarse trip between $&low_input and $&high_input V, stimulus gain $&gain"
 
 * D changes during the precharge, counted as crossings of D between two time
@@ -227,7 +228,7 @@ alterparam fine_low = $&low_stim
 alterparam fine_span = $&span
 reset
 save v(supply) v(strobe) v(d) v(db) v(sp) v(sn) v(stim)
-tran 0.1n 8.35u 0 2n
+tran 0.1n 9.35u 0 2n
 let half = v(supply)[length(time) - 1]/2
 
 let low_input = 0
@@ -237,7 +238,7 @@ let high_stim = 0
 let turns = 0
 let previous = 0
 let k = 1
-while k < 13
+while k < 15
   let tfall = first + k*period
   let tfrom = tfall - 20n
   let tto = tfall + 100n
