@@ -18,9 +18,9 @@
 .include circuits/comparator.spice
 
 * The default charge tolerance of 10 fC is more than the comparator's nodes
-* hold, so their truncation error never shortens a step. With it, a step of
-* 1.4 ns across the rise of ph1 put the regenerated latch into its other
-* state at ss_hot, and the 1 mV decisions came out the wrong way.
+* hold, so their truncation error never shortens a step. With it, steps of
+* 0.25 ns through a 1 mV decision at ss_hot turned it the wrong way, and a
+* step of 1.4 ns across the rise of ph1 flipped the regenerated latch.
 .options chgtol=1e-16
 
 * summer gain from x2 to the comparator input, 16 units over about 660 fF
@@ -53,7 +53,9 @@ rrst     rstsrc rst    50
 * Decision 0 is taken at -250 mV. The coarse run ramps the input from -27 to
 * +27 mV over decisions 1 to 12 and gives the gain from the stimulus to the
 * comparator input. The fine run ramps across the coarse step that holds
-* the trip point, again over decisions 1 to 12, to find it within 0.25 mV.
+* the trip point and a tenth of a step beyond each end, over decisions 1 to
+* 14, to find it within 0.25 mV. A fine ramp that ended on the coarse step
+* left a trip point lying on that step undecided.
 * The decision run places its inputs about that trip point, so that 1 mV
 * is 1 mV of overdrive on every sample. Its decisions 1 to 5 alternate in
 * sign, with 1 mV after 250 mV, after 1 mV and before 250 mV.
