@@ -25,19 +25,23 @@ state.
 
 Each block is one hand-written SPICE subcircuit in `circuits/`. The top
 level `circuits/modulator.spice` joins them with estimated wire loads and is
-included by the testbenches. Three blocks are drawn, each by one Magic
+included by the testbenches. Six blocks are drawn, each by one Magic
 script in `layout/`, and simulated from their extracted netlists
 (capacitance only) in every bench that holds them: ota1 with its CMFB and
 trim array (`layout/ota1.tcl`), the first integrator's 20 pF capacitor
-array and its switches (`layout/sc_integrator1.tcl`) and ota2
-(`layout/ota2.tcl`). The two OTAs share the row, channel and trunk code of
-`layout/rows.tcl`, and every script takes its rectangles, vias, track
-stubs and generator units from `layout/geometry.tcl`. The p and n halves of every drawn block are mirror
-images. The second integrator, the summer, the comparator, the clock
-generator and the bias are schematics with estimated wire loads. The
-pictures below are made by `make layout-png` (`layout/layout_png.py`). The
-table gives each drawn block's bounding box, whose area its own
-configuration's sign-off reported in the run of section 2.
+array and its switches (`layout/sc_integrator1.tcl`), ota2
+(`layout/ota2.tcl`), the summer (`layout/summer.tcl`), the second
+integrator (`layout/sc_integrator2.tcl`) and the comparator
+(`layout/comparator.tcl`). The two OTAs and the comparator share the row,
+channel and trunk code of `layout/rows.tcl`, the three capacitor arrays
+share the switch-row, array, trunk and port code of `layout/arrays.tcl`,
+and every script takes its rectangles, vias, track stubs and generator
+units from `layout/geometry.tcl`. The p and n halves of every drawn block
+are mirror images. The clock generator and the bias are schematics with
+estimated wire loads. The pictures below are made by `make layout-png`
+(`layout/layout_png.py`). The table gives each drawn block's bounding box,
+whose area its own configuration's sign-off reported in the run of
+section 2.
 
 | Block | Drawn size | Area |
 |---|---|---|
@@ -191,7 +195,7 @@ Magic, Netgen, KLayout and `signoff`.
 | Command | What it does | In CI |
 |---|---|---|
 | `make test` | pytest, the sign-off of every configuration in `signoff/`, the pending list | yes |
-| `make layout` | `build/layout/CELL.gds` of ota1, sc_integrator1 and ota2 from `layout/CELL.tcl` | yes |
+| `make layout` | `build/layout/CELL.gds` of the six drawn blocks from `layout/CELL.tcl` | yes |
 | `make run` | the modulator at tt for the three DC inputs | no |
 | `make alpha` | `ota1_dc` at tt and ss_hot with and without the cross-coupled pair | no |
 | `make trim-loop` | the modulator at tt and vin = 0 for all 32 trim codes, beside `ota1_dc`'s trip points | no |
@@ -199,13 +203,15 @@ Magic, Netgen, KLayout and `signoff`.
 | `make crossings` | each block's shortest bench at the crossings in `benches/crossings.toml` | no |
 | `make reset-leak` | leakage of the open reset switches at 125 C | no |
 | `make dc-points` | the modulator and the model at tt at four DC inputs away from simple fractions of full scale (`make dc-table` prints the table again) | no |
-| `make layout-png` | `doc/CELL_layout.png` of the three drawn blocks | no |
+| `make layout-png` | `doc/CELL_layout.png` of the six drawn blocks | no |
+| `make sine` | a -6 dBFS sine (bin 7 of 2048 decisions, 6.84 kHz) on the transistors and on the model with the same run's block parameters, both through the sinc3 decimator, at tt (about an hour of one core; `SINE_BINS=7,5` adds 4.88 kHz) | no |
+| `make x2-record` | x2's swing, ota2's output common mode and the margins of its devices at ss_cold and vin = -0.85 V | no |
 | `make sweep` | model SNDR against amplitude (-80 to 0 dBFS) and DC transfer error (-0.9 to +0.9 V) at tt and ss_hot, from `model_sndr`'s block runs | no |
 | `make plots` | the datasheet's curves (`doc/plots.py`), after `make sweep` and an `ota1_dc` run at tt | no |
 | `make decimator-flow` | the decimator through the OpenROAD flow, as `decimator_flow` runs it | no |
 
 The results of the records outside CI are in `doc/design_notes.rst`
-(sections 2.18 to 2.48).
+(sections 2.18 to 2.59).
 
 ## 5. Pins
 
