@@ -313,9 +313,10 @@ the code of greatest gain, which must give one output for each input.
 7. Layout
 =========
 
-Three blocks are drawn from Magic's device generators, each by one script
+Six blocks are drawn from Magic's device generators, each by one script
 in ``layout/``, and every transistor bench that holds them simulates their
-extraction (capacitance only). The p and n halves of each block are
+extraction (capacitance only). The clock generator and the bias are
+schematics with estimated wire loads. The p and n halves of each block are
 mirror images about its centre line, and guard rings tie the wells and
 substrate inside each block.
 
@@ -326,7 +327,17 @@ gradients. ota2 follows the same recipe at its own sizes. The first
 integrator holds Cs1 and Ci1 as 1 pF MIM units, with each half's Cs1 and
 Ci1 on one centroid, dummy units on the array's edges, Cg beside the array
 with a dummy of its own, the summing nodes on metal4 over the array, and
-its 22 transmission gates in one row a half.
+its 22 transmission gates in one row a half. Every summing-node and output
+trunk of the first integrator runs between a vss and a vdd trunk, so the
+twins of each pair see the same neighbours.
+
+The summer holds each side's Cu, C1 and C2 (1 : 8 : 16 units of 25 fF) as a
+5 x 5 array on one centroid, Cu at the centre and C2 in the outer ring, with
+dummy units on its edges. The second integrator holds each side's Cs2 and
+four Ci2 units (0.125 pF) on one centroid with dummies, its summing nodes
+between vdd and vss. The comparator is a mirror-symmetric StrongARM with
+its input pair in ABBA order, its inputs on the edge that faces the summer
+and its strobe, reset and outputs on the opposite edge.
 
 The table below gives each block's bounding box. DRC and LVS are clean in
 the block's own configuration in ``signoff/``.
@@ -335,8 +346,11 @@ the block's own configuration in ``signoff/``.
 Block             Bounding box           Area        Configuration
 ================  =====================  ==========  ===========================
 ota1              143.8 x 203.0 um       29184 um2   ``signoff/ota1.toml``
-sc_integrator1    214.1 x 216.3 um       46299 um2   ``signoff/sc_integrator1.toml``
+sc_integrator1    222.9 x 216.3 um       48211 um2   ``signoff/sc_integrator1.toml``
 ota2              92.1 x 97.8 um         9008 um2    ``signoff/ota2.toml``
+summer            62.1 x 123.8 um        7693 um2    ``signoff/summer.toml``
+sc_integrator2    95.9 x 84.7 um         8122 um2    ``signoff/sc_integrator2.toml``
+comparator        30.8 x 74.0 um         2279 um2    ``signoff/comparator.toml``
 ================  =====================  ==========  ===========================
 
 .. image:: ota1_layout.png
@@ -347,6 +361,15 @@ ota2              92.1 x 97.8 um         9008 um2    ``signoff/ota2.toml``
 
 .. image:: ota2_layout.png
    :width: 30 %
+
+.. image:: summer_layout.png
+   :width: 30 %
+
+.. image:: sc_integrator2_layout.png
+   :width: 30 %
+
+.. image:: comparator_layout.png
+   :width: 20 %
 
 8. Decimator
 ============

@@ -46,12 +46,18 @@ section 2.
 | Block | Drawn size | Area |
 |---|---|---|
 | ota1 | 143.8 x 203.0 um | 29184 um2 |
-| sc_integrator1 | 214.1 x 216.3 um | 46299 um2 |
+| sc_integrator1 | 222.9 x 216.3 um | 48211 um2 |
 | ota2 | 92.1 x 97.8 um | 9008 um2 |
+| summer | 62.1 x 123.8 um | 7693 um2 |
+| sc_integrator2 | 95.9 x 84.7 um | 8122 um2 |
+| comparator | 30.8 x 74.0 um | 2279 um2 |
 
 ![ota1 layout](doc/ota1_layout.png)
 ![sc_integrator1 layout](doc/sc_integrator1_layout.png)
 ![ota2 layout](doc/ota2_layout.png)
+![summer layout](doc/summer_layout.png)
+![sc_integrator2 layout](doc/sc_integrator2_layout.png)
+![comparator layout](doc/comparator_layout.png)
 
 Each OTA load is a diode and a cross-coupled device built from one
 0.5/8 um unit (2 and 3 units in ota1, 1 and 1 in ota2), beside current
