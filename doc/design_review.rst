@@ -367,14 +367,20 @@ runs in CI today and *planned* when it comes with the part that it guards.
      - At ss_hot the comparator's output changed as the precharge began, in
        11 of 79 edges at vin = -0.45 V.
      - serious
-     - The comparator's hold latch keeps the decision through the
-       precharge.
+     - The set inputs of the hold latch are gated by the strobe, ahead of
+       a buffered precharge. The edges themselves came from ngspice's
+       charge tolerance on the femtofarad latch nodes, and the drawn
+       comparator shows none (design notes, 2.56).
      - The row ``d_edges_late`` on every modulator run, and the
-       comparator's own deck at every corner. In place.
+       comparator's own deck (at chgtol 1e-16) at every corner. In
+       place.
    * - 39
      - With a -6 dBFS sine, the extracted transistors left a residual 7 to
        8 dB above the model's.
      - serious for the model
      - The run is repeated after the x2 scaling with ota2's curve in the
-       model, and the remaining gap traced.
-     - ``make sine``, outside CI, recorded in the design notes.
+       model. The even-order term came from unequal trunk couplings of
+       the first integrator, which are mended; a gap of 4 to 8 dB that is
+       not harmonic remains and is not found.
+     - ``make sine``, outside CI, recorded in the design notes (2.57).
+       Listed in ``signoff/pending``.
