@@ -70,18 +70,36 @@ Xsetn_na  set_n    win_n    set_ns   vss   sky130_fd_pr__nfet_01v8     w=0.84 l=
 Xsetn_nb  set_ns   strobe   vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ matches setp_nb
 
 * ----------------------------------------------------------------------------
+* Reset release
+* ----------------------------------------------------------------------------
+
+* hold_reset = reset or (hold_reset and strobe)
+* The internal reset falls just after a rising CLK edge, while the strobe is
+* still high. The hold latch would then take the decision made during the
+* reset at once, and D would change in the CLK-high half, so its reset is
+* kept until the strobe falls.
+Xrel_pa    rel_m    reset    vdd      vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xrel_pb    rel_n    hold_reset rel_m  vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xrel_pc    rel_n    strobe   rel_m    vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xrel_na    rel_n    reset    vss      vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42  pd=1.42   $ minimum, asserts at once
+Xrel_nb    rel_n    hold_reset rel_s  vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xrel_nc    rel_s    strobe   vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ doubled for the stack
+Xrel_ip    hold_reset rel_n  vdd      vdd   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ drives the two hold reset gates
+Xrel_in    hold_reset rel_n  vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ same
+
+* ----------------------------------------------------------------------------
 * Hold latch
 * ----------------------------------------------------------------------------
 
-* hold = not((set_p and hold_b) or reset)
+* hold = not((set_p and hold_b) or hold_reset)
 * Reset pulls hold low, which sets hold_b and so holds D low and DB high
 * while the latch itself goes on deciding.
-Xhold_pr   hold_u   reset    vdd      vdd   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ doubled for the stack and the wire
+Xhold_pr   hold_u   hold_reset vdd      vdd   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ doubled for the stack and the wire
 Xhold_pa   hold     set_p    hold_u   vdd   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ doubled for the stack and the wire
 Xhold_pb   hold     hold_b   hold_u   vdd   sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ doubled for the stack and the wire
 Xhold_na   hold     set_p    hold_s   vss   sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ doubled for the stack and the wire
 Xhold_nb   hold_s   hold_b   vss      vss   sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94  pd=3.94   $ doubled for the stack and the wire
-Xhold_nr   hold     reset    vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ 2:1 against the stack
+Xhold_nr   hold     hold_reset vss      vss   sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26  pd=2.26   $ 2:1 against the stack
 
 * hold_b = not((set_n and hold) or vss)
 * The grounded reset pair gives hold_b the same stack and load as hold.

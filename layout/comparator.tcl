@@ -33,7 +33,7 @@ set devices {
     setp_pb    pfet_01v8       0.84   0.15  1   1      set_p    strobe    vdd
     setn_pa    pfet_01v8       0.84   0.15  1   1      set_n    win_n     vdd
     setn_pb    pfet_01v8       0.84   0.15  1   1      set_n    strobe    vdd
-    hold_pr    pfet_01v8       1.68   0.15  1   1      hold_u   reset     vdd
+    hold_pr    pfet_01v8       1.68   0.15  1   1      hold_u   hold_reset vdd
     hold_pa    pfet_01v8       1.68   0.15  1   1      hold     set_p     hold_u
     hold_pb    pfet_01v8       1.68   0.15  1   1      hold     hold_b    hold_u
     holdb_pr   pfet_01v8       1.68   0.15  1   1      holdb_u  vss       vdd
@@ -41,7 +41,7 @@ set devices {
     holdb_pb   pfet_01v8       1.68   0.15  1   1      hold_b   hold      holdb_u
     hold_na    nfet_01v8       1.68   0.15  1   1      hold     set_p     hold_s
     hold_nb    nfet_01v8       1.68   0.15  1   1      hold_s   hold_b    vss
-    hold_nr    nfet_01v8       0.84   0.15  1   1      hold     reset     vss
+    hold_nr    nfet_01v8       0.84   0.15  1   1      hold     hold_reset vss
     holdb_na   nfet_01v8       1.68   0.15  1   1      hold_b   set_n     holdb_s
     holdb_nb   nfet_01v8       1.68   0.15  1   1      holdb_s  hold      vss
     holdb_nr   nfet_01v8       0.84   0.15  1   1      hold_b   vss       vss
@@ -53,6 +53,14 @@ set devices {
     stb_i_p    pfet_01v8       1.68   0.15  1   2      strobe_i strobe_b  vdd
     stb_b_n    nfet_01v8       0.84   0.15  1   1      strobe_b strobe    vss
     stb_i_n    nfet_01v8       0.84   0.15  1   2      strobe_i strobe_b  vss
+    rel_pa     pfet_01v8       0.84   0.15  1   1      rel_m    reset     vdd
+    rel_pb     pfet_01v8       0.84   0.15  1   1      rel_n    hold_reset rel_m
+    rel_pc     pfet_01v8       0.84   0.15  1   1      rel_n    strobe    rel_m
+    rel_ip     pfet_01v8       1.68   0.15  1   1      hold_reset rel_n   vdd
+    rel_na     nfet_01v8       0.42   0.15  1   1      rel_n    reset     vss
+    rel_nb     nfet_01v8       0.84   0.15  1   1      rel_n    hold_reset rel_s
+    rel_nc     nfet_01v8       0.84   0.15  1   1      rel_s    strobe    vss
+    rel_in     nfet_01v8       0.84   0.15  1   1      hold_reset rel_n   vss
 }
 set capacitors {}
 
@@ -64,7 +72,8 @@ set capacitors {}
 # on the top edge. The p half
 # lies left of the centre line and the n half right, as its mirror image,
 # from the latch down to the output drivers. The strobe buffer and the
-# ports other than the inputs sit at the bottom edge.
+# ports other than the inputs sit at the bottom edge. The reset release
+# gate lies between the hold latch and the output drivers.
 
 #   row   gates   bulk   units from left to right
 set rows {
@@ -78,6 +87,8 @@ set rows {
     ps    top     vdd    {setp_pa setp_pb hold_pr hold_pa hold_pb
                           holdb_pb holdb_pa holdb_pr setn_pb setn_pa}
     nh    top     vss    {db_n hold_nr hold_na hold_nb holdb_nb holdb_na holdb_nr d_n}
+    pr    top     vdd    {rel_pa rel_pb rel_pc rel_ip}
+    nr    top     vss    {rel_na rel_nb rel_nc rel_in}
     po    top     vdd    {db_p stb_i_p stb_b_p stb_b_p stb_i_p d_p}
     nb    top     vss    {stb_i_n stb_b_n stb_i_n}
 }

@@ -157,11 +157,15 @@ machines and is not part of this repository. `make test` runs `signoff
 run` on every configuration in `signoff/` and pytest beside them. It
 starts `signoff/modulator.toml` (every modulator, model and decimator
 row) first, because it holds the longest runs, and beside it, at a lower
-priority, the drawn blocks' own configurations: `signoff/ota1.toml` (DRC, LVS, extraction and
-`ota1_dc` at four corners), `signoff/sc_integrator1.toml` (DRC, LVS,
-extraction and `int1_step` at ss_hot) and `signoff/ota2.toml` (DRC, LVS,
-extraction and `ota2_loop` at four corners). It prints every sign-off
-output after pytest's, and `signoff/pending` last. The last line of each
+priority, the drawn blocks' own configurations, each with DRC, LVS,
+capacitance extraction, its rows and an LVS-caught layout fault but ota2's:
+`signoff/ota1.toml` (`ota1_dc` at four corners),
+`signoff/sc_integrator1.toml` (`int1_step` at ss_hot), `signoff/ota2.toml`
+(`ota2_loop` at four corners), `signoff/summer.toml` (`summer_weights` at
+four corners), `signoff/sc_integrator2.toml` (`int2_step` at four corners)
+and `signoff/comparator.toml` (`comparator_decide` at four corners and over
+eight mismatch samples at tt). It prints every sign-off output after
+pytest's, and `signoff/pending` last. The last line of each
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, with its reason. In the run of section 2 all four gave
