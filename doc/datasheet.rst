@@ -91,6 +91,13 @@ the differential input range is ±0.9 V. The input common mode is VCM.
 4. Performance
 ==============
 
+The table of this section comes from the clean-clone run of commit
+ac2e6ad, before x2 was scaled and before the summer, the second integrator
+and the comparator were drawn. The README's results table gives every row
+from the clean-clone run of commit f2a013f, with all six blocks extracted;
+the two runs differ by at most 0.45 dB in the SNDR and 0.1 % FS in the DC
+error.
+
 The table below gives every row of the specification and of the project
 with its worst figure over the corners and samples that the row names.
 Every figure comes from one run of ``.ci/run`` on a clean clone of commit

@@ -70,85 +70,80 @@ raises the gain by 15.9 dB at tt and 8.6 dB at ss_hot (`make alpha` on commit 77
 The table below lists every row of the specification and of the project
 with its worst figure over the corners and samples that the row names.
 Every figure comes from one run of `.ci/run` on a clean clone of commit
-ac2e6ad, beside a read-only copy of the shared folder, with an empty HOME
-and CI=true, on 8 cores (2026-12-23, 1819 s). The source column names the
-blocks that the run simulated from their extraction (capacitance only),
-where int1 is sc_integrator1. Every other block of the bench ran as a
-schematic with estimated wire loads. The SNDR rows come from the
-real-number model with the block parameters measured in the same run at
-each corner, extracted capacitors and the measured settling included. The
-margin is the distance of the worst figure from the limit.
+f2a013f, beside a read-only copy of the shared folder, with an empty HOME
+and CI=true, on 8 cores (2026-12-23, 2302 s). In the modulator's
+configuration ota1, sc_integrator1, ota2, the summer, sc_integrator2 and
+the comparator ran from their extraction (capacitance only), and the
+clock generator and the bias as schematics with estimated wire loads. Each
+drawn block's own configuration extracts that block alone. The SNDR rows
+come from the real-number model with the block parameters measured in the
+same run at each corner, ota2's settled curve and the extracted capacitors
+included. The margin is the distance of the worst figure from the limit.
 `signoff/pending` lists what is not built or not met, and CI prints it.
 
-| Row | Limit | Worst figure | Margin | Bench, where the worst fell | Source |
-|---|---|---|---|---|---|
-| ota1 DC gain, least of 32 codes, drawn core (`ota1.toml`) | at least 40 dB | 43.40 dB | 3.40 dB | `ota1_dc`, ss_hot (tt 52.88, ss_cold 49.15, ff_cold 55.86) | extracted ota1 |
-| ota1 DC gain, least of 32 codes | at least 40 dB | 42.16 dB | 2.16 dB | `ota1_dc`, ss_hot sample 2 (least tt 52.16, ss_cold 47.81, ff_cold 55.12; 8 samples each) | extracted ota1 |
-| ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.0094 mV | 0.091 mV | `ota1_dc`, one bisection step, 4 corners x 8 samples | extracted ota1 |
-| ota1 single-valued sweep (own row) | at most 10 mV | 2.91 mV | 7.09 mV | `ota1_dc`, ss_hot sample 1 | extracted ota1 |
-| First integrator within 0.1 % of its final value | at most 200 ns | 152.8 ns | 47.2 ns | `int1_step`, ss_hot (tail and pair margins 117.0 and 113.9 mV) | extracted ota1, int1, ota2 |
-| Drawn first integrator within 0.1 % (`sc_integrator1.toml`) | at most 200 ns | 140.13 ns | 59.9 ns | `int1_step`, ss_hot | extracted int1 |
-| First integrator step from the reset (own row) | 250 to 350 mV | 294.13 mV | 44.1 mV | `int1_step`, ss_hot | extracted ota1, int1, ota2 |
-| ota1 phase margin, differential | at least 55 deg | 82.27 deg | 27.3 deg | `ota1_loop`, tt (4 corners) | extracted ota1, int1 |
-| ota1 phase margin, common mode | at least 45 deg | 97.70 deg | 52.7 deg | `ota1_loop`, ss_hot (4 corners) | extracted ota1, int1 |
-| ota2 phase margin, differential | at least 55 deg | 90.31 deg | 35.3 deg | `ota2_loop`, ff_cold (4 corners) | extracted ota2, int1 |
-| Drawn ota2 phase margin, differential (`ota2.toml`) | at least 55 deg | 90.30 deg | 35.3 deg | `ota2_loop`, ff_cold (4 corners) | extracted ota2 |
-| ota2 phase margin, common mode | at least 45 deg | 90.36 deg | 45.4 deg | `ota2_loop`, ss_cold (4 corners) | extracted ota2, int1 |
-| Offset after the 27 C trim, -40 to 125 C | at most 2.5 mV | 0.337 mV | 2.16 mV | `trim`, tt sample 18 (20 samples) | extracted ota1, int1 |
-| Offset after trim, stretch | at most 1.0 mV | 0.337 mV | 0.66 mV | `trim`, tt sample 18 (20 samples) | extracted ota1, int1 |
-| Untrimmed offset over half-range, sigma | at most 0.25 | 0.057 | 0.193 | `trim`, tt, 20 samples | extracted ota1, int1 |
-| Untrimmed offset, sigma (reported) | none | 0.387 mV | | `trim`, tt, 20 samples | extracted ota1, int1 |
-| Trim step at 27 C (reported) | none | 0.38 to 0.53 mV | | `trim`, tt, 20 samples | extracted ota1, int1 |
-| Trim code on the model against transistors (own row) | at most 1 code | 1 | 0 codes | `trim`, tt sample 18, whose codes 10000 and 10001 leave +0.229 and -0.226 mV (0 on the other 19 samples) | model, extracted ota1, int1 |
-| DC error, typical | at most 2 % FS | 0.288 % FS | 1.71 % FS | `modulator`, tt vin +0.45 V (6 decisions of the window) | extracted ota1, int1, ota2 |
-| DC error, every corner | at most 2 % FS | 0.288 % FS | 1.71 % FS | `modulator`, tt vin +0.45 V (4 corners x 3 inputs) | extracted ota1, int1, ota2 |
-| DC error at vin = 0 (own row) | at most 0.15 % FS | 0.048 % FS | 0.10 % FS | `modulator`, ff_cold (0 at the other corners) | extracted ota1, int1, ota2 |
-| Analog power | at most 0.75 mW | 0.409 mW | 0.341 mW | `modulator`, tt vin 0 V | extracted ota1, int1, ota2 |
-| Start-up | at most 8 us | 6.10 us | 1.90 us | `modulator`, ss_hot (tt and ss_cold 5.60, ff_cold 5.10) | extracted ota1, int1, ota2 |
-| Summer start state (own row) | 0 differing decisions | 0 | | `summer_start`, tt, decisions 0 to 31 | extracted ota1, int1, ota2 |
-| SNDR at -6 dBFS, 1 kHz | at least 70 dB | 72.61 dB | 2.61 dB | `model_sndr`, ff_cold (tt 73.83, ss_hot 73.32, ss_cold 73.23) | model, extracted ota1, int1, ota2 |
-| SNDR, stretch | at least 74 dB | 72.61 dB | missed by 1.39 dB | `model_sndr`, ff_cold; best 73.83 at tt (design notes, 2.35) | model, extracted ota1, int1, ota2 |
-| Model against transistors, weighted mean | at most 1 % FS | 0.288 % FS | 0.71 % FS | `modulator`, tt vin +0.45 V (4 corners x 3 inputs) | model, extracted ota1, int1, ota2 |
-| Decimator, failed comparisons | 0 | 0 | | `decimator_sim` | logic |
-| Decimator, words compared | at least 256 | 300 | 44 | `decimator_sim` | logic |
-| Decimator, unknown output bits after reset | 0 | 0 | | `decimator_sim` | logic |
-| Decimator setup slack, slow Liberty (ss, 1.60 V, 100 C), 5 % derate | at least 0 | 227.19 ns | 227.19 ns | `decimator_flow` | routed |
-| Decimator hold slack, fast Liberty (ff, 1.95 V, -40 C), 5 % derate | at least 0 | 0.248 ns | 0.248 ns | `decimator_flow` | routed |
-| Decimator detailed-route violations | 0 | 0 | | `decimator_flow` | routed |
-| Drawn ota1 area (reported) | none | 29184 um2 | | `ota1.toml`, bounding box | layout |
-| Drawn first integrator area (reported) | none | 46299 um2 | | `sc_integrator1.toml`, bounding box | layout |
-| Drawn ota2 area (reported) | none | 9008 um2 | | `ota2.toml`, bounding box | layout |
+| Row | Limit | Worst figure | Margin | Bench, where the worst fell |
+|---|---|---|---|---|
+| ota1 DC gain, least of 32 codes, drawn core (`ota1.toml`) | at least 40 dB | 43.40 dB | 3.40 dB | `ota1_dc`, ss_hot |
+| ota1 DC gain, least of 32 codes | at least 40 dB | 42.16 dB | 2.16 dB | `ota1_dc`, ss_hot sample 2 (4 corners x 8 samples) |
+| ota1 hysteresis, largest of 32 codes | at most 0.1 mV | 0.0094 mV | 0.091 mV | `ota1_dc`, tt sample 1 |
+| ota1 single-valued sweep (own row) | at most 10 mV | 2.91 mV | 7.09 mV | `ota1_dc`, ss_hot sample 1 |
+| First integrator within 0.1 % of its final value | at most 200 ns | 153.3 ns | 46.7 ns | `int1_step`, ss_hot |
+| Drawn first integrator within 0.1 % (`sc_integrator1.toml`) | at most 200 ns | 140.14 ns | 59.9 ns | `int1_step`, ss_hot |
+| First integrator step from the reset (own row) | 250 to 350 mV | 294.18 mV | 44.2 mV | `int1_step`, ss_hot |
+| ota1 phase margin, differential | at least 55 deg | 82.29 deg | 27.3 deg | `ota1_loop`, tt |
+| ota1 phase margin, common mode | at least 45 deg | 97.55 deg | 52.5 deg | `ota1_loop`, ss_hot |
+| ota2 phase margin, differential | at least 55 deg | 90.38 deg | 35.4 deg | `ota2_loop`, ff_cold |
+| Drawn ota2 phase margin, differential (`ota2.toml`) | at least 55 deg | 90.31 deg | 35.3 deg | `ota2_loop`, ff_cold |
+| ota2 phase margin, common mode | at least 45 deg | 91.06 deg | 46.1 deg | `ota2_loop`, ss_cold |
+| Offset after the 27 C trim, -40 to 125 C | at most 2.5 mV | 0.337 mV | 2.16 mV | `trim`, tt sample 18 (20 samples) |
+| Offset after trim, stretch | at most 1.0 mV | 0.337 mV | 0.66 mV | `trim`, tt sample 18 |
+| Untrimmed offset over half-range, sigma | at most 0.25 | 0.057 | 0.193 | `trim`, tt, 20 samples |
+| Untrimmed offset, sigma (reported) | none | 0.387 mV | | `trim`, tt, 20 samples |
+| Trim step at 27 C (reported) | none | 0.38 to 0.53 mV | | `trim`, tt, 20 samples |
+| Trim code on the model against transistors (own row) | at most 1 code | 0 | 1 code | `trim`, 20 samples |
+| DC error, typical | at most 2 % FS | 0 % FS | 2 % FS | `modulator`, tt, 3 inputs |
+| DC error, every corner | at most 2 % FS | 0.096 % FS | 1.90 % FS | `modulator`, ff_cold vin +0.45 V (4 corners x 3 inputs) |
+| DC error at vin = 0 (own row) | at most 0.15 % FS | 0 % FS | 0.15 % FS | `modulator`, 4 corners (a limit-cycle figure, design notes 2.58) |
+| Late D edges (own row) | 0 | 0 | | `modulator`, 4 corners x 3 inputs |
+| Analog power | at most 0.75 mW | 0.415 mW | 0.335 mW | `modulator`, tt vin 0 V |
+| Start-up | at most 8 us | 6.10 us | 1.90 us | `modulator`, ss_hot |
+| Summer start state (own row) | 0 differing decisions | 0 | | `summer_start`, tt |
+| SNDR at -6 dBFS, 1 kHz | at least 70 dB | 73.04 dB | 3.04 dB | `model_sndr`, ss_hot (4 corners, up to 73.67 dB) |
+| SNDR, stretch | at least 74 dB | 73.04 dB | missed by 0.96 dB | `model_sndr`, ss_hot |
+| Model against transistors, weighted mean | at most 1 % FS | 0.096 % FS | 0.90 % FS | `modulator`, ff_cold vin +0.45 V |
+| Decimator, failed comparisons | 0 | 0 | | `decimator_sim` |
+| Decimator, words compared | at least 256 | 306 | 50 | `decimator_sim`, two runs from a reset |
+| Decimator, unknown output bits after reset | 0 | 0 | | `decimator_sim` |
+| Decimator setup slack, slow Liberty, 5 % derate | at least 0 | 224.90 ns | 224.90 ns | `decimator_flow` |
+| Decimator hold slack, fast Liberty, 5 % derate | at least 0 | 0.242 ns | 0.242 ns | `decimator_flow` |
+| Decimator detailed-route violations | 0 | 0 | | `decimator_flow` |
+| Summer x1 weight (`summer.toml`, own row) | 7.84 to 8.16 | 8.0029 | 0.157 | `summer_weights`, ff_cold |
+| Summer x2 weight (`summer.toml`, own row) | 15.68 to 16.32 | 16.032 | 0.288 | `summer_weights`, ff_cold |
+| Summer p and n difference (`summer.toml`, own row) | at most 0.2 % | 0.026 % | 0.174 % | `summer_weights`, ss_cold |
+| Drawn second integrator within 0.1 % (`sc_integrator2.toml`, own row) | at most 200 ns | 145.35 ns | 54.7 ns | `int2_step`, ss_hot |
+| Drawn second integrator step (`sc_integrator2.toml`, own row) | 65 to 85 mV | 72.56 mV | 7.56 mV | `int2_step`, ss_hot (4 corners) |
+| Comparator decision at 1 mV (`comparator.toml`, own row) | at most 5 ns | 3.75 ns | 1.25 ns | `comparator_decide`, ss_cold |
+| Comparator changes in the precharge (`comparator.toml`, own row) | 0 | 0 | | `comparator_decide`, 4 corners |
+| Comparator offset (`comparator.toml`, own row) | at most 25 mV | 10.62 mV | 14.4 mV | `comparator_decide`, tt sample 1 (8 samples) |
 
-Three rows hold with small margins. The least ota1 gain keeps 2.16 dB
-at ss_hot, on the extracted core with mismatch. The SNDR keeps 2.61 dB at
-ff_cold on the model, whose noise is an estimate from .noise (datasheet,
-section 10). The decimator's hold slack is 0.248 ns at the fast corner
-with the derate applied. The trim agreement row reads 1, its limit, on
-one sample whose two neighbouring codes leave offsets of +0.229 and
--0.226 mV on the transistors and +0.222 and -0.226 mV on the model, so
-each search picks the other of two codes that are equally good within
-6 uV. The row cannot read 2 unless the two offsets differ by half a trim
-step (about 0.2 mV). Every other row keeps more than a quarter of its
-limit.
+The rows with the smallest margins are the least ota1 gain (2.16 dB at
+ss_hot with mismatch), the decimator's hold slack (0.242 ns) and the DC
+error at vin = 0, which reads 0 only while the loop holds its limit cycle
+in the resonator's dead band (design notes, 2.58). The SNDR keeps 3.04 dB
+on the model, whose noise is an estimate from .noise, and with a -6 dBFS
+sine the extracted transistors leave a residual 4 to 8 dB above the
+model's that is not yet traced (design notes, 2.57, and
+`signoff/pending`).
 
-Three planted faults were caught in the modulator's sign-off and two in
-the drawn blocks' own. D and DB exchanged at the DAC select
-(`dac_select_swapped`, in the schematic and the layout script) gave a
-first step of -147.8 mV on `int1_step_size`. One resonator capacitor unit
-drawn at the wrong size (`resonator_cap_unit`, schematic and layout
-script) gave an SNDR of 33.5 to 33.8 dB. A one-bit short in the
-decimator's integrator (`integrator_one_bit_short`) gave 146 failed
-comparisons. In `ota1.toml` the input pair's gates exchanged in the
-layout script, and in `sc_integrator1.toml` one sampling unit of each half
-drawn into Ci1 (`sampling_unit_missing`), were caught by LVS.
-
-`ota1_dc` also prints the tail and input-pair margins (Vds less Vdsat) at
-the x1 peak of ±0.4 V, from replica devices in the bench. Their least
-values over 8 samples in that run were 95.3 and 309.1 mV at tt, 103.8 and
-36.4 mV at ss_hot, 154.6 and 114.1 mV at ss_cold, and 79.9 and 552.0 mV at
-ff_cold. The common-mode margins come from current injected with the loop
-closed, in common mode at the outputs and at the CMFB node (design notes,
-2.27).
+Five planted faults were caught in the modulator's sign-off and the drawn
+blocks' own. D and DB exchanged at the DAC select (`dac_select_swapped`)
+turn the first step's sign on `int1_step_size`. The resonator's units drawn
+with Cs2's unit (`resonator_cap_unit`) drop the SNDR to about 54 dB. A
+one-bit short in the decimator's integrator (`integrator_one_bit_short`)
+fails its comparisons. The layout faults of ota1 (input pair's gates
+exchanged), sc_integrator1 (a sampling unit drawn into Ci1), the summer (a
+C1 unit in C2's place), sc_integrator2 (Ci2's plates exchanged) and the
+comparator (a set gate on the buffered strobe) were caught by LVS.
 
 ## 3. Sign-off
 
@@ -168,14 +163,12 @@ eight mismatch samples at tt). It prints every sign-off output after
 pytest's, and `signoff/pending` last. The last line of each
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, with its reason. In the run of section 2 all four gave
-`SIGNOFF PASS`, with 331 pytest tests passed: `signoff/modulator.toml`
-(lock, 26 of 26 specification items, 3 of 3 faults), `signoff/ota1.toml`
-(lock, DRC, LVS, extraction, the drawn gain and area, the layout fault),
-`signoff/sc_integrator1.toml` (lock, DRC, LVS, extraction, the drawn
-settling and area, the layout fault) and `signoff/ota2.toml` (lock, DRC,
-LVS, extraction, the drawn phase margin and area). The SNDR stretch row
-of 74 dB is printed as missed and gates nothing.
+`signoff/pending`, with its reason. In the run of section 2 all seven gave
+`SIGNOFF PASS`, with 403 pytest tests passed: `signoff/modulator.toml`
+(lock, 27 of 27 specification items, 3 of 3 faults) and the six drawn
+blocks' configurations (lock, DRC, LVS, extraction, their rows and area,
+and the layout fault of each but ota2). The SNDR stretch row of 74 dB is
+printed as missed and gates nothing.
 
 The transmission gate's schematic is the second schematic file of the
 sc_integrator1 cell in its configuration, so that LVS of the flat
@@ -189,12 +182,11 @@ was last empty: `signoff/ota1.toml` gave `SIGNOFF PASS` on commit 5d6bc36
 (2.2 minutes) and `signoff/modulator.toml` gave `SIGNOFF PASS` on commit
 2f9f087 (25 of 25 specification items, 3 of 3 faults, 45 minutes). The
 report of that run says `"release": true`. It was not run on commit
-ac2e6ad. `signoff/pending` is empty again now that the first integrator
-and ota2 are drawn and the model takes its settling from `int1_step`.
+f2a013f, and cannot pass while `signoff/pending` lists the parts not yet
+built and the sine gap that is not traced.
 
-The locked limits are in `signoff/modulator.limits.toml`,
-`signoff/ota1.limits.toml`, `signoff/sc_integrator1.limits.toml` and
-`signoff/ota2.limits.toml`, equal copies of the lock that `signoff run`
+The locked limits are in `signoff/modulator.limits.toml` and the
+`signoff/BLOCK.limits.toml` of each drawn block, equal copies of the lock that `signoff run`
 compares by itself.
 
 ## 4. Use
@@ -241,10 +233,11 @@ given.
 | D | digital out | bitstream | 20 fF load |
 
 ph1 (sampling) is high while CLK is high. The comparator decides as ph1
-falls, so D changes 1.3 to 3.0 ns after the falling edge of CLK and is
-stable at the next rising edge, where a decimator captures it. These
-delays come from the clock generator and comparator run alone at tt, ss
-(1.62 V, -40 C) and ff (1.98 V, -40 C), before the RST pin was added.
+falls, so D changes a few ns after the falling edge of CLK (3.2 to 5.4 ns
+in the modulator runs with the drawn comparator) and is stable at the next
+rising edge, where a decimator captures it. The row `d_edges_late` holds
+every D edge within 10 ns after a falling CLK edge, the release of RST
+included.
 
 RST asserts the integrator reset at once, without a clock, so the reset
 holds through the supply ramp. The release passes two flops clocked on the
@@ -257,60 +250,41 @@ power skip 16 decisions from decision 0 and count the next 128, and
 supply ramp.
 
 At vin = 0 and trim code 10000 the modulator reads 0 % FS from the reset
-at tt, ss_hot and ss_cold and 0.048 % FS (one decision of the 128) at
-ff_cold, in the run of section 2, inside the loop's dead band of about
+at every corner in the run of section 2, inside the loop's dead band of about
 ±0.7 mV at vin = 0. `make trim-loop` shows the trim moving the running
 loop by the same step as `ota1_dc` (design notes, 2.18).
 
 ## 6. CI time
 
-The run of section 2 took 1819 s (30 minutes) on 8 cores: the virtual
-environment and the three layouts, then 1471 s for the modulator's
-specification rows and 334 s for its three planted faults. pytest (154 s)
-and the three drawn blocks' sign-offs (4.1, 4.5 and 1.7 minutes for ota1,
-sc_integrator1 and ota2) ran beside the rows. The table below gives the
-time of each run of the modulator's configuration, from the file times of
-its run folder. Every core was busy, so each time is close to its CPU
-time.
+The run of section 2 took 2302 s (38 minutes) on 8 cores: the virtual
+environment and the six layouts, then 1928 s for the modulator's
+specification rows and 353 s for its three planted faults. pytest (517 s)
+and the six drawn blocks' sign-offs ran beside the rows at a lower
+priority. The table below gives the wall time of each run, from the file
+times of its run folder. Every core was busy, so the modulator's runs are
+close to their CPU time, while the side configurations' runs waited for
+cores and took several times their CPU time (a `comparator_decide` run
+takes 65 to 74 s of CPU alone, an `int2_step` run 66 to 77 s and a
+`summer_weights` run 49 to 55 s).
 
 | Bench | Time of one run | Runs in CI |
 |---|---|---|
-| `ota1_dc` | 1.3 to 3.3 min | 4 corners x 8 samples, and 4 corners in `ota1.toml` |
-| DRC, LVS and extraction | 31 s (ota1), 47 s (sc_integrator1), 17 s (ota2) | once in each block's configuration, again in each layout fault's copy, and the extraction once in the modulator's |
-| `int1_step` | 2.3 min (ss_hot) | 1, 1 more in `sc_integrator1.toml` and 1 more for the DAC select fault |
-| `ota1_loop` | 0.7 to 0.8 min | 4 |
-| `ota2_loop` | 0.4 to 0.5 min | 4, and 4 in `ota2.toml` |
-| `trim` | 1.0 to 1.2 min (tt, one sample) | 20 samples |
-| `modulator` | 5.8 to 7.3 min (transistor loop, then `ota1_dc` short, `ota2_loop`, `int1_step` short and the model) | 4 corners x 3 inputs |
-| `model_sndr` | 2.6 to 2.7 min | 4 corners, and 4 more for the resonator fault |
+| `modulator` | 7.8 to 14.4 min (transistor loop, then `ota1_dc` short, `ota2_dc`, `int1_step` short and the model) | 4 corners x 3 inputs |
+| `ota1_dc` | 1.3 to 1.6 min | 4 corners x 8 samples, and 4 corners in `ota1.toml` |
+| `trim` | 1.0 to 1.3 min (tt, one sample) | 20 samples |
+| `model_sndr` | 3.1 to 3.5 min | 4 corners, and 4 more for the resonator fault |
 | `summer_start` | 4.4 min (tt, two macros) | 1 |
-| `decimator_flow` | 3.2 min | 1 |
-| `decimator_sim` | under 10 s | 1, and 1 more for the logic fault |
+| `int1_step` | 2.5 min (ss_hot) | 1, 1 in `sc_integrator1.toml` and 1 for the DAC select fault |
+| `ota1_loop`, `ota2_loop` | 0.6 to 0.7 min, 0.4 to 0.5 min | 4 each, and 4 `ota2_loop` in `ota2.toml` |
+| `decimator_flow` | 2.6 min | 1 |
+| `summer_weights`, `int2_step`, `comparator_decide` | see above | 4, 4, and 4 corners plus 8 samples |
 
-The rows took 184 CPU minutes, against 144 in the run on commit 77f42cd.
-The extracted blocks and the short `int1_step` run (about 50 s of CPU)
-that every `modulator` and `model_sndr` run now makes account for most of
-the rise. The limits file sets the order of the runs, so the twelve
-`modulator` runs start after the 32 `ota1_dc` runs and the 20 `trim`
-runs, from 10.7 minutes on, and the last of them ended at 24.8 minutes.
-The faults took 334 s, because two of them now rebuild the first
-integrator's layout and the resonator fault reruns `model_sndr` at four
-corners.
-
-Two more clean-clone runs gave the same verdicts and every figure of the
-four sign-offs identical. The run on commit aa04578 (the same circuits,
-benches and layouts, with the shared layout procedures and the documents
-of this section) took 2116 s (35 minutes), with 1770 s for the
-specification rows and 328 s for the faults. Its runs were slower
-throughout, by 27 % for pytest (196 s), 37 % for the 32 `ota1_dc` runs
-(81 CPU minutes) and 15 % for the `modulator` runs, with no other work on
-the machine. `make test` then ran the drawn blocks' sign-offs and pytest at
-a lower priority (nice 5), so that they take the cores that the
-modulator's sign-off leaves idle in its last runs and faults. The run on
-commit 901603e took 1726 s (29 minutes): 1406 s for the specification
-rows, of 176 CPU minutes, and 307 s for the faults, while the drawn blocks'
-sign-offs took 3.0 to 9.8 minutes and pytest 329 s beside them. The time of
-a whole run thus varies by about a sixth from run to run.
+The modulator's rows took about 232 CPU minutes and the side
+configurations about 30 CPU minutes of their own work, so the run's floor
+(CPU over eight plus the faults' wall time) is about 39 minutes, against
+the 30 minutes aimed at. The twelve `modulator` runs now carry six
+extracted blocks and grew from 5.8 to 7.3 minutes to 7.8 to 14.4 minutes,
+which is most of the rise.
 
 ## 7. Contents
 
