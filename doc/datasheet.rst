@@ -95,7 +95,7 @@ The table of this section comes from the clean-clone run of commit
 ac2e6ad, before x2 was scaled and before the summer, the second integrator
 and the comparator were drawn. The README's results table gives every row
 from the clean-clone run of commit f2a013f, with all six blocks extracted;
-the two runs differ by at most 0.45 dB in the SNDR and 0.1 % FS in the DC
+the two runs differ by at most 0.45 dB in the SNDR and 0.2 % FS in the DC
 error.
 
 The table below gives every row of the specification and of the project
