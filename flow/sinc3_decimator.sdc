@@ -11,9 +11,10 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 # --------------------------------------------------------------------------
 # Ports
 # --------------------------------------------------------------------------
-# D changes 1.3 to 3.0 ns after the falling CLK edge of the macro.
-set_input_delay -clock clk -clock_fall -max 3.0 [get_ports d]
-set_input_delay -clock clk -clock_fall -min 1.3 [get_ports d]
+# The macro holds every D edge within 10 ns after the falling CLK edge
+# (row d_edges_late) and bounds it no earlier than the edge itself.
+set_input_delay -clock clk -clock_fall -max 10.0 [get_ports d]
+set_input_delay -clock clk -clock_fall -min  0.0 [get_ports d]
 
 # RST is asynchronous and only sets the two synchronizer flops.
 set_false_path -from [get_ports rst]
