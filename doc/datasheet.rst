@@ -61,9 +61,9 @@ D          output     bitstream, 1 for a positive decision         20 fF load
 =========  =========  ===========================================  ========================
 
 The first integrator samples while CLK is high (ph1), the comparator
-decides as ph1 falls, and D changes 1.3 to 3.0 ns after the falling edge
-of CLK. D is stable at the next rising edge of CLK, where the decimator
-captures it. RST asserts the integrator reset at once, without a clock, so
+decides as ph1 falls, and D changes within 10 ns after the falling edge
+of CLK at every corner. D is stable at the next rising edge of CLK, where
+the decimator captures it. RST asserts the integrator reset at once, without a clock, so
 the reset holds through the supply ramp. Its release passes a two-flop
 synchronizer clocked on the rising edge of CLK, so the internal reset falls
 just after the second rising edge that follows the fall of RST, and
@@ -401,13 +401,15 @@ Parameter                                           Value            Limit
 Words compared with a direct convolution            306              256 least
 Failed comparisons                                  0                0
 Output bits unknown after reset                     0                0
-Setup slack, ss 1.60 V 100 C, 5 % derate            224.90 ns        0 least
+Setup slack, ss 1.60 V 100 C, 5 % derate            217.90 ns        0 least
 Hold slack, ff 1.95 V -40 C, 5 % derate             0.242 ns         0 least
 Detailed-route violations                           0                0
 ==================================================  ===============  =========
 
-The slow Liberty corner of the standard cells reaches 100 C, not 125 C,
-and no cold slow corner was timed.
+The slack figures come from ``make decimator-flow`` on commit a69067b,
+with D arriving 0 to 10 ns after the falling edge of CLK. The slow Liberty
+corner of the standard cells reaches 100 C, not 125 C, and no cold slow
+corner was timed.
 
 9. Typical curves
 =================

@@ -69,9 +69,10 @@ raises the gain by 15.9 dB at tt and 8.6 dB at ss_hot (`make alpha` on commit 77
 
 The table below lists every row of the specification and of the project
 with its worst figure over the corners and samples that the row names.
-Every figure comes from one run of `.ci/run` on a clean clone of commit
-f2a013f, beside a read-only copy of the shared folder, with an empty HOME
-and CI=true, on 8 cores (2026-12-23, 2302 s). In the modulator's
+Every figure but the decimator's setup slack, whose row names its run,
+comes from one run of `.ci/run` on a clean clone of commit f2a013f, beside
+a read-only copy of the shared folder, with an empty HOME and CI=true, on
+8 cores (2026-12-23, 2302 s). In the modulator's
 configuration ota1, sc_integrator1, ota2, the summer, sc_integrator2 and
 the comparator ran from their extraction (capacitance only), and the
 clock generator and the bias as schematics with estimated wire loads. Each
@@ -114,7 +115,7 @@ included. The margin is the distance of the worst figure from the limit.
 | Decimator, failed comparisons | 0 | 0 | | `decimator_sim` |
 | Decimator, words compared | at least 256 | 306 | 50 | `decimator_sim`, two runs from a reset |
 | Decimator, unknown output bits after reset | 0 | 0 | | `decimator_sim` |
-| Decimator setup slack, slow Liberty, 5 % derate | at least 0 | 224.90 ns | 224.90 ns | `decimator_flow` |
+| Decimator setup slack, slow Liberty, 5 % derate | at least 0 | 217.90 ns | 217.90 ns | `decimator_flow`, D at 10 ns after the falling CLK edge (`make decimator-flow` on commit a69067b) |
 | Decimator hold slack, fast Liberty, 5 % derate | at least 0 | 0.242 ns | 0.242 ns | `decimator_flow` |
 | Decimator detailed-route violations | 0 | 0 | | `decimator_flow` |
 | Summer x1 weight (`summer.toml`, own row) | 7.84 to 8.16 | 8.0029 | 0.157 | `summer_weights`, ff_cold |
@@ -233,11 +234,13 @@ given.
 | D | digital out | bitstream | 20 fF load |
 
 ph1 (sampling) is high while CLK is high. The comparator decides as ph1
-falls, so D changes a few ns after the falling edge of CLK (3.2 to 5.4 ns
-in the modulator runs with the drawn comparator) and is stable at the next
-rising edge, where a decimator captures it. The row `d_edges_late` holds
-every D edge within 10 ns after a falling CLK edge, the release of RST
-included.
+falls, so D changes after the falling edge of CLK and is stable at the next
+rising edge, where a decimator captures it. The delay is that of the clock
+generator from CLK to the strobe plus the comparator's decision time, which
+grows as the comparator's input approaches zero. The row `d_edges_late`
+holds every D edge within 10 ns after a falling CLK edge at every corner,
+the release of RST included, and the decimator's flow constrains D to that
+window.
 
 RST asserts the integrator reset at once, without a clock, so the reset
 holds through the supply ramp. The release passes two flops clocked on the
